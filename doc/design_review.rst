@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed once before design work, for ordinary operation, for limits and mode changes, and against its budgets. A trial placement afterwards added DR11. Each finding below keeps its failing case, the fix made in the plan, and the test or run that shows the fix holds. A finding whose test is not built yet is open, with the issue or build order step that will build it. The build order is the one in the Ivlift architecture, section Build order.
+
+Issue 2 is "LSDCVS_X1 through layout and signoff" and issue 3 is "exact placement and routing in cellgen".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - At ss, 125 C, 1.08 V and 3.0 V a minimum LSSLP_X1 draws 72 to 77 pW in standby, over the 50 pW row, because the input inverter, the sleep inverter and the VDDH well junctions are not behind the header. The header moves standby power by only 3 to 9%, so a header with its gate contact cut looks like a good one.
+     - high
+     - Standby is measured on VDDH alone and limited per corner (0.05 nW typical, 0.5 nW slow). An HV NMOS discharges the virtual VDDH rail in standby, so a header that stays on draws a large current. The standby bench wakes, sleeps and wakes again and also reports wake_ns, so a header stuck off fails its own row.
+     - Open, build order steps 3 and 5: the header-contact fault must fail lvs and the standby row, and a hand sum of the off-state currents is compared once with the standby figure.
+   * - DR2
+     - An HV PMOS diffusion placed by NW.b1 alone ends up with its NWell 1.63 um from the kit neighbour's NWell, below NW.b1 (1.8 um). Facing LV and HV PMOS diffusions need 2.73 um, not four columns.
+     - medium
+     - Every separation is derived diffusion to diffusion from NW.c, NW.c1, NW.b1 and the neighbour's 0.24 um NWell overhang. Whether DigiBnd may be drawn is read from the layout rules and stated in the report.
+     - Issue 2: signoff abutment of LSDCVS_X1 against the kit's neighbours, and the solution tests/cases/wells_lh_min.sol with facing L and H devices at the derived minimum, checked by drc.
+   * - DR3
+     - The wells alone cost 17 columns (61.7 um2), so LSDIO_X1 and a sized LSSLP_X1 cannot meet a 95.2 um2 row.
+     - high
+     - Binding area rows per topology (LSDCVS_X1 95.2, LSDIO_X1 120, LSSLP_X1 and LSDIO_X2 140 um2). 95.2 um2 for every shifter and 60 um2 for LSDCVS_X1 are stretch rows. LSAOI21_X1 stays bound to sg13g2_a21oi_1 plus LSDCVS_X1.
+     - Issue 2: the signoff row lsdcvs_x1_area. The other area rows are open with their cells, build order steps 3, 6 and 8.
+   * - DR4
+     - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
+     - high
+     - Boolean routing model solved with a SAT tactic, a step limit on every check, and the placement-only relaxation tried first below the accepted width. The spacing fault rebuilds only LSDCVS_X1.
+     - Open, issue 3: cellgen's report gives steps, time and peak memory per cell, and a test shows that a too-small step limit fails the run.
+   * - DR5
+     - The flow buffers ports by default, which puts 1.2 V kit buffers on 3.3 V nets. Thin gates see 3.3 V and SLEEP_N at 1.2 V leaves the header half on.
+     - high
+     - DONT_BUFFER_PORTS, dont_touch on every Ivlift instance and VDDH-domain net, and a project check on the final netlist.
+     - Open, build order step 7: that check, with a planted netlist that has a buffer on a VDDH-domain net.
+   * - DR6
+     - The thick-oxide NMOS is weakest cold at 0.7 V gate drive, so a shifter sized at ss 125 C can fail at 25 C or -40 C.
+     - medium
+     - The low-VDD rows hold at the slow corner at -40, 25 and 125 C, and sizing is done there.
+     - Open, build order step 5: the low-VDD rows in signoff.
+   * - DR7
+     - LSDN_X1's input would be driven to 1.2 V in characterisation and signoff, while the block drives it to 3.3 V.
+     - medium
+     - A is given a 0 to VDDH level in signoff and in the characteriser, and Liberty and the datasheet state it.
+     - Open, build order step 8: signoff arcs for LSDN_X1, and one delay compared with a hand calculation.
+   * - DR8
+     - After SLEEP_N falls, Y holds its level on a capacitive load and never crosses a threshold, so the disable arc cannot be measured.
+     - medium
+     - The disable arc is measured with a resistive pull toward the opposite rail at a 10% change of Y.
+     - Open, build order step 4: the disable arc and Y's off-state capacitance compared once with a second simulation.
+   * - DR9
+     - Swapping A1 and B in LSAOI21_X1's schematic alone leaves the layout correct, so only lvs fails and not logic.
+     - medium
+     - The fault's build regenerates and extracts LSAOI21_X1 from the patched schematic.
+     - Open, build order step 6: the fault entry, failing logic.
+   * - DR10
+     - A 0.16 um wire on the Metal1 track next to a 0.44 um rail is 0.12 um from it, breaking M1.b and M1.e.
+     - low
+     - The Metal1 tracks beside each rail are blocked, and the block sets its own tracks (0.48 um in x, 0.42 um in y).
+     - Issue 2: signoff drc of LSDCVS_X1, with those tracks blocked in the template. The routed block's drc is open, build order step 7.
+   * - DR11
+     - A double-height cell on the kit's CoreSite was placed on an odd row, its VSS rail on a VDD rail, and check_placement reported nothing.
+     - high
+     - Our LEF defines the site IvliftDouble (0.48 by 7.56 um) and the floorplan adds it as an additional site. The signoff configuration names the kit's neighbours for the abutment check.
+     - Issue 2: signoff abutment against the kit's neighbours. The routed block's lvs is open, build order step 7.
+
+Second review
+-------------
+
+Three cases were filed against the plan in issue 5. None of the parts they concern is built yet, so each rule is recorded here and in the circuit notes, and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 38 18
+
+   * - Case
+     - Failing case
+     - Rule
+     - State
+   * - 1
+     - LSSLP_X1's Y is not high impedance in standby. With SLEEP_N = 0 the virtual VDDH rail is discharged and the output PMOS gate falls near 0 V. When another driver holds Y at 3.3 V, current flows from Y through the output PMOS into the discharged rail and its discharge NMOS.
+     - The output pull-up has its own sleep-gated PMOS header, with no discharge device on that node. In standby the current into Y is measured with Y held at 0 and at VDDH.
+     - Not built yet (LSSLP_X1, build order step 3).
+   * - 2
+     - wake_ns can be met with A = 1 alone. With A = 0, Y can wake falsely high for several ns.
+     - wake_ns is the larger over A = 0 and A = 1, with Y starting at the opposite level, from SLEEP_N rising through half VDDH to Y's last crossing of half VDDH.
+     - Not built yet (bench study_slp, build order step 5).
+   * - 3
+     - LSDIO_X2 has only an area row. No delay, power or leakage row covers it, since study_dio simulates LSDIO_X1.
+     - A bench study_dio_x2 on LSDIO_X2's extracted netlist, held to the same maxima (2.0 ns, 1.5 uW, 1.0 nW). Its rows belong in the locked limits, so they stay pending until those limits hold them.
+     - Not built yet (LSDIO_X2, build order step 8).

@@ -1,0 +1,4 @@
+.SUBCKT BAD_X1 A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos w=740n l=130n
+MP1 Y A VDD sg13_lv_pmos w=1.12u l=130n
+.ENDS
