@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# The shell may carry another kit's name in PDK; ngspice and the decks need this one.
+export PDK := ihp-sg13g2
 
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -8,22 +9,27 @@ SHELL := bash
 .DELETE_ON_ERROR:
 
 CELLS := LSDCVS_X1
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+CASES := WELLS_LH_MIN
 CELLGEN := build/cellgen/cellgen
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ivlift.toml
+PYTHON := python3
+comma := ,
 
 GDS := $(CELLS:%=build/gds/%.gds)
+LIBS := $(CORNERS:%=build/lib/ivlift_%.lib)
 
 # Run a stage and print its elapsed time, keeping the stage's exit status
 timed = start=$$SECONDS; status=0; ( $(2) ) || status=$$?; \
 	echo "== $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all check cellgen unit cells lef-update sizing signoff pending
+.PHONY: all check cellgen unit chartest cells lib cases lef-update lib-update sizing signoff pending
 
-all: cellgen cells
+all: cellgen cells lib
 
 # The pending list is printed even when signoff fails, and the failure is kept.
-check: cellgen unit cells
+check: cellgen unit chartest cells lib cases sizing
 	@$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
@@ -35,6 +41,9 @@ cellgen:
 unit: cellgen
 	@$(call timed,unit,ctest --test-dir build/cellgen --output-on-failure --no-tests=error)
 
+chartest:
+	@$(call timed,chartest,PYTHONPATH=char $(PYTHON) -m unittest discover -s char/tests -v)
+
 # CELLS
 cells: cellgen
 	@$(call timed,cells,$(MAKE) --no-print-directory $(GDS))
@@ -44,10 +53,33 @@ build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl tests/cases/%.so
 	$(CELLGEN) --cdl cells/$*.cdl --solution tests/cases/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
-# Only a developer runs this, after a change to a cell, and commits the result.
+# LIBERTY
+# Function and supplies only until the characteriser measures the tables.
+lib:
+	@$(call timed,lib,$(MAKE) --no-print-directory $(LIBS))
+
+build/lib/ivlift_%.lib: char/ivlift_char/*.py lef/*.lef cells/*.cdl signoff/ivlift.limits.toml
+	mkdir -p build/lib
+	PYTHONPATH=char $(PYTHON) -m ivlift_char liberty --corner $* --out $@
+
+# GEOMETRY CASES
+# Drawn from tests/cases and judged by signoff's drawn checks alone.
+cases: cellgen
+	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
+
+build/cases/WELLS_LH_MIN.gds: tests/cases/wells_lh_min.cdl tests/cases/wells_lh_min.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/wells_lh_min.cdl --solution tests/cases/wells_lh_min.sol \
+		--gds $@ --lef build/cases/WELLS_LH_MIN.lef --report build/cases/WELLS_LH_MIN.txt
+
+# Only a developer runs these, after a change to a cell, and commits the result.
 lef-update: cells
 	cp build/lef/*.lef lef/
 
+lib-update: lib
+	cp build/lib/*.lib lib/
+
+# BENCHES
 sizing:
 	@$(call timed,sizing,bash benches/run_sizing.sh)
 

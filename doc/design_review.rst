@@ -26,12 +26,12 @@ First review
      - An HV PMOS diffusion placed by NW.b1 alone ends up with its NWell 1.63 um from the kit neighbour's NWell, below NW.b1 (1.8 um). Facing LV and HV PMOS diffusions need 2.73 um, not four columns.
      - medium
      - Every separation is derived diffusion to diffusion from NW.c, NW.c1, NW.b1 and the neighbour's 0.24 um NWell overhang. Whether DigiBnd may be drawn is read from the layout rules and stated in the report.
-     - Issue 2: signoff abutment of LSDCVS_X1 against the kit's neighbours, and the solution tests/cases/wells_lh_min.sol with facing L and H devices at the derived minimum, checked by drc.
+     - Issue 2. cellgen derives the separations from the rule table and refuses a solution that breaks one. LSDCVS_X1 passes signoff's abutment against the kit's neighbours. tests/cases/wells_lh_min.sol faces a thin and a thick PMOS at the least column distance that 2.73 um allows and passes signoff's drc and lvs (`make cases`), and the unit test draws it and refuses wells_lh_close.sol, the same cell one column closer.
    * - DR3
      - The wells alone cost 17 columns (61.7 um2), so LSDIO_X1 and a sized LSSLP_X1 cannot meet a 95.2 um2 row.
      - high
      - Binding area rows per topology (LSDCVS_X1 95.2, LSDIO_X1 120, LSSLP_X1 and LSDIO_X2 140 um2). 95.2 um2 for every shifter and 60 um2 for LSDCVS_X1 are stretch rows. LSAOI21_X1 stays bound to sg13g2_a21oi_1 plus LSDCVS_X1.
-     - Issue 2: the signoff row lsdcvs_x1_area. The other area rows are open with their cells, build order steps 3, 6 and 8.
+     - Issue 2: the signoff row lsdcvs_x1_area holds, measured on the layout's bounding box as the kit's LevelUp figure is. The other area rows are open with their cells, build order steps 3, 6 and 8.
    * - DR4
      - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
      - high
@@ -66,7 +66,7 @@ First review
      - A 0.16 um wire on the Metal1 track next to a 0.44 um rail is 0.12 um from it, breaking M1.b and M1.e.
      - low
      - The Metal1 tracks beside each rail are blocked, and the block sets its own tracks (0.48 um in x, 0.42 um in y).
-     - Issue 2: signoff drc of LSDCVS_X1, with those tracks blocked in the template. The routed block's drc is open, build order step 7.
+     - Issue 2. The template blocks tracks 1, 8, 10 and 17 by M1.e against the rail width, a unit test checks them and refuses a wire on track 1, and LSDCVS_X1 passes signoff's drc. The routed block's drc is open, build order step 7.
    * - DR11
      - A double-height cell on the kit's CoreSite was placed on an odd row, its VSS rail on a VDD rail, and check_placement reported nothing.
      - high
@@ -98,3 +98,22 @@ Three cases were filed against the plan in issue 5. None of the parts they conce
      - LSDIO_X2 has only an area row. No delay, power or leakage row covers it, since study_dio simulates LSDIO_X1.
      - A bench study_dio_x2 on LSDIO_X2's extracted netlist, held to the same maxima (2.0 ns, 1.5 uW, 1.0 nW). Its rows belong in the locked limits, so they stay pending until those limits hold them.
      - Not built yet (LSDIO_X2, build order step 8).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - An H well narrower than 3.0 um gets no generated nBuLay in the kit's deck, so two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart as two nets, and signoff's abutment reports NW.b1. In a block both wells are on the strapped VDDH net and NW.b applies. wells_lh_min, whose H well is 2.5 um wide, shows it; LSDCVS_X1's 3.46 um well does not.
+     - medium
+     - None yet. The exact model of issue 3 must keep every H well at 3.0 um or wider, or keep H wells NW.b1 from the cell's top and bottom edges, so that every library cell passes abutment.
+     - Open, issue 3. The case is the abutment run of wells_lh_min in `make cases`, which fails and stands in signoff/pending as cases:abutment.
+

@@ -1,0 +1,151 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "cellgen/fold.h"
+#include "cellgen/geometry.h"
+#include "cellgen/netlist.h"
+#include "cellgen/rules.h"
+#include "cellgen/solution.h"
+#include "cellgen/template.h"
+
+using Catch::Matchers::ContainsSubstring;
+using namespace cellgen;
+
+namespace {
+
+std::string source(const std::string& relative) { return std::string(IVLIFT_SOURCE_DIR) + "/" + relative; }
+
+std::string slurp(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+const RuleTable& kit_rules() {
+  static RuleTable rules = [] {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root) throw std::runtime_error("PDK_ROOT is not set");
+    return RuleTable::load(KitFiles::under(root));
+  }();
+  return rules;
+}
+
+Drawing draw_text(const std::string& cdl, const std::string& solution_text) {
+  Template tmpl = Template::build(kit_rules());
+  Subckt cell = read_cdl(source(cdl));
+  Solution solution = parse_solution(solution_text, "case.sol");
+  return draw(cell, fold(cell, tmpl, solution.folds), solution, tmpl);
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("case text lacks '" + from + "'");
+  return text.replace(at, from.size(), to);
+}
+
+const std::string kShifter = "cells/LSDCVS_X1.cdl";
+const std::string kWells = "tests/cases/wells_lh_min.cdl";
+
+}  // namespace
+
+TEST_CASE("template blocks the Metal1 tracks beside every rail", "[template]") {
+  Template tmpl = Template::build(kit_rules());
+  REQUIRE(tmpl.tracks == 18);
+  for (int track : {1, 8, 10, 17}) CHECK(tmpl.blocked[track]);
+  for (int track : {2, 7, 11, 16}) CHECK_FALSE(tmpl.blocked[track]);
+}
+
+TEST_CASE("template derives the L to H separation from the rule values", "[template]") {
+  Template tmpl = Template::build(kit_rules());
+  CHECK((tmpl.nwell_lv_p + tmpl.nwell_space_other + tmpl.nwell_hv_p) == from_um(2.73));
+  CHECK((tmpl.nwell_overhang + tmpl.nwell_space_other + tmpl.nwell_hv_p) == from_um(2.66));
+}
+
+TEST_CASE("LSDCVS_X1 draws from its written solution", "[geometry]") {
+  Drawing drawing = draw_text(kShifter, slurp(source("tests/cases/LSDCVS_X1.sol")));
+  CHECK(drawing.layout.width == from_um(23 * 0.48));
+  CHECK(drawing.layout.height == from_um(7.56));
+  CHECK(drawing.macro.pins.size() == 5);
+}
+
+TEST_CASE("facing L and H devices: the derived minimum draws, one column closer is refused", "[geometry]") {
+  CHECK_NOTHROW(draw_text(kWells, slurp(source("tests/cases/wells_lh_min.sol"))));
+  CHECK_THROWS_WITH(draw_text(kWells, slurp(source("tests/cases/wells_lh_close.sol"))),
+                    ContainsSubstring("NW.b1"));
+}
+
+TEST_CASE("solutions that break the template are refused", "[geometry]") {
+  std::string good = slurp(source("tests/cases/LSDCVS_X1.sol"));
+
+  SECTION("Metal1 on a track beside a rail") {
+    CHECK_THROWS_WITH(draw_text(kShifter, good + "m1 Y 1 18 19\n"), ContainsSubstring("blocked track 1"));
+  }
+  SECTION("two nets on one grid point") {
+    CHECK_THROWS_WITH(draw_text(kShifter, good + "m1 A 5 3 4\n"), ContainsSubstring("holds both"));
+  }
+  SECTION("a missing via opens a net") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "via N1 13 16\n", "")), ContainsSubstring("open"));
+  }
+  SECTION("a gate contact left as a lone pad") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "m1 N1 2 7 8\n", "")), ContainsSubstring("M1.d"));
+  }
+  SECTION("Metal2 of two nets end to end") {
+    CHECK_THROWS_WITH(draw_text(kShifter, good + "m2 Y 4 6 7\n"), ContainsSubstring("end to end"));
+  }
+  SECTION("a finger placed twice") {
+    CHECK_THROWS_WITH(draw_text(kShifter, good + "finger MNO N0 18 source\n"), ContainsSubstring("placed twice"));
+  }
+  SECTION("a finger left out") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "finger MNO N0 6 source\n", "")),
+                      ContainsSubstring("not placed"));
+  }
+  SECTION("a PMOS in an NMOS row") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "finger MP2 P0 12 drain", "finger MP2 N0 12 drain")),
+                      ContainsSubstring("other polarity"));
+  }
+  SECTION("a thick PMOS outside its H columns") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "wells LLLLGGGGGGGGHHHHHGGGGGG", "wells LLLLGGGGGGGGGHHHHGGGGGG")),
+                      ContainsSubstring("cannot sit in column 12"));
+  }
+  SECTION("the H well too near the cell edge") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(replaced(good, "sites 23", "sites 22"),
+                                                   "wells LLLLGGGGGGGGHHHHHGGGGGG", "wells LLLLGGGGGGGGHHHHHGGGGG")),
+                      ContainsSubstring("neighbour's band"));
+  }
+  SECTION("MN1 left whole under the L band") {
+    std::string whole = replaced(good, "fold MN1 2\n", "");
+    whole = replaced(whole, "finger MN1.0 N0 2 source\nfinger MN1.1 N0 4 drain\n", "finger MN1 N0 2 source\n");
+    CHECK_THROWS_WITH(draw_text(kShifter, whole), ContainsSubstring("NW.d1"));
+  }
+}
+
+TEST_CASE("a garbled solution is refused with its line", "[solution]") {
+  CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nfinger M1 N0 two source\n", "bad.sol"),
+                    ContainsSubstring("bad.sol:3"));
+  CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nroute A 1 2\n", "bad.sol"), ContainsSubstring("unknown statement"));
+  CHECK_THROWS_WITH(parse_solution("sites 4\n", "bad.sol"), ContainsSubstring("no 'cell'"));
+  CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nwells LLG\n", "bad.sol"), ContainsSubstring("3 columns"));
+  CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nm1 A 2 3 3\n", "bad.sol"), ContainsSubstring("one pitch"));
+  CHECK_THROWS(read_solution(source("tests/cases/no_such_case.sol")));
+}
+
+TEST_CASE("folding splits wide devices into equal fingers", "[fold]") {
+  Template tmpl = Template::build(kit_rules());
+  Subckt cell = parse_cdl(".SUBCKT WIDE A Y VSS\nMN1 Y A VSS VSS sg13_hv_nmos w=3u l=450n m=1\n.ENDS\n", "wide.cdl");
+  std::vector<Finger> fingers = fold(cell, tmpl);
+  REQUIRE(fingers.size() == 2);
+  CHECK(fingers[0].w == from_um(1.5));
+  CHECK(fingers[1].id == "MN1.1");
+
+  std::vector<Finger> asked = fold(cell, tmpl, {{"MN1", 3}});
+  CHECK(asked.size() == 3);
+  CHECK(asked[0].w == from_um(1.0));
+}
