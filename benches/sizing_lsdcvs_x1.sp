@@ -2,14 +2,14 @@ LSDCVS_X1 sizing bench
 
 * Run with benches/run_sizing.sh from the project root. It writes
 * build/spice/LSDCVS_X1.spice from the CDL and runs every corner in its own
-* folder, build/bench/sizing_lsdcvs_x1/CORNER, which holds the kit's .spiceinit
-* and a corner.spice with the .lib lines, .temp and the vdd and vddh
-* parameters. To run a corner by hand, cd into its folder, set PDK=ihp-sg13g2
-* and call ngspice -b on this deck. ngspice looks for an include beside this
-* deck first and then in the current folder.
+* folder, build/bench/sizing_lsdcvs_x1/CORNER, which holds the kit's .spiceinit,
+* the cell's netlist as cell.spice and a corner.spice with the .lib lines,
+* .temp and the vdd and vddh parameters. To run one corner alone, cd into its
+* folder, set PDK=ihp-sg13g2 and call ngspice -b on this deck. ngspice looks
+* for an include beside this deck first and then in the current folder.
 
 .include corner.spice
-.include ../build/spice/LSDCVS_X1.spice
+.include cell.spice
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}

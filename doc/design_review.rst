@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, for ordinary operation, for limits and mode changes, and against its budgets. A trial placement afterwards added DR11. Each finding below keeps its failing case, the fix made in the plan, and the test or run that shows the fix holds. A finding whose test is not built yet is open, with the issue or build order step that will build it. The build order is the one in the Ivlift architecture, section Build order.
+The plan's design review looked at ordinary operation, at limits and mode changes, and at the budgets, and a trial placement afterwards added DR11. Each finding below keeps its failing case, the fix made in the plan, and the test or run that shows the fix holds. A finding whose test is not built yet is open, with the issue or build order step that will build it. The build order is the one in the Ivlift architecture, section Build order.
 
 Issue 2 is "LSDCVS_X1 through layout and signoff" and issue 3 is "exact placement and routing in cellgen".
 

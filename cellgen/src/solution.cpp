@@ -17,6 +17,14 @@ struct LineReader {
     throw std::runtime_error(origin + ":" + std::to_string(number) + ": " + what + ": '" + text + "'");
   }
 
+  Row row(const std::string& word) const {
+    try {
+      return row_from_name(word);
+    } catch (const std::exception& error) {
+      fail(error.what());
+    }
+  }
+
   int integer(const std::string& word) const {
     size_t used = 0;
     int value = 0;
@@ -75,11 +83,7 @@ Solution parse_solution(const std::string& text, const std::string& origin) {
       want(5);
       PlacedFinger finger;
       finger.id = words[1];
-      try {
-        finger.row = row_from_name(words[2]);
-      } catch (const std::exception& error) {
-        reader.fail(error.what());
-      }
+      finger.row = reader.row(words[2]);
       finger.column = reader.integer(words[3]);
       if (words[4] == "drain") finger.drain_left = true;
       else if (words[4] == "source") finger.drain_left = false;
@@ -90,11 +94,7 @@ Solution parse_solution(const std::string& text, const std::string& origin) {
       want(4);
       PlacedTie tie;
       tie.net = words[1];
-      try {
-        tie.row = row_from_name(words[2]);
-      } catch (const std::exception& error) {
-        reader.fail(error.what());
-      }
+      tie.row = reader.row(words[2]);
       tie.column = reader.integer(words[3]);
       tie.line = reader.number;
       solution.ties.push_back(tie);
