@@ -115,5 +115,5 @@ Found while building
      - An H well narrower than 3.0 um gets no generated nBuLay in the kit's deck, so two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart as two nets, and signoff's abutment reports NW.b1. In a block both wells are on the strapped VDDH net and NW.b applies. wells_lh_min, whose H well is 2.5 um wide, shows it; LSDCVS_X1's 3.46 um well does not.
      - medium
      - None yet. The exact model of issue 3 must keep every H well at 3.0 um or wider, or keep H wells NW.b1 from the cell's top and bottom edges, so that every library cell passes abutment.
-     - Open, issue 3. The case is the abutment run of wells_lh_min in `make cases`, which fails and stands in signoff/pending as cases:abutment.
+     - Open, issue 3. The case is the abutment run of wells_lh_min in `make cases`, which fails and stands in signoff/pending as ivlift-cases:abutment.
 
