@@ -24,12 +24,12 @@ LIBS := $(CORNERS:%=build/lib/ivlift_%.lib)
 timed = start=$$SECONDS; status=0; ( $(2) ) || status=$$?; \
 	echo "== $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all check cellgen unit chartest cells lib cases lef-update lib-update sizing signoff pending
+.PHONY: all check cellgen unit chartest cells lib cases lef-update lib-update sizing benchtest reference signoff pending
 
 all: cellgen cells lib
 
 # The pending list is printed even when signoff fails, and the failure is kept.
-check: cellgen unit chartest cells lib cases sizing
+check: cellgen unit chartest cells lib cases sizing benchtest reference
 	@$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
@@ -82,6 +82,13 @@ lib-update: lib
 # BENCHES
 sizing:
 	@$(call timed,sizing,bash benches/run_sizing.sh)
+
+benchtest:
+	@$(call timed,benchtest,bash benches/tests/run_tests.sh)
+
+# The same bench on the kit's sg13g2_LevelUp, against the delays the plan states for it
+reference:
+	@$(call timed,reference,bash benches/levelup_reference.sh)
 
 # SIGNOFF
 signoff:

@@ -2,9 +2,12 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+# ngspice reads "l= m=1" without complaint and simulates a device of the wrong size
+PARAMETER = re.compile(r"[a-z]\w*=[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 class ConversionError(Exception):
@@ -65,8 +68,8 @@ def convert(text, origin):
             if len(fields) < 6 or fields[5] not in MOS_MODELS:
                 raise ConversionError(f"{where}: not a kit MOS device line: {line}")
             for parameter in fields[6:]:
-                if "=" not in parameter:
-                    raise ConversionError(f"{where}: parameter without a value: {parameter}")
+                if not PARAMETER.fullmatch(parameter):
+                    raise ConversionError(f"{where}: parameter is not NAME=NUMBER: {parameter}")
             out.append("X" + line)
             continue
 

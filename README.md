@@ -11,14 +11,14 @@ The project needs the SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk) and the `s
 | command | does |
 |---|---|
 | `make` | builds cellgen and generates every cell and view that exists (GDS, LEF, report, Liberty) |
-| `make check` | builds cellgen, runs the unit tests, generates the cells and views, checks the geometry cases and runs the sizing bench, runs `signoff run signoff/ivlift.toml` over everything and prints signoff/pending |
+| `make check` | builds cellgen, runs the unit tests, generates the cells and views, checks the geometry cases, runs the sizing bench with its tests and its kit reference, runs `signoff run signoff/ivlift.toml` over everything and prints signoff/pending |
 
 The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason. `make check` fails when any stage fails, and prints each stage's time.
 
 A few targets serve development:
 
 - `make signoff` and `make pending` run those two stages alone.
-- `make sizing` runs the sizing bench in benches/ at both corners.
+- `make sizing` runs the sizing bench in benches/ at both corners, `make benchtest` runs its tests, and `make reference` runs the same bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
 - `make cases` draws the geometry cases of tests/cases and runs signoff's drc, lvs and abutment on them (signoff/cases.toml).
 - `make lef-update` and `make lib-update` copy the built LEF and Liberty files into lef/ and lib/ after a change to a cell. These files are committed, and signoff compares them with the ones just built, so a change is committed together with its views. CI never runs these targets.
 

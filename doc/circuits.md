@@ -19,7 +19,25 @@ We use two device families. Any device whose nodes can reach 3.3 V is a thick-ox
 
 ## LSDCVS_X1
 
-The conventional DCVS shifter of the paper's Figure 2, with 8 devices. An LV inverter makes AN from A. Two HV NMOS pull-downs, one driven by A and one by AN, pull the two sides of a cross-coupled HV PMOS pair, which restores the high side to VDDH. An HV inverter on VDDH drives Y. The sizes are set by the sizing benches and kept in the schematic.
+The conventional DCVS shifter of the paper's Figure 2, with 8 devices. An LV inverter makes AN from A. Two HV NMOS pull-downs, one driven by A and one by AN, pull the two sides of a cross-coupled HV PMOS pair, which restores the high side to VDDH. An HV inverter on VDDH drives Y.
+
+The pull-downs are as wide as one thick-oxide finger allows against minimum cross-coupled PMOS, because the contention at N1 and N2 sets how low VDD may go. The output inverter is small, since it drives only 10 fF in the study.
+
+| device | kind | W (um) | L (um) |
+|---|---|---|---|
+| MNI, MPI | thin NMOS, PMOS | 0.3, 0.6 | 0.13 |
+| MN1, MN2 | thick NMOS | 2.29 | 0.45 |
+| MP1, MP2 | thick PMOS | 0.3 | 0.45 |
+| MNO, MPO | thick NMOS, PMOS | 0.6, 1.2 | 0.45 |
+
+`make sizing` runs benches/sizing_lsdcvs_x1.sp on the schematic with an ideal 50 ps input edge and 10 fF on Y. These are its delays, A at half VDD to Y at half VDDH.
+
+| corner | rising (ns) | falling (ns) |
+|---|---|---|
+| tt, 25 C, 1.2 V / 3.3 V | 0.290 | 0.486 |
+| ss, 125 C, 1.08 V / 3.0 V | 0.652 | 0.915 |
+
+The same bench gives 0.527 ns and 0.629 ns for the kit's sg13g2_LevelUp at tt and 27 C, against the 0.56 ns and 0.64 ns the plan states for that cell (`make reference`). The layout is 23 sites wide (11.04 um by 7.56 um, 83.46 um2), and signoff measures 90.48 um2 on its bounding box, within the 95.2 um2 row.
 
 ## LSDIO_X1 and LSDIO_X2
 
