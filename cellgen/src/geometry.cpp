@@ -90,6 +90,7 @@ struct Diffusion {
   std::set<int> contacts;  // tracks
   std::vector<Rect> activ;
   bool tie = false;
+  bool thick = false;
   int first = 0, last = 0;  // strip tracks
   int object = -1;
   int line = 0;
@@ -124,8 +125,8 @@ class Drawer {
 
   std::map<std::pair<int, int>, Diffusion> diffusions_;  // (row, column)
   std::map<std::pair<bool, int>, Gate> gates_;           // (upper, column)
-  std::vector<Rect> lv_activ_, hv_activ_, lv_gates_, lv_p_activ_, hv_p_activ_, n_ties_;
-  std::vector<std::pair<Row, Rect>> p_activ_by_row_;
+  std::vector<Rect> lv_activ_, hv_activ_, lv_gates_, lv_p_activ_, hv_p_activ_, n_ties_, vdd_ties_;
+  std::vector<std::pair<bool, Rect>> p_activ_thick_;  // every PMOS, with its oxide
   std::vector<Rect> hv_n_activ_, lv_n_activ_, oxide_;
   std::vector<bool> lv_p_upper_;
   std::vector<std::string> nets_of_object_;
@@ -139,6 +140,12 @@ class Drawer {
   Nm x(int column) const { return t_.column_x(column); }
   Nm y(int track) const { return t_.track_y(track); }
   Nm contact_reach() const { return t_.cont / 2 + t_.cont_in_activ; }
+  void add_contacts(Diffusion& diffusion, const Rect& activ) const {
+    for (int track = 0; track <= t_.tracks; ++track) {
+      if (y(track) - contact_reach() >= activ.y0 && y(track) + contact_reach() <= activ.y1)
+        diffusion.contacts.insert(track);
+    }
+  }
 
   void add(const std::string& layer, const Rect& box, const std::string& net = "") {
     out_.layout.shapes.push_back(Shape{layer, box, net});
@@ -248,7 +255,7 @@ void Drawer::place_fingers() {
     (finger.thick ? hv_activ_ : lv_activ_).push_back(activ);
     if (finger.pmos) {
       (finger.thick ? hv_p_activ_ : lv_p_activ_).push_back(activ);
-      p_activ_by_row_.push_back({place.row, activ});
+      p_activ_thick_.push_back({finger.thick, activ});
       if (!finger.thick) lv_p_upper_.push_back(upper);
     } else {
       (finger.thick ? hv_n_activ_ : lv_n_activ_).push_back(activ);
@@ -270,11 +277,9 @@ void Drawer::place_fingers() {
       diffusion.row = place.row;
       diffusion.column = column;
       diffusion.line = place.line;
+      diffusion.thick = finger.thick;
       diffusion.activ.push_back(Rect{x(column) - contact_reach(), activ.y0, x(column) + contact_reach(), activ.y1});
-      for (int track = 0; track <= t_.tracks; ++track) {
-        if (y(track) - contact_reach() >= activ.y0 && y(track) + contact_reach() <= activ.y1)
-          diffusion.contacts.insert(track);
-      }
+      add_contacts(diffusion, activ);
     }
 
     // gate column
@@ -340,12 +345,10 @@ void Drawer::place_ties() {
     diffusion.row = tie.row;
     diffusion.column = tie.column;
     diffusion.tie = true;
+    diffusion.thick = true;
     diffusion.line = tie.line;
     diffusion.activ.push_back(activ);
-    for (int track = 0; track <= t_.tracks; ++track) {
-      if (y(track) - contact_reach() >= activ.y0 && y(track) + contact_reach() <= activ.y1)
-        diffusion.contacts.insert(track);
-    }
+    add_contacts(diffusion, activ);
   }
 }
 
@@ -359,14 +362,7 @@ void Drawer::draw_diffusions() {
 
     // Metal1 strips span two tracks at least, for M1.d.
     if (diffusion.first == diffusion.last) {
-      bool gate_below = diffusion.tie ? true : t_.span(true, row_is_pmos(diffusion.row)).gate_below;
-      if (!diffusion.tie) {
-        bool thick = std::any_of(hv_activ_.begin(), hv_activ_.end(), [&](const Rect& r) {
-          return r.x0 <= x(diffusion.column) && x(diffusion.column) <= r.x1 && r.y0 <= y(diffusion.first) &&
-                 y(diffusion.first) <= r.y1;
-        });
-        gate_below = t_.span(thick, row_is_pmos(diffusion.row)).gate_below;
-      }
+      bool gate_below = t_.span(diffusion.thick, row_is_pmos(diffusion.row)).gate_below;
       bool grow_up = gate_below != upper;
       if (grow_up) ++diffusion.last;
       else --diffusion.first;
@@ -477,6 +473,7 @@ void Drawer::draw_wells() {
     Rect tie{lo, t_.row_height - half_tie, hi, t_.row_height + half_tie};
     add(kActiv, tie);
     n_ties_.push_back(tie);
+    vdd_ties_.push_back(tie);
     Nm half = t_.cont / 2;
     for (int column = 0; column < solution_.sites; ++column) {
       if (x(column) - contact_reach() >= lo && x(column) + contact_reach() <= hi)
@@ -517,10 +514,8 @@ void Drawer::draw_wells() {
     // a kit neighbour's band reaches nwell_overhang into the cell
     Nm to_edge = min(well.x0, width_ - well.x1) - t_.nwell_overhang;
     if (to_edge < t_.nwell_space_other) fail(solution_, 0, "H well closer than NW.b1 to a neighbour's band");
-    for (const Rect& activ : hv_activ_) {
-      bool pmos = std::any_of(hv_p_activ_.begin(), hv_p_activ_.end(),
-                              [&](const Rect& p) { return p.x0 == activ.x0 && p.y0 == activ.y0; });
-      if (!pmos && gap(activ, well) < t_.nwell_hv_n) fail(solution_, 0, "thick NMOS diffusion too close to an H well (NW.d1)");
+    for (const Rect& activ : hv_n_activ_) {
+      if (overlaps(activ, well) || gap(activ, well) < t_.nwell_hv_n) fail(solution_, 0, "thick NMOS diffusion too close to an H well (NW.d1)");
     }
     add(kNwell, well, "VDDH");
     note << "H well from " << well.x0.um() << " to " << well.x1.um() << " um; ";
@@ -528,9 +523,7 @@ void Drawer::draw_wells() {
 
   // pSD over every PMOS row, merged where closer than pSD.b
   std::vector<Rect> implants;
-  for (auto& [row, activ] : p_activ_by_row_) {
-    bool thick = std::any_of(hv_p_activ_.begin(), hv_p_activ_.end(),
-                             [&](const Rect& p) { return p.x0 == activ.x0 && p.y0 == activ.y0; });
+  for (auto& [thick, activ] : p_activ_thick_) {
     Nm gate = thick ? t_.psd_gate_hv : t_.psd_gate_lv;
     implants.push_back(Rect{activ.x0 - t_.psd_activ, activ.y0 - gate, activ.x1 + t_.psd_activ, activ.y1 + gate});
   }
@@ -555,9 +548,8 @@ void Drawer::draw_wells() {
       if (overlaps(activ, oxide) || gap(activ, oxide) < t_.tgo_space_activ)
         fail(solution_, 0, "thin-oxide diffusion too close to ThickGateOx (TGO.b)");
     }
-    for (const Rect& tie : n_ties_) {
-      bool thick_tie = std::any_of(hv_ties_.begin(), hv_ties_.end(), [&](const Rect& h) { return h.x0 == tie.x0 && h.y0 == tie.y0; });
-      if (!thick_tie && (overlaps(tie, oxide) || gap(tie, oxide) < t_.tgo_space_activ))
+    for (const Rect& tie : vdd_ties_) {
+      if (overlaps(tie, oxide) || gap(tie, oxide) < t_.tgo_space_activ)
         fail(solution_, 0, "VDD tie too close to ThickGateOx (TGO.b)");
     }
     for (const Rect& gate : lv_gates_) {
@@ -642,13 +634,8 @@ void Drawer::draw_routes() {
 }
 
 void Drawer::check_connections() {
-  // M1.d: every Metal1 island holds a wire or a strip, never a lone pad
-  std::map<int, bool> island_has_wire;
-  for (auto& [object, wire] : m1_object_is_wire_) {
-    int root = links_.find(object);
-    island_has_wire[root] = island_has_wire[root] || wire;
-  }
-  // Islands are judged on Metal1 alone, so rebuild them without vias.
+  // M1.d: every Metal1 island holds a wire or a strip, never a lone pad.
+  // Islands are judged on Metal1 alone, so they are rebuilt without vias.
   UnionFind metal1_only;
   metal1_only.parent.resize(links_.parent.size());
   std::iota(metal1_only.parent.begin(), metal1_only.parent.end(), 0);
