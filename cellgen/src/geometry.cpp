@@ -110,16 +110,19 @@ struct Gate {
 
 class Drawer {
  public:
-  Drawer(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution, const Template& tmpl)
-      : cell_(cell), fingers_(fingers), solution_(solution), t_(tmpl) {}
+  Drawer(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution, const Template& tmpl,
+         bool partial = false)
+      : cell_(cell), fingers_(fingers), solution_(solution), t_(tmpl), partial_(partial) {}
 
   Drawing run();
+  void run_placement();
 
  private:
   const Subckt& cell_;
   const std::vector<Finger>& fingers_;
   const Solution& solution_;
   const Template& t_;
+  bool partial_ = false;
   Drawing out_;
   Nm width_;
 
@@ -179,6 +182,13 @@ class Drawer {
   void check_connections();
   void draw_pins();
 };
+
+int first_tie_track(const Template& t) {
+  Nm reach = t.cont / 2 + t.cont_in_activ;
+  int first = 1;
+  while (first < t.tracks / 2 && t.track_y(first) - reach < t.hv_p.lo) ++first;
+  return first;
+}
 
 Rect finger_span(const Template& t, const RowSpan& span, Nm w, bool upper, Nm reach, const Solution& solution,
                  int line) {
@@ -314,7 +324,19 @@ void Drawer::place_fingers() {
   }
 
   for (const Finger& finger : fingers_) {
-    if (!placed.count(finger.id)) fail(solution_, 0, "finger " + finger.id + " is not placed");
+    if (!partial_ && !placed.count(finger.id)) fail(solution_, 0, "finger " + finger.id + " is not placed");
+  }
+
+  // In one row, neighbours share a diffusion column or leave a free column
+  // between them; one column apart their diffusions break Act.b.
+  for (const PlacedFinger& a : solution_.fingers) {
+    for (const PlacedFinger& b : solution_.fingers) {
+      if (&a == &b || a.row != b.row || b.column < a.column) continue;
+      int apart = b.column - a.column;
+      if (apart < 2 || apart == 3)
+        fail(solution_, b.line, "fingers " + a.id + " and " + b.id + " overlap or break Act.b in row " +
+                                    row_name(a.row));
+    }
   }
 }
 
@@ -328,8 +350,7 @@ void Drawer::place_ties() {
 
     // two contacts on the tracks nearest the gate side
     const RowSpan& span = t_.hv_p;
-    int first = 1;
-    while (first < t_.tracks / 2 && y(first) - contact_reach() < span.lo) ++first;
+    int first = first_tie_track(t_);
     Nm lo = y(first) - contact_reach(), hi = y(first + 1) + contact_reach();
     if (hi > span.hi) fail(solution_, tie.line, "the well tie does not fit its row");
     Rect activ{x(tie.column) - contact_reach(), lo, x(tie.column) + contact_reach(), hi};
@@ -341,6 +362,10 @@ void Drawer::place_ties() {
 
     Diffusion& diffusion = diffusions_[{static_cast<int>(tie.row), tie.column}];
     if (!diffusion.net.empty()) fail(solution_, tie.line, "the well tie lands on a finger's diffusion");
+    for (const PlacedFinger& finger : solution_.fingers) {
+      if (finger.row == tie.row && tie.column >= finger.column - 1 && tie.column <= finger.column + 3)
+        fail(solution_, tie.line, "the well tie overlaps finger " + finger.id + " or breaks Act.b");
+    }
     diffusion.net = tie.net;
     diffusion.row = tie.row;
     diffusion.column = tie.column;
@@ -507,7 +532,12 @@ void Drawer::draw_wells() {
   h_wells = merge_close(h_wells, t_.nwell_space_same);
   for (const Rect& well : h_wells) {
     bool has_tie = std::any_of(hv_ties_.begin(), hv_ties_.end(), [&](const Rect& tie) { return overlaps(tie, well); });
-    if (!has_tie) fail(solution_, 0, "an H well has no VDDH tie");
+    if (!has_tie && !partial_) fail(solution_, 0, "an H well has no VDDH tie");
+    // The kit's deck generates nBuLay only under wider wells. Without it, stacked
+    // cells show their H wells as two nets across the shared VSS rail (NW.b1).
+    if (well.width() < t_.h_nwell_min_width && !partial_)
+      fail(solution_, 0, "H well " + std::to_string(well.width().um()) + " um wide, below the " +
+                             std::to_string(t_.h_nwell_min_width.um()) + " um that gets nBuLay (NW.NBL, NBL.a)");
     for (const Rect& other : l_wells) {
       if (gap(well, other) < t_.nwell_space_other) fail(solution_, 0, "H and L wells closer than NW.b1");
     }
@@ -516,6 +546,9 @@ void Drawer::draw_wells() {
     if (to_edge < t_.nwell_space_other) fail(solution_, 0, "H well closer than NW.b1 to a neighbour's band");
     for (const Rect& activ : hv_n_activ_) {
       if (overlaps(activ, well) || gap(activ, well) < t_.nwell_hv_n) fail(solution_, 0, "thick NMOS diffusion too close to an H well (NW.d1)");
+    }
+    for (const Rect& activ : lv_n_activ_) {
+      if (overlaps(activ, well) || gap(activ, well) < t_.nwell_lv_n) fail(solution_, 0, "thin NMOS diffusion too close to an H well (NW.d)");
     }
     add(kNwell, well, "VDDH");
     note << "H well from " << well.x0.um() << " to " << well.x1.um() << " um; ";
@@ -749,7 +782,7 @@ void Drawer::draw_pins() {
   }
 }
 
-Drawing Drawer::run() {
+void Drawer::run_placement() {
   if (solution_.cell != cell_.name)
     fail(solution_, 0, "solution is for " + solution_.cell + ", the schematic is " + cell_.name);
   width_ = t_.site * solution_.sites;
@@ -763,6 +796,10 @@ Drawing Drawer::run() {
   draw_diffusions();
   draw_gates();
   draw_wells();
+}
+
+Drawing Drawer::run() {
+  run_placement();
   draw_routes();
   check_connections();
   draw_pins();
@@ -775,6 +812,45 @@ Drawing Drawer::run() {
 Drawing draw(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution, const Template& tmpl) {
   Drawer drawer(cell, fingers, solution, tmpl);
   return drawer.run();
+}
+
+void check_placement(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution,
+                     const Template& tmpl, bool partial) {
+  Drawer drawer(cell, fingers, solution, tmpl, partial);
+  drawer.run_placement();
+}
+
+Strip finger_strip(const Template& tmpl, const Finger& finger, Row row) {
+  Solution origin;
+  origin.origin = "strip";
+  Nm reach = tmpl.cont / 2 + tmpl.cont_in_activ;
+  const RowSpan& span = tmpl.span(finger.thick, finger.pmos);
+  bool upper = row_is_upper(row);
+  Rect activ = finger_span(tmpl, span, finger.w, upper, reach, origin, 0);
+  Strip strip{-1, -1};
+  for (int track = 0; track <= tmpl.tracks; ++track) {
+    if (tmpl.track_y(track) - reach >= activ.y0 && tmpl.track_y(track) + reach <= activ.y1) {
+      if (strip.first < 0) strip.first = track;
+      strip.last = track;
+    }
+  }
+  if (strip.first == strip.last) {
+    bool grow_up = span.gate_below != upper;
+    if (grow_up) ++strip.last;
+    else --strip.first;
+  }
+  return strip;
+}
+
+Strip tie_strip(const Template& tmpl, Row row) {
+  int first = first_tie_track(tmpl);
+  if (row_is_upper(row)) return Strip{tmpl.mirror_track(first + 1), tmpl.mirror_track(first)};
+  return Strip{first, first + 1};
+}
+
+int gate_track(const Template& tmpl, const Finger& finger, Row row) {
+  int track = tmpl.span(finger.thick, finger.pmos).gate_track;
+  return row_is_upper(row) ? tmpl.mirror_track(track) : track;
 }
 
 }  // namespace cellgen

@@ -4,6 +4,8 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <map>
+#include <memory>
 
 #include <CLI/CLI.hpp>
 
@@ -11,6 +13,9 @@
 #include "cellgen/gds.h"
 #include "cellgen/geometry.h"
 #include "cellgen/lef.h"
+#include "cellgen/model.h"
+
+#include <z3.h>
 #include "cellgen/netlist.h"
 #include "cellgen/rules.h"
 #include "cellgen/solution.h"
@@ -23,9 +28,31 @@ void make_parent(const std::string& path) {
   if (!parent.empty()) std::filesystem::create_directories(parent);
 }
 
+void write_search(std::ostream& out, const cellgen::SolveResult& search, const cellgen::SolveOptions& options) {
+  out << "\nSEARCH\n";
+  unsigned major = 0, minor = 0, build = 0, revision = 0;
+  Z3_get_version(&major, &minor, &build, &revision);
+  out << "  z3 " << major << "." << minor << "." << build << ", QF_FD SAT solver, one thread, seed " << options.seed << ", step limit "
+      << options.step_limit << " per check\n";
+  out << "  lower bound " << search.lower_bound << " sites\n";
+  out << "  sites  model      answer  runs  cores  cuts  refused  steps         seconds  peak_MB\n";
+  for (const cellgen::Check& check : search.checks) {
+    out << "  " << std::left << std::setw(6) << check.sites << " " << std::setw(10) << check.model << " "
+        << std::setw(7) << check.answer << " " << std::right << std::setw(4) << check.runs << "  " << std::setw(5)
+        << check.cores << "  " << std::setw(4) << check.cuts << "  " << std::setw(7) << check.refused << "  " << std::setw(12) << check.steps << "  "
+        << std::setw(7) << std::setprecision(2) << check.seconds << "  " << std::setw(7) << std::setprecision(1)
+        << check.memory_mb << "\n";
+  }
+  out << "  wiring " << search.wires_before << " edges and vias as found, " << search.wires << " after "
+      << search.tidy_checks << " tidying checks (" << std::setprecision(2) << search.tidy_seconds
+      << " s); the tidying is a search, not a proof\n";
+  out << std::setprecision(3);
+}
+
 void write_report(const std::string& path, const cellgen::Subckt& cell, const cellgen::Solution& solution,
                   const cellgen::Template& tmpl, const cellgen::RuleTable& rules,
-                  const std::vector<cellgen::Finger>& fingers, const cellgen::Drawing& drawing) {
+                  const std::vector<cellgen::Finger>& fingers, const cellgen::Drawing& drawing,
+                  const cellgen::SolveResult* search, const cellgen::SolveOptions& options) {
   make_parent(path);
   std::ofstream out(path);
   if (!out) throw std::runtime_error("cannot write report " + path);
@@ -37,7 +64,10 @@ void write_report(const std::string& path, const cellgen::Subckt& cell, const ce
   out << "sites " << solution.sites << "\n";
   out << "width_um " << width << "\n";
   out << "height_um " << height << "\n";
-  out << "area_um2 " << width * height << "\n\n";
+  out << "area_um2 " << width * height << "\n";
+  out << "proof " << (search ? "proven" : "none, the solution was written directly") << "\n";
+  if (search) write_search(out, *search, options);
+  out << "\n";
 
   out << "FINGERS\n";
   for (const cellgen::Finger& finger : fingers) {
@@ -88,11 +118,21 @@ void write_report(const std::string& path, const cellgen::Subckt& cell, const ce
 }  // namespace
 
 int main(int argc, char** argv) {
-  CLI::App app{"cellgen: draws an Ivlift cell from its schematic and a solution"};
-  std::string cdl, solution_path, gds_path, lef_path, report_path;
+  CLI::App app{"cellgen: places, routes and draws an Ivlift cell from its schematic"};
+  std::string cdl, solution_path, solution_out, gds_path, lef_path, report_path;
+  std::vector<std::string> folds;
+  cellgen::SolveOptions options;
   std::string pdk_root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
   app.add_option("--cdl", cdl, "schematic")->required();
-  app.add_option("--solution", solution_path, "placement and routing")->required();
+  app.add_option("--solution", solution_path, "draw this placement and routing instead of solving");
+  app.add_option("--solution-out", solution_out, "write the solver's placement and routing here");
+  app.add_option("--fold", folds, "DEVICE=N: fold a device into at least N fingers");
+  app.add_option("--steps", options.step_limit, "z3 step limit (rlimit) for each check");
+  app.add_option("--seed", options.seed, "z3 random seed");
+  app.add_option("--max-sites", options.max_sites, "widest cell tried");
+  app.add_option("--max-placements", options.max_placements, "placements tried in the full model at one width");
+  std::string fixed_path;
+  app.add_option("--fix", fixed_path, "hold the placement of this solution while solving");
   app.add_option("--gds", gds_path, "layout to write")->required();
   app.add_option("--lef", lef_path, "abstract to write")->required();
   app.add_option("--report", report_path, "report to write")->required();
@@ -104,15 +144,53 @@ int main(int argc, char** argv) {
     cellgen::RuleTable rules = cellgen::RuleTable::load(cellgen::KitFiles::under(pdk_root));
     cellgen::Template tmpl = cellgen::Template::build(rules);
     cellgen::Subckt cell = cellgen::read_cdl(cdl);
-    cellgen::Solution solution = cellgen::read_solution(solution_path);
-    std::vector<cellgen::Finger> fingers = cellgen::fold(cell, tmpl, solution.folds);
+    std::map<std::string, int> asked;
+    for (const std::string& fold : folds) {
+      size_t equals = fold.find('=');
+      size_t used = 0;
+      int count = 0;
+      try {
+        count = std::stoi(fold.substr(equals == std::string::npos ? fold.size() : equals + 1), &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (equals == std::string::npos || equals == 0 || used == 0 || equals + 1 + used != fold.size() || count < 1)
+        throw std::runtime_error("--fold takes DEVICE=N with N a whole number of 1 or more, not '" + fold + "'");
+      asked[fold.substr(0, equals)] = count;
+    }
+
+    cellgen::Solution solution;
+    std::unique_ptr<cellgen::SolveResult> search;
+    if (!solution_path.empty()) {
+      if (!folds.empty()) throw std::runtime_error("--fold goes with solving; a written solution folds by itself");
+      solution = cellgen::read_solution(solution_path);
+      asked = solution.folds;
+    }
+    std::vector<cellgen::Finger> fingers = cellgen::fold(cell, tmpl, asked);
+    cellgen::Solution fixed;
+    if (!fixed_path.empty()) {
+      fixed = cellgen::read_solution(fixed_path);
+      options.fixed = &fixed;
+    }
+    if (solution_path.empty()) {
+      search = std::make_unique<cellgen::SolveResult>(cellgen::solve(cell, fingers, tmpl, options));
+      solution = search->solution;
+      solution.folds = asked;
+      solution.origin = "solver";
+      if (!solution_out.empty()) {
+        make_parent(solution_out);
+        std::ofstream out(solution_out);
+        out << cellgen::solution_text(solution, "# Written by cellgen's solver from " + cdl + "; proven least width.\n");
+        if (!out) throw std::runtime_error("cannot write " + solution_out);
+      }
+    }
     cellgen::Drawing drawing = cellgen::draw(cell, fingers, solution, tmpl);
 
     make_parent(gds_path);
     cellgen::write_gds(drawing.layout, rules, gds_path);
     make_parent(lef_path);
     cellgen::write_lef(drawing.macro, lef_path);
-    write_report(report_path, cell, solution, tmpl, rules, fingers, drawing);
+    write_report(report_path, cell, solution, tmpl, rules, fingers, drawing, search.get(), options);
   } catch (const std::exception& error) {
     std::cerr << "cellgen: " << error.what() << "\n";
     return 1;

@@ -172,6 +172,9 @@ Template Template::build(const RuleTable& rules) {
   t.tgo_lo = hv_lo - t.tgo_gate;
   require(t.tgo_lo - tie_top >= t.tgo_space_activ, "ThickGateOx reaches the substrate tie (TGO.b)");
   t.h_nwell_lo = hv_lo - t.nwell_hv_p;
+
+  // The deck makes nBuLay from NWell shrunk by NW.NBL + NBL.a / 2 and grown by NBL.a / 2.
+  t.h_nwell_min_width = (rules.um("NW.NBL") + rules.um("NBL.a") / 2) * 2;
   require(t.h_nwell_lo - tie_top >= rules.um("NW.f"), "H NWell reaches the substrate tie (NW.f)");
   require(hv_lo - t.psd_gate_hv - psd_top >= t.psd_space || hv_lo - t.psd_gate_hv <= psd_top,
           "PMOS pSD and tie pSD too close (pSD.b)");

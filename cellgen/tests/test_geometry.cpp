@@ -82,6 +82,12 @@ TEST_CASE("facing L and H devices: the derived minimum draws, one column closer 
                     ContainsSubstring("NW.b1"));
 }
 
+TEST_CASE("an H well too narrow for nBuLay is refused", "[geometry]") {
+  Template tmpl = Template::build(kit_rules());
+  CHECK(tmpl.h_nwell_min_width == from_um(3.0));
+  CHECK_THROWS_WITH(draw_text(kWells, slurp(source("tests/cases/wells_h_narrow.sol"))), ContainsSubstring("nBuLay"));
+}
+
 TEST_CASE("solutions that break the template are refused", "[geometry]") {
   std::string good = slurp(source("tests/cases/LSDCVS_X1.sol"));
 

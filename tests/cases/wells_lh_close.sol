@@ -6,7 +6,7 @@ pins A B X Y
 
 finger MPL P0 1 source
 finger MPH P0 9 source
-tie VDDH P1 9
+tie VDDH P1 13
 
 m1 A 4 1 2
 m1 B 2 9 10
@@ -14,3 +14,4 @@ m1 B 2 9 10
 m2 VDDH 9 2 16
 via VDDH 9 3
 via VDDH 9 14
+m1 VDDH 14 9 13

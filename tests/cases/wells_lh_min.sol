@@ -7,7 +7,7 @@ pins A B X Y
 
 finger MPL P0 1 source
 finger MPH P0 10 source
-tie VDDH P1 10
+tie VDDH P1 14
 
 m1 A 4 1 2
 m1 B 2 10 11
@@ -15,3 +15,4 @@ m1 B 2 10 11
 m2 VDDH 10 2 16
 via VDDH 10 3
 via VDDH 10 14
+m1 VDDH 14 10 14

@@ -24,4 +24,20 @@ struct Drawing {
 Drawing draw(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution,
              const Template& tmpl);
 
+// Runs the placement half of draw(): fingers, ties, diffusion strips, gates,
+// wells, implants and oxide, with no routing. A partial placement leaves out
+// the checks that need every finger: fingers not placed, an H well without a
+// tie and an H well narrower than nBuLay generation needs.
+void check_placement(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution,
+                     const Template& tmpl, bool partial = false);
+
+// Metal1 tracks that one finger's diffusion strip covers in a row, as draw()
+// lays them: every contact track, grown to two tracks where only one fits.
+struct Strip {
+  int first = 0, last = 0;
+};
+Strip finger_strip(const Template& tmpl, const Finger& finger, Row row);
+int gate_track(const Template& tmpl, const Finger& finger, Row row);
+Strip tie_strip(const Template& tmpl, Row row);
+
 }  // namespace cellgen

@@ -75,6 +75,7 @@ class Template {
   Nm nwell_space_other;   // NW.b1
   Nm nwell_space_same;    // NW.b
   Nm h_nwell_lo;          // H column NWell lower edge
+  Nm h_nwell_min_width;   // narrower wells get no generated nBuLay
   Nm tie_height;          // rail ties
   Nm psd_tie;             // pSD enclosure of the substrate tie
   Nm psd_activ;           // pSD.c

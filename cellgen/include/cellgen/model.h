@@ -1,0 +1,59 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "cellgen/fold.h"
+#include "cellgen/netlist.h"
+#include "cellgen/solution.h"
+#include "cellgen/template.h"
+
+namespace cellgen {
+
+struct SolveOptions {
+  uint64_t step_limit = 40000000;  // z3 resource units (rlimit) for one check
+  unsigned seed = 1;
+  int max_sites = 48;
+  int max_refused = 200;  // solutions the drawing stage may refuse at one width
+  int max_placements = 2000;  // placements tried in the full model at one width
+  int max_cuts = 5000;        // connectivity cuts added at one width
+  int tidy_checks = 12;    // checks that shorten the wiring once the width is proven
+  const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
+};
+
+// The checks of one model at one width, as the report lists them.
+struct Check {
+  int sites = 0;
+  std::string model;   // "placement" or "full"
+  std::string answer;  // of the last run: "sat", "unsat" or "unknown"
+  uint64_t steps = 0;  // z3 rlimit count, summed over the runs
+  double seconds = 0.0;
+  double memory_mb = 0.0;  // z3's peak so far
+  int refused = 0;         // solutions the drawing stage refused
+  int runs = 0;            // satisfiability checks
+  int cores = 0;           // placements cut by an unsat core of the full model
+  int cuts = 0;            // rounds of connectivity cuts
+};
+
+struct SolveResult {
+  Solution solution;
+  int lower_bound = 0;
+  std::vector<Check> checks;
+  int wires_before = 0;  // Metal1 and Metal2 edges and vias, as first found
+  int wires = 0;         // after tidying
+  int tidy_checks = 0;
+  double tidy_seconds = 0.0;
+};
+
+// Finds the least width in sites for the fingers and proves it: every
+// smaller width is unsatisfiable in the full model or in its placement-only
+// relaxation. An unknown answer, a step limit reached or a width past
+// max_sites throws std::runtime_error, and no solution is returned.
+SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
+                  const SolveOptions& options);
+
+// Writes a solution in the format read_solution() reads.
+std::string solution_text(const Solution& solution, const std::string& header);
+
+}  // namespace cellgen
