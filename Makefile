@@ -24,12 +24,12 @@ LIBS := $(CORNERS:%=build/lib/ivlift_%.lib)
 timed = start=$$SECONDS; status=0; ( $(2) ) || status=$$?; \
 	echo "== $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all check cellgen unit chartest cells lib cases lef-update lib-update sizing benchtest reference signoff pending
+.PHONY: all check cellgen unit chartest brutetest widths cells lib cases lef-update lib-update sizing benchtest reference signoff pending
 
 all: cellgen cells lib
 
 # The pending list is printed even when signoff fails, and the failure is kept.
-check: cellgen unit chartest cells lib cases sizing benchtest reference
+check: cellgen unit chartest brutetest widths cells lib cases sizing benchtest reference
 	@$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
@@ -44,10 +44,19 @@ unit: cellgen
 chartest:
 	@$(call timed,chartest,PYTHONPATH=char $(PYTHON) -m unittest discover -s char/tests -v)
 
+# WIDTHS
+# cellgen's proven width against cellbrute's on every cell of 8 devices or fewer
+brutetest:
+	@$(call timed,brutetest,$(PYTHON) -m unittest discover -s cellbrute/tests -v)
+
+widths: cellgen
+	@$(call timed,widths,bash cellbrute/compare_all.sh)
+
 # CELLS
 cells: cellgen
 	@$(call timed,cells,$(MAKE) --no-print-directory $(GDS))
 
+# LSDCVS_X1 is still drawn from its written solution (signoff/pending)
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl tests/cases/%.sol $(CELLGEN)
 	mkdir -p build/gds build/lef build/report
 	$(CELLGEN) --cdl cells/$*.cdl --solution tests/cases/$*.sol \

@@ -3,7 +3,7 @@ Design review
 
 The plan's design review looked at ordinary operation, at limits and mode changes, and at the budgets, and a trial placement afterwards added DR11. Each finding below keeps its failing case, the fix made in the plan, and the test or run that shows the fix holds. A finding whose test is not built yet is open, with the issue or build order step that will build it. The build order is the one in the Ivlift architecture, section Build order.
 
-Issue 2 is "LSDCVS_X1 through layout and signoff" and issue 3 is "exact placement and routing in cellgen".
+Issue 2 is "LSDCVS_X1 through layout and signoff" and issue 3 is "exact placement and routing in cellgen, with proof and brute force".
 
 First review
 ------------
@@ -26,7 +26,7 @@ First review
      - An HV PMOS diffusion placed by NW.b1 alone ends up with its NWell 1.63 um from the kit neighbour's NWell, below NW.b1 (1.8 um). Facing LV and HV PMOS diffusions need 2.73 um, not four columns.
      - medium
      - Every separation is derived diffusion to diffusion from NW.c, NW.c1, NW.b1 and the neighbour's 0.24 um NWell overhang. Whether DigiBnd may be drawn is read from the layout rules and stated in the report.
-     - Issue 2. cellgen derives the separations from the rule table and refuses a solution that breaks one. LSDCVS_X1 passes signoff's abutment against the kit's neighbours. tests/cases/wells_lh_min.sol faces a thin and a thick PMOS at the least column distance that 2.73 um allows and passes signoff's drc and lvs (`make cases`), and the unit test draws it and refuses wells_lh_close.sol, the same cell one column closer.
+     - Issue 2. cellgen derives the separations from the rule table and refuses a solution that breaks one. LSDCVS_X1 passes signoff's abutment against the kit's neighbours. tests/cases/wells_lh_min.sol faces a thin and a thick PMOS at the least column distance that 2.73 um allows and passes signoff's drc and lvs (`make cases`), and the unit test draws it and refuses wells_lh_close.sol, the same cell one column closer. Issue 3: the solver takes its pair rules from the same checks, and `make widths` solves wells_lh_min, where the L to H distance binds, with both cellgen and cellbrute (21 sites each since diffusions keep off the edge columns).
    * - DR3
      - The wells alone cost 17 columns (61.7 um2), so LSDIO_X1 and a sized LSSLP_X1 cannot meet a 95.2 um2 row.
      - high
@@ -36,7 +36,7 @@ First review
      - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
      - high
      - Boolean routing model solved with a SAT tactic, a step limit on every check, and the placement-only relaxation tried first below the accepted width. The spacing fault rebuilds only LSDCVS_X1.
-     - Open, issue 3: cellgen's report gives steps, time and peak memory per cell, and a test shows that a too-small step limit fails the run.
+     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. Still open: LSDCVS_X1's routing check at 23 sites is undecided within the limit (signoff/pending), and the step limit has not been set from a stated time on a 2-core machine.
    * - DR5
      - The flow buffers ports by default, which puts 1.2 V kit buffers on 3.3 V nets. Thin gates see 3.3 V and SLEEP_N at 1.2 V leaves the header half on.
      - high
@@ -66,7 +66,7 @@ First review
      - A 0.16 um wire on the Metal1 track next to a 0.44 um rail is 0.12 um from it, breaking M1.b and M1.e.
      - low
      - The Metal1 tracks beside each rail are blocked, and the block sets its own tracks (0.48 um in x, 0.42 um in y).
-     - Issue 2. The template blocks tracks 1, 8, 10 and 17 by M1.e against the rail width, a unit test checks them and refuses a wire on track 1, and LSDCVS_X1 passes signoff's drc. The routed block's drc is open, build order step 7.
+     - Issue 2. The template blocks tracks 1, 8, 10 and 17 by M1.e against the rail width, a unit test checks them and refuses a wire on track 1, and LSDCVS_X1 passes signoff's drc. Issue 3: the solver routes only on the free tracks. No tests/cases/ cell where the blocked tracks set the width is built yet. The routed block's drc is open, build order step 7.
    * - DR11
      - A double-height cell on the kit's CoreSite was placed on an odd row, its VSS rail on a VDD rail, and check_placement reported nothing.
      - high
@@ -112,8 +112,27 @@ Found while building
      - Fix or reason for none
      - Test or run
    * - B1
-     - An H well narrower than 3.0 um gets no generated nBuLay in the kit's deck, so two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart as two nets, and signoff's abutment reports NW.b1. In a block both wells are on the strapped VDDH net and NW.b applies. wells_lh_min, whose H well is 2.5 um wide, shows it; LSDCVS_X1's 3.46 um well does not.
+     - Two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart, and signoff's abutment reports NW.b1 (and, for a well wide enough for nBuLay, NBL.c and NBL.d) between them as two nets. In a block both wells are on the strapped VDDH net. wells_lh_min shows it with a 2.5 um well and again with a 3.46 um well, while LSDCVS_X1's 3.46 um well of the same height passes.
      - medium
-     - None yet. The exact model of issue 3 must keep every H well at 3.0 um or wider, or keep H wells NW.b1 from the cell's top and bottom edges, so that every library cell passes abutment.
-     - Open, issue 3. The case is the abutment run of wells_lh_min in `make cases`, which fails and stands in signoff/pending as ivlift-cases:abutment.
-
+     - Issue 3 keeps every H well at least 3.0 um wide, the width below which the kit's deck generates no nBuLay (NW.NBL plus NBL.a), in the drawing stage and in the solver, and moved wells_lh_min's tie so that its well is 3.46 um wide. That did not clear the case, and why LSDCVS_X1 passes and wells_lh_min does not is not found.
+     - Open. The unit test "an H well too narrow for nBuLay is refused" draws tests/cases/wells_h_narrow.sol. The abutment run of wells_lh_min in `make cases` still fails and stands in signoff/pending as ivlift-cases:abutment.
+   * - B2
+     - The drawing stage accepted two fingers of one row that overlap or lie one column apart (Act.b), a well tie beside a finger in its row, a thin NMOS near an H well (NW.d), and a diffusion in the first or last column. The solver takes its pair rules from the drawing stage, so it placed such cells. A solver-built LSDCVS_X1 with a diffusion in its last column failed signoff's abutment on Act.b against its own mirror image.
+     - high
+     - The drawing stage refuses all four, keeping every diffusion Act.b / 2 from the left and right cell edges.
+     - Issue 3. The solver's pair probes and cellbrute's pruning go through these checks. No unit test plants each of them yet.
+   * - B3
+     - The placement checks accept a gate contact on track 4 with other nets' gate contacts on both sides, which no Metal1 wire can reach (found by cellbrute on a thin cross-coupled cell: MNI N0 0 drain, MN2 N0 2 source, MP1 P0 1 drain, MPO P0 3 source at 6 sites). It breaks no drawn rule, and routing refuses it, but both tools spend time on such placements.
+     - low
+     - None yet. A placement rule would help both tools.
+     - Open, issue 3.
+   * - B4
+     - With two gates on one contact the path between them has no edge, so the rule "no wire off the paths" forbade the Metal1 stub that M1.d asks for, and the solver called brute_share one site wider than cellbrute.
+     - medium
+     - A Metal1 edge at a gate contact of its own net may lie off the paths.
+     - Issue 3. The unit test "two gates on one contact keep their Metal1 stub" and `make widths` on brute_share (3 sites in both tools).
+   * - B5
+     - The SAT solver's time on a routing check depends strongly on the seed. brute_hvstack's check at 21 sites was undecided after 400,000,000 steps with seed 1 and took about 8,000,000 with seeds 2, 3 and 4. LSDCVS_X1's check at 23 sites was undecided after 200,000,000 steps with seeds 2, 3 and 5 and took 76,727,161 with seed 4, and after the cell-edge rule of B2 it is undecided with seed 4 too. Two other routing encodings were tried in this issue and dropped: connectivity cuts added after each answer, which had not converged after 5,000 rounds on LSDCVS_X1, and a parent tree with bit-vector depths, which left even brute_hwell undecided.
+     - high
+     - None yet. The seed is fixed at 4, chosen by the trials above and stated in every report. A faster routing encoding is needed, or placements that routing refuses must be cut with smaller cores.
+     - Open, issue 3. ivlift-cellgen:LSDCVS_X1/solver in signoff/pending.

@@ -261,6 +261,9 @@ void Drawer::place_fingers() {
     const RowSpan& span = t_.span(finger.thick, finger.pmos);
     Rect span_y = finger_span(t_, span, finger.w, upper, contact_reach(), solution_, place.line);
     Rect activ{x(place.column) - contact_reach(), span_y.y0, x(place.column + 2) + contact_reach(), span_y.y1};
+    // a copy abutted on either side must still be Act.b away
+    if (activ.x0 < t_.activ_space / 2 || width_ - activ.x1 < t_.activ_space / 2)
+      fail(solution_, place.line, "finger " + place.id + " lies within Act.b / 2 of the cell edge");
     add(kActiv, activ);
     (finger.thick ? hv_activ_ : lv_activ_).push_back(activ);
     if (finger.pmos) {
@@ -354,6 +357,8 @@ void Drawer::place_ties() {
     Nm lo = y(first) - contact_reach(), hi = y(first + 1) + contact_reach();
     if (hi > span.hi) fail(solution_, tie.line, "the well tie does not fit its row");
     Rect activ{x(tie.column) - contact_reach(), lo, x(tie.column) + contact_reach(), hi};
+    if (activ.x0 < t_.activ_space / 2 || width_ - activ.x1 < t_.activ_space / 2)
+      fail(solution_, tie.line, "the well tie lies within Act.b / 2 of the cell edge");
     if (upper) activ = Rect{activ.x0, t_.mirror_y(hi), activ.x1, t_.mirror_y(lo)};
     add(kActiv, activ);
     hv_ties_.push_back(activ);

@@ -45,7 +45,7 @@ void write_search(std::ostream& out, const cellgen::SolveResult& search, const c
   }
   out << "  wiring " << search.wires_before << " edges and vias as found, " << search.wires << " after "
       << search.tidy_checks << " tidying checks (" << std::setprecision(2) << search.tidy_seconds
-      << " s); the tidying is a search, not a proof\n";
+      << " s), " << search.wires_drawn << " drawn once loose wires are dropped; the tidying is a search, not a proof\n";
   out << std::setprecision(3);
 }
 
@@ -128,7 +128,7 @@ int main(int argc, char** argv) {
   app.add_option("--solution-out", solution_out, "write the solver's placement and routing here");
   app.add_option("--fold", folds, "DEVICE=N: fold a device into at least N fingers");
   app.add_option("--steps", options.step_limit, "z3 step limit (rlimit) for each check");
-  app.add_option("--seed", options.seed, "z3 random seed");
+  app.add_option("--seed", options.seed, "z3 random seed (default 4)");
   app.add_option("--max-sites", options.max_sites, "widest cell tried");
   app.add_option("--max-placements", options.max_placements, "placements tried in the full model at one width");
   std::string fixed_path;

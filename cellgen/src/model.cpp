@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <set>
@@ -22,7 +23,6 @@ namespace {
 constexpr int kProbeWidth = 64;
 constexpr int kProbeBase = 30;
 constexpr int kReach = 14;  // columns beyond which two objects never meet a rule
-constexpr unsigned kDepthBits = 8;  // room for a path through every node of a wide cell's grid
 
 int next_name() {
   static int count = 0;
@@ -126,6 +126,7 @@ class Builder {
   Solution read(const z3::model& model) const;
   z3::expr blocking(const z3::model& model) const;
   z3::expr_vector chosen(const z3::model& model) const;
+  void prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
   std::vector<z3::expr> wires() const;
 
  private:
@@ -150,13 +151,7 @@ class Builder {
   std::map<int, std::vector<std::pair<Point, z3::expr>>> access_;  // by net
   std::map<Key, std::vector<z3::expr>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
-  struct Parent {
-    Node to;
-    z3::expr literal;
-  };
-  std::map<std::pair<int, Node>, std::vector<Parent>> parents_;  // by net and node
-  std::map<std::pair<int, Node>, z3::expr> roots_;
-  void tree(int net);
+  void flow(int net);
 
   z3::expr fresh(const char* stem) { return ctx_.bool_const((stem + std::to_string(next_name())).c_str()); }
   z3::expr any(const std::vector<z3::expr>& literals) {
@@ -201,12 +196,6 @@ class Builder {
   void hold(const Solution& fixed);
   std::vector<std::vector<Terminal>> terminals();
 
- public:
-  // Clauses that join each net split in the model: for every piece that
-  // holds a terminal, a wire must leave it unless the placement differs.
-  std::vector<z3::expr> cuts(const z3::model& model, const z3::expr_vector& placement) const;
-
- private:
 };
 
 void Builder::at_most_one(const std::vector<z3::expr>& literals) {
@@ -554,175 +543,103 @@ void Builder::routing() {
   }
 
   terminals_ = by_net;
-  for (int net = 0; net < count; ++net) tree(net);
-
-  if (fixed_ && std::getenv("CELLGEN_HOLD_ROUTES")) {
-    for (const Metal1Run& run : fixed_->metal1)
-      for (int column = run.from; column < run.to; ++column)
-        full_solver_.add(ctx_.bool_const(("hold_m1_" + run.net + std::to_string(column) + "_" + std::to_string(run.track)).c_str()) == get(m1_edge_, net_of(run.net), column, run.track)),
-        full_solver_.add(ctx_.bool_const(("hold_m1_" + run.net + std::to_string(column) + "_" + std::to_string(run.track)).c_str()));
-    for (const Metal2Run& run : fixed_->metal2)
-      for (int track = run.from; track < run.to; ++track) {
-        z3::expr name = ctx_.bool_const(("hold_m2_" + run.net + std::to_string(run.column) + "_" + std::to_string(track)).c_str());
-        full_solver_.add(name == get(m2_edge_, net_of(run.net), run.column, track));
-        full_solver_.add(name);
-      }
-    for (const Via& via : fixed_->vias) {
-      z3::expr name = ctx_.bool_const(("hold_via_" + via.net + std::to_string(via.column) + "_" + std::to_string(via.track)).c_str());
-      full_solver_.add(name == get(via_, net_of(via.net), via.column, via.track));
-      full_solver_.add(name);
-    }
-  }
+  for (int net = 0; net < count; ++net) flow(net);
 }
 
 bool value(const z3::model& model, const z3::expr& literal) { return model.eval(literal, true).is_true(); }
 
-// CONNECTIVITY
-namespace {
 
-struct Pieces {
-  std::map<Node, Node> parent;
-  Node find(Node node) {
-    auto found = parent.find(node);
-    if (found == parent.end() || found->second == node) return node;
-    Node root = find(found->second);
-    parent[node] = root;
-    return root;
-  }
-  void join(Node a, Node b) { parent[find(a)] = find(b); }
-};
+// One path from the net's first terminal to each other terminal, as a
+// Boolean flow over directed arcs, and no wire off the paths.
+void Builder::flow(int net) {
+  const std::vector<Terminal>& terminals = terminals_[net];
+  bool pin = net == net_of("VDDH");
+  int sinks = static_cast<int>(terminals.size()) - 1 + (pin ? 1 : 0);
+  if (sinks <= 0) return;
 
-}  // namespace
+  std::map<std::tuple<int, int, int>, std::vector<z3::expr>> on_edge;  // kind, column, track
+  std::map<Point, z3::expr> root_at;
+  for (auto& [point, literals] : terminals[0].at) root_at.emplace(point, defined("at", literals));
 
-// Every node a net uses, but for its first terminal, points to one parent
-// over a used edge, so a net in pieces shows as a loop of parents.
-void Builder::tree(int net) {
-  for (auto& [point, literals] : terminals_[net][0].at) roots_.emplace(std::make_pair(net, Node{0, point.column, point.track}), defined("root", literals));
+  for (int sink = 1; sink <= sinks; ++sink) {
+    std::map<Node, std::vector<z3::expr>> in, out;
+    auto arc = [&](int kind, int column, int track, Node from, Node to, const z3::expr& edge) {
+      z3::expr literal = fresh("f");
+      add(!literal || edge);
+      out[from].push_back(literal);
+      in[to].push_back(literal);
+      if (kind >= 0) on_edge[{kind, column, track}].push_back(literal);
+    };
 
-  // A parent lies nearer the root, so parents never form a loop.
-  std::map<Node, z3::expr> depth;
-  auto depth_of = [&](Node node) {
-    auto found = depth.find(node);
-    if (found != depth.end()) return found->second;
-    z3::expr value = ctx_.bv_const(("depth" + std::to_string(next_name())).c_str(), kDepthBits);
-    depth.emplace(node, value);
-    return value;
-  };
-  auto link = [&](Node from, Node to, const z3::expr& edge) {
-    z3::expr literal = fresh("par");
-    z3::expr used = std::get<0>(to) == 0 ? get(m1_used_, net, std::get<1>(to), std::get<2>(to))
-                                         : get(m2_used_, net, std::get<1>(to), std::get<2>(to));
-    add(!literal || edge);
-    add(!literal || used);
-    add(!literal || z3::ult(depth_of(to), depth_of(from)));
-    parents_[{net, from}].push_back(Parent{to, literal});
-  };
-  for (auto& [key, edge] : m1_edge_) {
-    if (std::get<0>(key) != net) continue;
-    auto [n, column, track] = key;
-    link({0, column, track}, {0, column + 1, track}, edge);
-    link({0, column + 1, track}, {0, column, track}, edge);
-  }
-  for (auto& [key, edge] : strip_edge_) {
-    if (std::get<0>(key) != net) continue;
-    auto [n, column, track] = key;
-    link({0, column, track}, {0, column, track + 1}, edge);
-    link({0, column, track + 1}, {0, column, track}, edge);
-  }
-  for (auto& [key, edge] : via_) {
-    if (std::get<0>(key) != net) continue;
-    auto [n, column, track] = key;
-    link({0, column, track}, {1, column, track}, edge);
-    link({1, column, track}, {0, column, track}, edge);
-  }
-  for (auto& [key, edge] : m2_edge_) {
-    if (std::get<0>(key) != net) continue;
-    auto [n, column, track] = key;
-    link({1, column, track}, {1, column, track + 1}, edge);
-    link({1, column, track + 1}, {1, column, track}, edge);
-  }
-
-  auto each_node = [&](auto&& body) {
-    for (auto& [key, used] : m1_used_)
-      if (std::get<0>(key) == net) body(Node{0, std::get<1>(key), std::get<2>(key)}, used);
-    for (auto& [key, used] : m2_used_)
-      if (std::get<0>(key) == net) body(Node{1, std::get<1>(key), std::get<2>(key)}, used);
-  };
-  for (auto& [key, list] : parents_) {
-    if (key.first != net) continue;
-    for (const Parent& link : list) {
-      auto back = parents_.find({net, link.to});
-      if (back == parents_.end()) continue;
-      for (const Parent& other : back->second)
-        if (other.to == key.second && key.second < link.to) add(!link.literal || !other.literal);
-    }
-  }
-  each_node([&](Node node, const z3::expr& used) {
-    std::vector<z3::expr> choices;
-    for (const Parent& parent : parents_[{net, node}]) choices.push_back(parent.literal);
-    auto root = roots_.find({net, node});
-    z3::expr is_root = root == roots_.end() ? ctx_.bool_val(false) : root->second;
-    at_most_one(choices);
-    add(!used || is_root || any(choices));
-    for (const z3::expr& choice : choices) add(!choice || !is_root);
-  });
-}
-
-std::vector<z3::expr> Builder::cuts(const z3::model& model, const z3::expr_vector& placement) const {
-  std::vector<z3::expr> result;
-  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
-    std::map<Node, Node> parent;
-    std::map<Node, z3::expr> chosen_literal;
-    for (auto& [key, list] : parents_) {
-      if (key.first != net) continue;
-      for (const Parent& link : list)
-        if (value(model, link.literal)) parent.emplace(key.second, link.to);
-    }
-
-    // 0 unknown, 1 reaches a root, 2 does not
-    std::map<Node, int> state;
-    for (auto& [node, next] : parent) {
-      std::vector<Node> chain;
-      Node at = node;
-      int ends = 1;
-      std::set<Node> seen;
-      while (true) {
-        auto known = state.find(at);
-        if (known != state.end()) {
-          ends = known->second;
-          break;
+    for (int column = 0; column < sites_; ++column) {
+      for (int track = 1; track < t_.tracks; ++track) {
+        if (usable(track)) {
+          if (column + 1 < sites_) {
+            z3::expr edge = get(m1_edge_, net, column, track);
+            arc(0, column, track, {0, column, track}, {0, column + 1, track}, edge);
+            arc(0, column, track, {0, column + 1, track}, {0, column, track}, edge);
+          }
+          z3::expr via = get(via_, net, column, track);
+          arc(2, column, track, {0, column, track}, {1, column, track}, via);
+          arc(2, column, track, {1, column, track}, {0, column, track}, via);
+          if (track + 1 < t_.tracks && usable(track + 1)) {
+            z3::expr strip = get(strip_edge_, net, column, track);
+            arc(3, column, track, {0, column, track}, {0, column, track + 1}, strip);
+            arc(3, column, track, {0, column, track + 1}, {0, column, track}, strip);
+          }
         }
-        auto step = parent.find(at);
-        if (step == parent.end()) {
-          ends = 1;  // a root or an unused node
-          break;
+        if (track + 1 < t_.tracks) {
+          z3::expr edge = get(m2_edge_, net, column, track);
+          arc(1, column, track, {1, column, track}, {1, column, track + 1}, edge);
+          arc(1, column, track, {1, column, track + 1}, {1, column, track}, edge);
         }
-        if (!seen.insert(at).second) {
-          ends = 2;
-          break;
-        }
-        chain.push_back(at);
-        at = step->second;
       }
-      for (const Node& member : chain) state[member] = ends;
     }
 
-    std::set<Node> basin;
-    for (auto& [node, ends] : state)
-      if (ends == 2) basin.insert(node);
-    if (basin.empty()) continue;
-
-    z3::expr_vector clause(ctx_);
-    for (const Node& node : basin) {
-      auto links = parents_.find({net, node});
-      if (links == parents_.end()) continue;
-      for (const Parent& link : links->second)
-        if (!basin.count(link.to)) clause.push_back(link.literal);
+    // source and sink
+    Node source{2, 0, 0}, target{3, 0, 0};
+    for (auto& [point, at] : root_at) arc(-1, 0, 0, source, {0, point.column, point.track}, at);
+    if (sink < static_cast<int>(terminals.size())) {
+      for (auto& [point, literals] : terminals[sink].at)
+        arc(-1, 0, 0, {0, point.column, point.track}, target, any(literals));
+    } else {
+      for (auto& [column, pin_literal] : vddh_pin_) arc(-1, 0, 0, {1, column, t_.tracks / 2}, target, pin_literal);
     }
-    for (unsigned i = 0; i < placement.size(); ++i) clause.push_back(!placement[i]);
-    result.push_back(clause.empty() ? ctx_.bool_val(false) : z3::mk_or(clause));
+    exactly_one(out[source]);
+    exactly_one(in[target]);
+
+    std::set<Node> nodes;
+    for (auto& [node, list] : in) nodes.insert(node);
+    for (auto& [node, list] : out) nodes.insert(node);
+    for (const Node& node : nodes) {
+      if (node == source || node == target) continue;
+      at_most_one(in[node]);
+      at_most_one(out[node]);
+      add(any(in[node]) == any(out[node]));
+    }
   }
-  return result;
+
+  // A Metal1 stub at a gate contact may lie off the paths, since M1.d asks
+  // for it even where the path ends on the contact.
+  auto gate_at = [&](int column, int track) {
+    auto found = gate_sources_.find({net, column, track});
+    return found == gate_sources_.end() ? std::vector<z3::expr>{} : found->second;
+  };
+  int kind = 0;
+  for (const auto* edges : {&m1_edge_, &m2_edge_, &via_, &strip_edge_}) {
+    for (auto& [key, edge] : *edges) {
+      if (std::get<0>(key) != net) continue;
+      auto [owner, column, track] = key;
+      auto found = on_edge.find({kind, column, track});
+      std::vector<z3::expr> reasons = found == on_edge.end() ? std::vector<z3::expr>{} : found->second;
+      if (kind == 0) {
+        for (int end : {column, column + 1})
+          for (const z3::expr& gate : gate_at(end, track)) reasons.push_back(gate);
+      }
+      add(!edge || any(reasons));
+    }
+    ++kind;
+  }
 }
 
 // READING A MODEL
@@ -761,6 +678,29 @@ Solution Builder::read(const z3::model& model) const {
     if (value(model, literal)) m2.insert(key);
   for (auto& [key, literal] : via_)
     if (value(model, literal)) vias.insert(key);
+  prune(model, m1, m2, vias);
+  for (const std::string& port : cell_.ports) {
+    if (port == "VDD" || port == "VSS" || port == "VDDH") continue;
+    int net = net_of(port);
+    bool reachable = false;
+    for (int column = 0; column < sites_ && !reachable; ++column) {
+      for (int track = 1; track < t_.tracks && !reachable; ++track) {
+        if (!usable(track)) continue;
+        bool own = m1.count({net, column, track}) || m1.count({net, column - 1, track}) ||
+                   value(model, get(strip_at_, net, column, track));
+        auto gates = gate_sources_.find({net, column, track});
+        if (gates != gate_sources_.end())
+          for (const z3::expr& gate : gates->second) own = own || value(model, gate);
+        if (!own) continue;
+        bool clear = true;
+        for (int other = 0; other < static_cast<int>(nets_.size()); ++other)
+          for (int near = track - 1; near <= track + 1; ++near)
+            if (other != net && (m2.count({other, column, near}) || m2.count({other, column, near - 1}))) clear = false;
+        reachable = clear;
+      }
+    }
+    if (!reachable) throw std::runtime_error("solver: pin " + port + " has no access point once loose wires are dropped");
+  }
 
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     for (int track = 1; track < t_.tracks; ++track) {
@@ -806,10 +746,104 @@ std::vector<z3::expr> Builder::wires() const {
   return literals;
 }
 
+int drawn_wires(const Solution& solution) {
+  int count = static_cast<int>(solution.vias.size());
+  for (const Metal1Run& run : solution.metal1) count += run.to - run.from;
+  for (const Metal2Run& run : solution.metal2) count += run.to - run.from;
+  return count;
+}
+
 int count_true(const z3::model& model, const std::vector<z3::expr>& literals) {
   int count = 0;
   for (const z3::expr& literal : literals) count += value(model, literal) ? 1 : 0;
   return count;
+}
+
+// A flow may carry loops and detours that join nothing. Wires that end
+// nowhere, and pieces that hold no terminal, are dropped; terminals, gate
+// stubs and the VDDH column stay. Pin access is checked again afterwards.
+void Builder::prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const {
+  using Edge = std::pair<Node, Node>;
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
+    std::set<Node> kept;
+    for (const Terminal& terminal : terminals_[net])
+      for (auto& [point, literals] : terminal.at)
+        if (std::any_of(literals.begin(), literals.end(), [&](const z3::expr& l) { return value(model, l); }))
+          kept.insert(Node{0, point.column, point.track});
+    for (auto& [key, literals] : gate_sources_) {
+      if (std::get<0>(key) != net) continue;
+      if (!std::any_of(literals.begin(), literals.end(), [&](const z3::expr& l) { return value(model, l); })) continue;
+      auto [owner, column, track] = key;
+      for (int side : {column - 1, column + 1})
+        if (m1.count({net, std::min(side, column), track})) {
+          kept.insert(Node{0, side, track});
+          break;
+        }
+    }
+    if (net == net_of("VDDH"))
+      for (auto& [column, pin] : vddh_pin_)
+        if (value(model, pin))
+          for (int track = 2; track <= t_.tracks - 2; ++track) kept.insert(Node{1, column, track});
+
+    std::map<Edge, std::pair<std::set<Key>*, Key>> edges;
+    for (const Key& key : m1)
+      if (std::get<0>(key) == net)
+        edges[{Node{0, std::get<1>(key), std::get<2>(key)}, Node{0, std::get<1>(key) + 1, std::get<2>(key)}}] = {&m1, key};
+    for (const Key& key : m2)
+      if (std::get<0>(key) == net)
+        edges[{Node{1, std::get<1>(key), std::get<2>(key)}, Node{1, std::get<1>(key), std::get<2>(key) + 1}}] = {&m2, key};
+    for (const Key& key : vias)
+      if (std::get<0>(key) == net)
+        edges[{Node{0, std::get<1>(key), std::get<2>(key)}, Node{1, std::get<1>(key), std::get<2>(key)}}] = {&vias, key};
+    // strips join their points without a wire
+    std::vector<Edge> fixed;
+    for (auto& [key, literal] : strip_at_) {
+      auto [owner, column, track] = key;
+      if (owner == net && value(model, literal) && value(model, get(strip_at_, net, column, track + 1)))
+        fixed.push_back({Node{0, column, track}, Node{0, column, track + 1}});
+    }
+
+    // dangling ends
+    bool changed = true;
+    while (changed) {
+      changed = false;
+      std::map<Node, int> degree;
+      for (auto& [edge, where] : edges) {
+        ++degree[edge.first];
+        ++degree[edge.second];
+      }
+      for (const Edge& edge : fixed) {
+        ++degree[edge.first];
+        ++degree[edge.second];
+      }
+      for (auto it = edges.begin(); it != edges.end();) {
+        bool loose = (degree[it->first.first] == 1 && !kept.count(it->first.first)) ||
+                     (degree[it->first.second] == 1 && !kept.count(it->first.second));
+        if (loose) {
+          it->second.first->erase(it->second.second);
+          it = edges.erase(it);
+          changed = true;
+        } else {
+          ++it;
+        }
+      }
+    }
+
+    // pieces with nothing kept
+    std::map<Node, Node> parent;
+    std::function<Node(Node)> find = [&](Node node) {
+      auto found = parent.find(node);
+      if (found == parent.end() || found->second == node) return node;
+      return parent[node] = find(found->second);
+    };
+    auto join = [&](Node a, Node b) { parent[find(a)] = find(b); };
+    for (auto& [edge, where] : edges) join(edge.first, edge.second);
+    for (const Edge& edge : fixed) join(edge.first, edge.second);
+    std::set<Node> anchored;
+    for (const Node& node : kept) anchored.insert(find(node));
+    for (auto& [edge, where] : edges)
+      if (!anchored.count(find(edge.first))) where.first->erase(where.second);
+  }
 }
 
 z3::expr Builder::blocking(const z3::model& model) const {
@@ -920,18 +954,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
                                  " placements tried at " + std::to_string(sites) + " sites");
       z3::model offered = placement.get_model();
       z3::expr_vector chosen = builder.chosen(offered);
-      z3::check_result answer = run(full, routed, &chosen);
-      while (answer == z3::sat) {
-        std::vector<z3::expr> cuts = builder.cuts(full.get_model(), chosen);
-        if (cuts.empty()) break;
-        if (++routed.cuts > options.max_cuts)
-          throw std::runtime_error(cell.name + ": more than " + std::to_string(options.max_cuts) +
-                                   " connectivity cuts at " + std::to_string(sites) + " sites");
-        for (const z3::expr& cut : cuts) full.add(cut);
-        if (std::getenv("CELLGEN_TRACE")) std::clog << "cut round " << routed.cuts << ": " << cuts.size() << " cuts, " << routed.seconds << " s\n";
-        answer = run(full, routed, &chosen);
-      }
-      if (answer == z3::unsat) {
+      if (run(full, routed, &chosen) == z3::unsat) {
         routed.answer = "unsat";
         z3::expr_vector core = full.unsat_core();
         z3::expr_vector negated(ctx);
@@ -969,7 +992,11 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       z3::expr_vector wire_vector(ctx);
       for (const z3::expr& wire : wires) wire_vector.push_back(wire);
       for (unsigned i = 0; i < chosen.size(); ++i) full.add(chosen[i]);
+      z3::params tidy_params(ctx);
+      tidy_params.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(options.tidy_steps, 4000000000u)));
+      full.set(tidy_params);
       int low = 0, high = count_true(model, wires) - 1;
+      result.wires_drawn = drawn_wires(result.solution);
       result.wires_before = high + 1;
       result.wires = high + 1;
       for (int tries = 0; low <= high && tries < options.tidy_checks; ++tries) {
@@ -978,21 +1005,15 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         full.add(z3::atmost(wire_vector, static_cast<unsigned>(bound)));
         auto begin = std::chrono::steady_clock::now();
         z3::check_result tidy = full.check();
-        for (int rounds = 0; tidy == z3::sat && rounds < options.max_cuts; ++rounds) {
-          std::vector<z3::expr> cuts = builder.cuts(full.get_model(), chosen);
-          if (cuts.empty()) break;
-          for (const z3::expr& cut : cuts) full.add(cut);
-          tidy = full.check();
-        }
         result.tidy_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
         ++result.tidy_checks;
-        if (tidy == z3::sat && !builder.cuts(full.get_model(), chosen).empty()) tidy = z3::unknown;
         if (tidy == z3::sat) {
           z3::model shorter = full.get_model();
           Solution candidate = builder.read(shorter);
           draw(cell, fingers, candidate, tmpl);
           result.solution = candidate;
           result.wires = count_true(shorter, wires);
+          result.wires_drawn = drawn_wires(candidate);
           high = result.wires - 1;
         } else if (tidy == z3::unsat) {
           low = bound + 1;

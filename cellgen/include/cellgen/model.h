@@ -13,12 +13,13 @@ namespace cellgen {
 
 struct SolveOptions {
   uint64_t step_limit = 40000000;  // z3 resource units (rlimit) for one check
-  unsigned seed = 1;
+  unsigned seed = 4;  // chosen by trial, see design review B5
   int max_sites = 48;
   int max_refused = 200;  // solutions the drawing stage may refuse at one width
   int max_placements = 2000;  // placements tried in the full model at one width
   int max_cuts = 5000;        // connectivity cuts added at one width
   int tidy_checks = 12;    // checks that shorten the wiring once the width is proven
+  uint64_t tidy_steps = 20000000;  // step limit of each of those checks
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
 };
 
@@ -42,6 +43,7 @@ struct SolveResult {
   std::vector<Check> checks;
   int wires_before = 0;  // Metal1 and Metal2 edges and vias, as first found
   int wires = 0;         // after tidying
+  int wires_drawn = 0;   // edges and vias left in the solution once loose wires are dropped
   int tidy_checks = 0;
   double tidy_seconds = 0.0;
 };

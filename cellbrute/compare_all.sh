@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+cd "$(dirname "${BASH_SOURCE[0]}")/.."
+
+CELLGEN=build/cellgen/cellgen
+CELLBRUTE=build/cellgen/cellbrute
+OUT=build/widths
+MISSES=tests/cases/widths_misses.txt
+STEPS=${STEPS:-100000000}
+
+# name, schematic, folds
+CASES=(
+	"brute_inv tests/cases/brute_inv.cdl"
+	"brute_share tests/cases/brute_share.cdl"
+	"brute_hwell tests/cases/brute_hwell.cdl"
+	"brute_hvstack tests/cases/brute_hvstack.cdl"
+	"brute_route tests/cases/brute_route.cdl"
+	"wells_lh_min tests/cases/wells_lh_min.cdl"
+	"LSDCVS_X1 cells/LSDCVS_X1.cdl MN1=2"
+)
+
+[[ -f $MISSES ]] || { echo "missing $MISSES"; exit 1; }
+mkdir -p "$OUT/cellgen" "$OUT/cellbrute"
+passed=0 failed=0 listed=0
+
+for entry in "${CASES[@]}"; do
+	read -r name cdl folds <<<"$entry"
+	gen_folds=() brute_folds=()
+	for fold in $folds; do
+		gen_folds+=(--fold "$fold")
+		brute_folds+=(--fold "$fold")
+	done
+
+	rm -f "$OUT/cellgen/$name.txt" "$OUT/cellbrute/$name.txt"
+	start=$SECONDS
+	"$CELLGEN" --cdl "$cdl" "${gen_folds[@]}" --steps "$STEPS" \
+		--gds "$OUT/cellgen/$name.gds" --lef "$OUT/cellgen/$name.lef" \
+		--report "$OUT/cellgen/$name.txt" --solution-out "$OUT/cellgen/$name.sol" \
+		>"$OUT/cellgen/$name.log" 2>&1 || true
+	gen_seconds=$((SECONDS - start))
+	start=$SECONDS
+	"$CELLBRUTE" --cdl "$cdl" "${brute_folds[@]}" \
+		--report "$OUT/cellbrute/$name.txt" --solution "$OUT/cellbrute/$name.sol" \
+		>"$OUT/cellbrute/$name.log" 2>&1 || true
+	brute_seconds=$((SECONDS - start))
+
+	if verdict=$(python3 cellbrute/compare_widths.py "$OUT/cellgen/$name.txt" "$OUT/cellbrute/$name.txt" 2>&1); then
+		ok=1
+	else
+		ok=0
+	fi
+	echo "$verdict (cellgen ${gen_seconds} s, cellbrute ${brute_seconds} s)"
+	if grep -qx "$name" <(grep -v '^#' "$MISSES" | awk '{print $1}'); then
+		if ((ok)); then
+			echo "FAIL $name is listed as a miss in $MISSES but now passes; take it off the list"
+			failed=$((failed + 1))
+		else
+			echo "MISS $name (listed in $MISSES): $(tail -n 1 "$OUT/cellgen/$name.log")"
+			listed=$((listed + 1))
+		fi
+	elif ((ok)); then
+		passed=$((passed + 1))
+	else
+		echo "FAIL $name: $(tail -n 1 "$OUT/cellgen/$name.log")"
+		failed=$((failed + 1))
+	fi
+done
+
+echo "widths: $passed passed, $failed failed, $listed listed misses"
+((failed == 0))

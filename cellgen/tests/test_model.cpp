@@ -1,0 +1,89 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
+
+#include "cellgen/fold.h"
+#include "cellgen/geometry.h"
+#include "cellgen/model.h"
+#include "cellgen/netlist.h"
+#include "cellgen/rules.h"
+#include "cellgen/solution.h"
+#include "cellgen/template.h"
+
+using Catch::Matchers::ContainsSubstring;
+using namespace cellgen;
+
+namespace {
+
+std::string source(const std::string& relative) { return std::string(IVLIFT_SOURCE_DIR) + "/" + relative; }
+
+const Template& kit_template() {
+  static Template tmpl = [] {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root) throw std::runtime_error("PDK_ROOT is not set");
+    return Template::build(RuleTable::load(KitFiles::under(root)));
+  }();
+  return tmpl;
+}
+
+SolveResult solve_case(const std::string& cdl, SolveOptions options = {}) {
+  Subckt cell = read_cdl(source(cdl));
+  return solve(cell, fold(cell, kit_template()), kit_template(), options);
+}
+
+}  // namespace
+
+TEST_CASE("a lone inverter is solved, proven and drawn", "[model]") {
+  SolveResult result = solve_case("tests/cases/brute_inv.cdl");
+  CHECK(result.solution.sites == 5);  // the first and last columns hold no diffusion
+  CHECK(result.lower_bound == 3);
+  Subckt cell = read_cdl(source("tests/cases/brute_inv.cdl"));
+  CHECK_NOTHROW(draw(cell, fold(cell, kit_template()), result.solution, kit_template()));
+}
+
+TEST_CASE("two gates on one contact keep their Metal1 stub", "[model]") {
+  // Both terminals of A meet at one contact, so no path crosses the stub M1.d asks for.
+  CHECK(solve_case("tests/cases/brute_share.cdl").solution.sites == 5);
+}
+
+// A listed miss (signoff/pending): since diffusions keep off the edge
+// columns, the first width with a placement also routes.
+TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
+  SolveResult result = solve_case("tests/cases/brute_route.cdl");
+  bool routing_refused = false;
+  for (const Check& check : result.checks)
+    if (check.sites < result.solution.sites && check.model == "full" && check.answer == "unsat" && check.cores > 0)
+      routing_refused = true;
+  CHECK(routing_refused);
+}
+
+TEST_CASE("a check that runs out of steps fails the run", "[model]") {
+  SolveOptions options;
+  options.step_limit = 50;
+  CHECK_THROWS_WITH(solve_case("tests/cases/brute_inv.cdl", options), ContainsSubstring("undecided"));
+}
+
+TEST_CASE("no width past the limit is a failure, not a result", "[model]") {
+  SolveOptions options;
+  options.max_sites = 2;
+  CHECK_THROWS_WITH(solve_case("tests/cases/brute_inv.cdl", options), ContainsSubstring("no solution up to 2 sites"));
+}
+
+TEST_CASE("the written LSDCVS_X1 placement is the least width of the placement model", "[model]") {
+  // The placement relaxation alone excludes every width below 23 sites; the
+  // routing check at 23 sites is not run here (see signoff/pending).
+  Subckt cell = read_cdl(source("cells/LSDCVS_X1.cdl"));
+  std::vector<Finger> fingers = fold(cell, kit_template(), {{"MN1", 2}});
+  SolveOptions options;
+  options.step_limit = 2000000;
+  options.max_sites = 23;
+  try {
+    solve(cell, fingers, kit_template(), options);
+    FAIL("the routing check at 23 sites finished within 2000000 steps");
+  } catch (const std::runtime_error& error) {
+    CHECK_THAT(error.what(), ContainsSubstring("at 23 sites undecided"));
+  }
+}

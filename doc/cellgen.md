@@ -1,11 +1,22 @@
 # cellgen
 
-cellgen draws an Ivlift cell from its CDL schematic and a solution, and writes the GDS, the LEF abstract and a short report. Every rule value comes from the kit's DRC rule table, its technology LEF and its core-cell LEF, and every layer number from the kit's layer properties. The report lists each rule used with its value and its place in "SG13G2 Layout Rules".
+cellgen places, routes and draws an Ivlift cell from its CDL schematic, and writes the GDS, the LEF abstract and a short report. The placement and routing come from its exact solver, or from a solution file given with `--solution`. Every rule value comes from the kit's DRC rule table, its technology LEF and its core-cell LEF, and every layer number from the kit's layer properties. The report lists each rule used with its value and its place in "SG13G2 Layout Rules".
 
 ```
+build/cellgen/cellgen --cdl tests/cases/brute_hwell.cdl --solution-out build/brute_hwell.sol \
+    --gds build/brute_hwell.gds --lef build/brute_hwell.lef --report build/brute_hwell.txt
 build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1.sol \
     --gds build/gds/LSDCVS_X1.gds --lef build/lef/LSDCVS_X1.lef --report build/report/LSDCVS_X1.txt
 ```
+
+| option | meaning |
+|---|---|
+| `--fold DEVICE=N` | fold a device into at least N fingers before solving |
+| `--steps N` | z3 step limit (rlimit) for each satisfiability check, 40,000,000 by default |
+| `--seed N` | z3 random seed, 4 by default (chosen by trial, design review B5) |
+| `--max-sites N`, `--max-placements N` | widest cell tried, and placements tried in the full model at one width |
+| `--fix FILE` | hold the placement of a solution file while solving |
+| `--solution-out FILE` | write the solver's placement and routing |
 
 ## Template
 
@@ -18,7 +29,7 @@ A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. 
 | N0, N1 outside H columns | thick NMOS | 1.06 to 3.51 | 2 (16 above) |
 | P0, P1 in H columns | thick PMOS | 1.06 to 3.51 | 2 (16 above) |
 
-The upper rows mirror the lower ones about the VDD rail. A narrower finger lies against its gate contact. Each diffusion contact sits on a track, so a contact strip covers whole tracks and is at least two tracks long for M1.d.
+The upper rows mirror the lower ones about the VDD rail. A narrower finger lies against its gate contact. Every diffusion stays Act.b / 2 from the left and right cell edges, so the first and last columns hold no diffusion. Each diffusion contact sits on a track, so a contact strip covers whole tracks and is at least two tracks long for M1.d.
 
 - The L band is the kit's NWell band of the row pair that holds thin PMOS. It is carried 0.24 um past the cell edge where it would otherwise stop short of a kit neighbour's band, and it holds a VDD tie under the middle rail.
 - An H well runs over both middle rows, 0.62 um beyond its thick PMOS and its VDDH tie. It must lie NW.b1 from every L band and from the band that a kit neighbour carries 0.24 um into the cell.
@@ -45,3 +56,41 @@ A solution is a text file with one statement a line. `#` starts a comment. Colum
 | `via NET COLUMN TRACK` | a Via1 at a grid point |
 
 Neighbouring fingers share a diffusion column when they name the same column and the same net there. The drawing stage reads nothing else, so a solution can be written directly, as the ones in tests/cases are, or by a solver.
+
+## Solver
+
+The solver finds the least width in sites and proves it. It works on the same grid as the solution format, so its answer is a solution that the drawing stage then draws and checks again.
+
+The placement model has one Boolean for each finger, row, column and orientation, and one for each row and column of the VDDH tie. Each finger and the tie take exactly one. Which placements and pairs are legal is not written into the model by hand. Each finger or tie alone is drawn at every place of the cell by the drawing stage's placement checks (`check_placement`), and each pair of them is drawn at every row pair and column distance up to 14 columns in a wide cell, in both orientations where two fingers could share a diffusion. An illegal pair gives a clause that forbids it. Two rules are not pairwise and are written directly. Every thick PMOS shares one H well with the single VDDH tie, so no run of free columns wider than the NW.b merge distance may split the H columns. The H well must also be at least 3.0 um wide (NW.NBL plus NBL.a, the width below which the kit's deck generates no nBuLay, design review B1).
+
+The routing model adds, for every net but VSS and VDD:
+
+- Booleans for each Metal1 edge on the free tracks, each Metal2 edge on tracks 1 to 17, each via and each step along a diffusion strip;
+- at most one net on every Metal1 and Metal2 grid point, with the strips and gate contacts of the placement, and the VSS and VDD strips with their runs to the rails as obstacles;
+- a free Metal2 track between the ends of two nets in one column, and no two vias on neighbouring tracks of one column where only one of them sits on a strip;
+- a Metal1 wire at every gate contact (M1.d);
+- one column whose Metal2 carries VDDH from track 2 to track 16, the cell's VDDH pin;
+- for every signal pin, one point of its Metal1 with no other net's Metal2 on it or on the tracks above and below, so that a router can reach it;
+- one path from each net's first terminal to each other terminal (and to the VDDH pin), as a Boolean flow over directed arcs, and no wire that lies on no path, except a stub at a gate contact.
+
+### Proof
+
+Widths are tried from a lower bound upward. At each width the placement model is asked for a placement, and the full model is then asked whether that placement can be routed, with the placement as assumptions. When it cannot, the unsat core is cut from both models and the next placement is asked for. A width is excluded when the placement model has no placement left, so every width below the accepted one is shown unsatisfiable by the placement model, by routing cores of the full model, or both. A width is accepted when the full model is satisfiable and the drawing stage draws the result. A placement that the drawing stage refuses is cut and counted, because a few of its rules, such as merged wells and oxide, are not pairwise.
+
+Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. A check that reaches it, or any unknown answer, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, cores, steps, time and z3's peak memory.
+
+After the proof, the wiring is shortened with the placement held, by a binary search on the number of edges and vias. This pass is not part of the proof and stops at its first undecided check.
+
+### cellbrute
+
+`cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement with its own maze router and accepts the first that the drawing stage draws. Because a maze router can miss a routing that exists, its width is exact only where placement, not routing, sets it, and its report says which. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
+
+| case | rule that binds |
+|---|---|
+| brute_inv | a lone thin inverter |
+| brute_share | a thin NAND2 with a shared diffusion and two gates on one contact |
+| brute_hvstack | a stack of thick NMOS, an H well and its tie |
+| brute_hwell | a thick inverter on VDDH, where the H well's distance to the cell edges sets the width |
+| brute_route | a transmission-gate multiplexer with crossing nets, once routing-bound (listed miss, see tests/cases/widths_misses.txt) |
+| wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
+| LSDCVS_X1 | the shifter, with MN1 folded in two |
