@@ -56,10 +56,12 @@ widths: cellgen
 cells: cellgen
 	@$(call timed,cells,$(MAKE) --no-print-directory $(GDS))
 
-# LSDCVS_X1 is still drawn from its written solution (signoff/pending)
-build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl tests/cases/%.sol $(CELLGEN)
-	mkdir -p build/gds build/lef build/report
-	$(CELLGEN) --cdl cells/$*.cdl --solution tests/cases/$*.sol \
+# Devices folded beyond what their rows need, by cell
+FOLD_LSDCVS_X1 := --fold MN1=2
+
+build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
+	mkdir -p build/gds build/lef build/report build/solution
+	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) --solution-out build/solution/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
 # LIBERTY

@@ -36,7 +36,7 @@ First review
      - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
      - high
      - Boolean routing model solved with a SAT tactic, a step limit on every check, and the placement-only relaxation tried first below the accepted width. The spacing fault rebuilds only LSDCVS_X1.
-     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. Still open: LSDCVS_X1's routing check at 23 sites is undecided within the limit (signoff/pending), and the step limit has not been set from a stated time on a 2-core machine.
+     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. LSDCVS_X1 is routed at 23 sites by routing its nets one at a time under assumptions, with the whole routing confirmed in the full model. The default limit of 200,000,000 steps is stated in doc/cellgen.md as about 80 s of one core, measured on one core of an 8-core machine and not on a 2-core one (signoff/pending).
    * - DR5
      - The flow buffers ports by default, which puts 1.2 V kit buffers on 3.3 V nets. Thin gates see 3.3 V and SLEEP_N at 1.2 V leaves the header half on.
      - high
@@ -120,7 +120,7 @@ Found while building
      - The drawing stage accepted two fingers of one row that overlap or lie one column apart (Act.b), a well tie beside a finger in its row, a thin NMOS near an H well (NW.d), and a diffusion in the first or last column. The solver takes its pair rules from the drawing stage, so it placed such cells. A solver-built LSDCVS_X1 with a diffusion in its last column failed signoff's abutment on Act.b against its own mirror image.
      - high
      - The drawing stage refuses all four, keeping every diffusion Act.b / 2 from the left and right cell edges.
-     - Issue 3. The solver's pair probes and cellbrute's pruning go through these checks. No unit test plants each of them yet.
+     - Issue 3. The solver's pair probes and cellbrute's pruning go through these checks. Unit tests refuse overlapping fingers, fingers one column apart, a tie beside a finger and a diffusion in the first column. The thin NMOS near an H well has no unit test of its own.
    * - B3
      - The placement checks accept a gate contact on track 4 with other nets' gate contacts on both sides, which no Metal1 wire can reach (found by cellbrute on a thin cross-coupled cell: MNI N0 0 drain, MN2 N0 2 source, MP1 P0 1 drain, MPO P0 3 source at 6 sites). It breaks no drawn rule, and routing refuses it, but both tools spend time on such placements.
      - low
@@ -132,7 +132,12 @@ Found while building
      - A Metal1 edge at a gate contact of its own net may lie off the paths.
      - Issue 3. The unit test "two gates on one contact keep their Metal1 stub" and `make widths` on brute_share (3 sites in both tools).
    * - B5
-     - The SAT solver's time on a routing check depends strongly on the seed. brute_hvstack's check at 21 sites was undecided after 400,000,000 steps with seed 1 and took about 8,000,000 with seeds 2, 3 and 4. LSDCVS_X1's check at 23 sites was undecided after 200,000,000 steps with seeds 2, 3 and 5 and took 76,727,161 with seed 4, and after the cell-edge rule of B2 it is undecided with seed 4 too. Two other routing encodings were tried in this issue and dropped: connectivity cuts added after each answer, which had not converged after 5,000 rounds on LSDCVS_X1, and a parent tree with bit-vector depths, which left even brute_hwell undecided.
+     - The SAT solver's time on a routing check depends strongly on the seed. With one check over every net, brute_hvstack at 21 sites was undecided after 400,000,000 steps with seed 1 and took about 8,000,000 with seeds 2 to 4, and LSDCVS_X1 at 23 sites was undecided after 200,000,000 steps with seeds 2, 3 and 5. Two other routing encodings were tried and dropped: connectivity cuts added after each answer, which had not converged after 5,000 rounds on LSDCVS_X1, and a parent tree with bit-vector depths, which left even brute_hwell undecided.
      - high
-     - None yet. The seed is fixed at 4, chosen by the trials above and stated in every report. A faster routing encoding is needed, or placements that routing refuses must be cut with smaller cores.
-     - Open, issue 3. ivlift-cellgen:LSDCVS_X1/solver in signoff/pending.
+     - Nets are routed one at a time under assumptions, with a joint reroute of the nets before a net that cannot be added, and the routing is confirmed in the full model. Placements whose short check is undecided are set aside until nothing else is left. With net-by-net routing, seed 4 at 200,000,000 steps was still working on LSDCVS_X1 after five minutes and seed 7 routed it in 59 s, so the seed is fixed at 7. It is stated in every report.
+     - Issue 3. LSDCVS_X1 is built by the solver in `make cells` and signed off. The choice of seed is a trial on these cells and may not serve the next ones.
+   * - B6
+     - Metal2 runs of one net ending on neighbouring tracks of one column leave a 0.11 um notch, below M2.b. The drawing stage checked end-to-end Metal2 only between different nets, so the first solver-built LSDCVS_X1 failed signoff's drc.
+     - medium
+     - The drawing stage refuses the notch, and the solver's read-back joins such runs.
+     - Issue 3. The unit test "Metal2 of one net leaving a notch" and signoff's drc of LSDCVS_X1.

@@ -631,6 +631,19 @@ void Drawer::draw_routes() {
                              std::to_string(point.first));
   }
 
+  // Two runs of one net that end on neighbouring tracks leave a notch below M2.b.
+  for (const Metal2Run& low : solution_.metal2) {
+    for (const Metal2Run& high : solution_.metal2) {
+      if (low.net != high.net || low.column != high.column || high.from != low.to + 1) continue;
+      bool bridged = std::any_of(solution_.metal2.begin(), solution_.metal2.end(), [&](const Metal2Run& run) {
+        return run.net == low.net && run.column == low.column && run.from <= low.to && run.to >= high.from;
+      });
+      if (!bridged)
+        fail(solution_, high.line, "Metal2 of " + high.net + " leaves a notch below M2.b in column " +
+                                       std::to_string(high.column));
+    }
+  }
+
   for (const Via& via : solution_.vias) {
     auto lower = metal1_.find({via.column, via.track});
     auto upper = metal2_.find({via.column, via.track});

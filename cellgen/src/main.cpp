@@ -35,11 +35,12 @@ void write_search(std::ostream& out, const cellgen::SolveResult& search, const c
   out << "  z3 " << major << "." << minor << "." << build << ", QF_FD SAT solver, one thread, seed " << options.seed << ", step limit "
       << options.step_limit << " per check\n";
   out << "  lower bound " << search.lower_bound << " sites\n";
-  out << "  sites  model      answer  runs  cores  cuts  refused  steps         seconds  peak_MB\n";
+  out << "  sites  model      answer  runs  placements  cores  aside  refused  steps         seconds  peak_MB\n";
   for (const cellgen::Check& check : search.checks) {
     out << "  " << std::left << std::setw(6) << check.sites << " " << std::setw(10) << check.model << " "
-        << std::setw(7) << check.answer << " " << std::right << std::setw(4) << check.runs << "  " << std::setw(5)
-        << check.cores << "  " << std::setw(4) << check.cuts << "  " << std::setw(7) << check.refused << "  " << std::setw(12) << check.steps << "  "
+        << std::setw(7) << check.answer << " " << std::right << std::setw(4) << check.runs << "  " << std::setw(10)
+        << check.placements << "  " << std::setw(5) << check.cores << "  " << std::setw(5) << check.aside << "  "
+        << std::setw(7) << check.refused << "  " << std::setw(12) << check.steps << "  "
         << std::setw(7) << std::setprecision(2) << check.seconds << "  " << std::setw(7) << std::setprecision(1)
         << check.memory_mb << "\n";
   }
@@ -128,7 +129,7 @@ int main(int argc, char** argv) {
   app.add_option("--solution-out", solution_out, "write the solver's placement and routing here");
   app.add_option("--fold", folds, "DEVICE=N: fold a device into at least N fingers");
   app.add_option("--steps", options.step_limit, "z3 step limit (rlimit) for each check");
-  app.add_option("--seed", options.seed, "z3 random seed (default 4)");
+  app.add_option("--seed", options.seed, "z3 random seed (default 7)");
   app.add_option("--max-sites", options.max_sites, "widest cell tried");
   app.add_option("--max-placements", options.max_placements, "placements tried in the full model at one width");
   std::string fixed_path;

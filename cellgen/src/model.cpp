@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <functional>
+#include <optional>
 #include <iostream>
 #include <map>
 #include <set>
@@ -151,6 +152,28 @@ class Builder {
   std::map<int, std::vector<std::pair<Point, z3::expr>>> access_;  // by net
   std::map<Key, std::vector<z3::expr>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
+
+ public:
+  // A net without its literal is left unrouted and draws no metal, so that
+  // nets can be routed one at a time under assumptions.
+  std::vector<z3::expr> active_;
+  std::vector<z3::expr> edges_of(int net) const {
+    std::vector<z3::expr> literals;
+    for (const auto* edges : {&m1_edge_, &m2_edge_, &via_, &strip_edge_})
+      for (auto& [key, literal] : *edges)
+        if (std::get<0>(key) == net) literals.push_back(literal);
+    return literals;
+  }
+  std::vector<int> net_order() const {
+    std::vector<int> order(nets_.size());
+    for (size_t i = 0; i < order.size(); ++i) order[i] = static_cast<int>(i);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](int a, int b) { return terminals_[a].size() > terminals_[b].size(); });
+    return order;
+  }
+  const std::string& net_name(int net) const { return nets_[net]; }
+
+ private:
   void flow(int net);
 
   z3::expr fresh(const char* stem) { return ctx_.bool_const((stem + std::to_string(next_name())).c_str()); }
@@ -399,6 +422,7 @@ void Builder::routing() {
   placing_ = false;
   std::vector<std::vector<Terminal>> by_net = terminals();
   int count = static_cast<int>(nets_.size());
+  for (int net = 0; net < count; ++net) active_.push_back(fresh("active"));
 
   // strips and gate contacts by net and point
   std::map<Key, std::vector<z3::expr>> strip_sources;
@@ -472,7 +496,7 @@ void Builder::routing() {
           sources.insert(sources.end(), gates->second.begin(), gates->second.end());
           // a gate contact alone is below M1.d, so a wire must touch it
           for (const z3::expr& gate : gates->second)
-            solver_.add(!gate || get(m1_edge_, net, column, track) || get(m1_edge_, net, column - 1, track));
+            solver_.add(!active_[net] || !gate || get(m1_edge_, net, column, track) || get(m1_edge_, net, column - 1, track));
         }
         z3::expr used1 = get(m1_used_, net, column, track);
         solver_.add(used1 == any(sources));
@@ -517,7 +541,7 @@ void Builder::routing() {
       vddh_pin_.emplace(column, pin);
       columns.push_back(pin);
     }
-    solver_.add(any(columns));
+    solver_.add(!active_[vddh] || any(columns));
   }
 
   // pin access: a point of the pin's Metal1 with Metal2 free around it
@@ -529,8 +553,16 @@ void Builder::routing() {
     for (int column = 0; column < sites_; ++column) {
       for (int track = 1; track < t_.tracks; ++track) {
         if (!usable(track)) continue;
+        // on a strip or gate contact, or one wire pitch from one, so never on a loose loop
+        auto terminal_at = [&](int where) {
+          std::vector<z3::expr> here = {get(strip_at_, net, where, track)};
+          auto gates = gate_sources.find({net, where, track});
+          if (gates != gate_sources.end()) here.insert(here.end(), gates->second.begin(), gates->second.end());
+          return any(here);
+        };
         z3::expr point = fresh("acc");
-        solver_.add(!point || get(m1_used_, net, column, track));
+        solver_.add(!point || terminal_at(column) || (terminal_at(column - 1) && get(m1_edge_, net, column - 1, track)) ||
+                    (terminal_at(column + 1) && get(m1_edge_, net, column, track)));
         for (int other = 0; other < count; ++other) {
           if (other == net) continue;
           for (int near = track - 1; near <= track + 1; ++near) solver_.add(!point || !get(m2_used_, other, column, near));
@@ -539,7 +571,7 @@ void Builder::routing() {
         access_[net].push_back({Point{column, track}, point});
       }
     }
-    solver_.add(any(access));
+    solver_.add(!active_[net] || any(access));
   }
 
   terminals_ = by_net;
@@ -605,8 +637,10 @@ void Builder::flow(int net) {
     } else {
       for (auto& [column, pin_literal] : vddh_pin_) arc(-1, 0, 0, {1, column, t_.tracks / 2}, target, pin_literal);
     }
-    exactly_one(out[source]);
-    exactly_one(in[target]);
+    at_most_one(out[source]);
+    at_most_one(in[target]);
+    add(!active_[net] || any(out[source]));
+    add(!active_[net] || any(in[target]));
 
     std::set<Node> nodes;
     for (auto& [node, list] : in) nodes.insert(node);
@@ -637,6 +671,7 @@ void Builder::flow(int net) {
           for (const z3::expr& gate : gate_at(end, track)) reasons.push_back(gate);
       }
       add(!edge || any(reasons));
+      add(!edge || active_[net]);
     }
     ++kind;
   }
@@ -679,6 +714,15 @@ Solution Builder::read(const z3::model& model) const {
   for (auto& [key, literal] : via_)
     if (value(model, literal)) vias.insert(key);
   prune(model, m1, m2, vias);
+
+  // Metal2 of one net on neighbouring tracks is joined, which fills the notch.
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
+    for (int column = 0; column < sites_; ++column) {
+      auto used = [&](int track) { return m2.count({net, column, track - 1}) || m2.count({net, column, track}); };
+      for (int track = 1; track + 1 < t_.tracks; ++track)
+        if (!m2.count({net, column, track}) && used(track) && used(track + 1)) m2.insert({net, column, track});
+    }
+  }
   for (const std::string& port : cell_.ports) {
     if (port == "VDD" || port == "VSS" || port == "VDDH") continue;
     int net = net_of(port);
@@ -784,6 +828,13 @@ void Builder::prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2
       for (auto& [column, pin] : vddh_pin_)
         if (value(model, pin))
           for (int track = 2; track <= t_.tracks - 2; ++track) kept.insert(Node{1, column, track});
+    auto access = access_.find(net);
+    if (access != access_.end())
+      for (auto& [point, literal] : access->second)
+        if (value(model, literal)) {
+          kept.insert(Node{0, point.column, point.track});
+          break;
+        }
 
     std::map<Edge, std::pair<std::set<Key>*, Key>> edges;
     for (const Key& key : m1)
@@ -939,8 +990,88 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
 
     bool routing_built = false;
     bool accepted = false;
+    bool exact = false;  // set-aside placements are offered again, and every check must decide
+    z3::expr aside = ctx.bool_const("aside");
+    z3::expr_vector with_aside(ctx);
+    with_aside.push_back(aside);
+    auto limit = [&](z3::solver& solver, uint64_t steps) {
+      z3::params limited(ctx);
+      limited.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(steps, 4000000000u)));
+      limited.set("random_seed", options.seed);
+      solver.set(limited);
+    };
+    auto quiet = [&](z3::solver& solver, Check& check, const z3::expr_vector& assumptions) {
+      auto begin = std::chrono::steady_clock::now();
+      z3::check_result answer = solver.check(assumptions);
+      check.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+      double now = statistic(solver, "rlimit count");
+      check.steps += static_cast<uint64_t>(now >= counted ? now - counted : now);
+      counted = now;
+      check.memory_mb = std::max(check.memory_mb, statistic(solver, "max memory"));
+      ++check.runs;
+      return answer;
+    };
+
+    // Nets are routed one at a time, each with the nets before it held. A net
+    // that cannot be added is routed again together with every net before it,
+    // all free, and the whole routing is then confirmed in the full model.
+    auto route_in_turn = [&](const z3::expr_vector& chosen) -> std::optional<z3::model> {
+      std::vector<int> order = builder.net_order();
+      limit(full, options.step_limit);
+      std::map<int, std::vector<z3::expr>> held;
+      auto attempt = [&](const std::set<int>& free) {
+        z3::expr_vector assumptions(ctx);
+        for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
+        for (int other : order) {
+          bool on = held.count(other) || free.count(other);
+          assumptions.push_back(on ? builder.active_[other] : !builder.active_[other]);
+        }
+        for (auto& [other, literals] : held)
+          if (!free.count(other))
+            for (const z3::expr& literal : literals) assumptions.push_back(literal);
+        return quiet(full, routed, assumptions);
+      };
+      auto hold = [&](const std::set<int>& nets) {
+        z3::model model = full.get_model();
+        for (int net : nets) {
+          std::vector<z3::expr>& fixed = held[net];
+          fixed.clear();
+          for (const z3::expr& edge : builder.edges_of(net)) fixed.push_back(value(model, edge) ? edge : !edge);
+        }
+      };
+
+      for (int net : order) {
+        z3::check_result step = attempt({net});
+        if (step == z3::sat) {
+          hold({net});
+          continue;
+        }
+        std::set<int> together{net};
+        for (auto& [other, literals] : held) together.insert(other);
+        step = attempt(together);
+        if (std::getenv("CELLGEN_TRACE"))
+          std::clog << "  " << builder.net_name(net) << " with " << together.size() - 1 << " nets freed: " << step
+                    << ", " << routed.seconds << " s\n";
+        if (step != z3::sat) return std::nullopt;
+        hold(together);
+      }
+
+      z3::expr_vector assumptions(ctx);
+      for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
+      for (const z3::expr& on : builder.active_) assumptions.push_back(on);
+      for (auto& [net, literals] : held)
+        for (const z3::expr& literal : literals) assumptions.push_back(literal);
+      if (quiet(full, routed, assumptions) == z3::sat) return full.get_model();
+      return std::nullopt;
+    };
+
     while (true) {
-      if (run(placement, placed, nullptr) == z3::unsat) {
+      z3::check_result offered_answer = exact ? run(placement, placed, nullptr) : run(placement, placed, &with_aside);
+      if (offered_answer == z3::unsat) {
+        if (!exact && routed.aside > 0) {
+          exact = true;  // the set-aside placements still need a decision
+          continue;
+        }
         placed.answer = "unsat";
         break;
       }
@@ -949,26 +1080,55 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         builder.routing();
         routing_built = true;
       }
-      if (routed.runs >= options.max_placements)
+      if (routed.placements >= options.max_placements)
         throw std::runtime_error(cell.name + ": more than " + std::to_string(options.max_placements) +
                                  " placements tried at " + std::to_string(sites) + " sites");
+      ++routed.placements;
       z3::model offered = placement.get_model();
       z3::expr_vector chosen = builder.chosen(offered);
-      if (run(full, routed, &chosen) == z3::unsat) {
-        routed.answer = "unsat";
-        z3::expr_vector core = full.unsat_core();
-        z3::expr_vector negated(ctx);
-        for (unsigned i = 0; i < core.size(); ++i) negated.push_back(!core[i]);
-        z3::expr cut = negated.empty() ? ctx.bool_val(false) : z3::mk_or(negated);
-        placement.add(cut);
-        full.add(cut);
-        ++routed.cores;
-        continue;
+      z3::expr_vector every_net(ctx);
+      for (unsigned i = 0; i < chosen.size(); ++i) every_net.push_back(chosen[i]);
+      for (const z3::expr& on : builder.active_) every_net.push_back(on);
+
+      std::optional<z3::model> found;
+      found = route_in_turn(chosen);
+      if (!found) {
+        // A short check may still prove the placement unroutable; past its
+        // limit the placement is set aside until no other is left.
+        limit(full, exact ? options.step_limit : options.step_limit / 10);
+        z3::check_result answer = exact ? run(full, routed, &every_net) : quiet(full, routed, every_net);
+        if (answer == z3::unsat) {
+          routed.answer = "unsat";
+          z3::expr_vector core = full.unsat_core();
+          z3::expr_vector negated(ctx);
+          for (unsigned i = 0; i < core.size(); ++i)
+            if (!z3::eq(core[i], aside)) negated.push_back(!core[i]);
+          // The core may name the net literals; the cut keeps only the placement's part.
+          z3::expr_vector cut_literals(ctx);
+          for (unsigned i = 0; i < negated.size(); ++i) {
+            bool net_literal = false;
+            for (const z3::expr& on : builder.active_) net_literal = net_literal || z3::eq(negated[i], !on);
+            if (!net_literal) cut_literals.push_back(negated[i]);
+          }
+          z3::expr cut = cut_literals.empty() ? ctx.bool_val(false) : z3::mk_or(cut_literals);
+          placement.add(cut);
+          full.add(cut);
+          ++routed.cores;
+          continue;
+        }
+        if (answer == z3::unknown) {
+          z3::expr_vector negated(ctx);
+          for (unsigned i = 0; i < chosen.size(); ++i) negated.push_back(!chosen[i]);
+          placement.add(!aside || z3::mk_or(negated));
+          ++routed.aside;
+          continue;
+        }
+        found = full.get_model();
       }
       routed.answer = "sat";
 
       // The drawing stage judges the whole placement; a refused one is cut.
-      z3::model model = full.get_model();
+      z3::model model = *found;
       Solution solution = builder.read(model);
       try {
         check_placement(cell, fingers, solution, tmpl);
@@ -980,49 +1140,61 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         full.add(builder.blocking(model));
         continue;
       }
-      draw(cell, fingers, solution, tmpl);
+      try {
+        draw(cell, fingers, solution, tmpl);
+      } catch (const std::runtime_error&) {
+        if (std::getenv("CELLGEN_DUMP")) std::clog << solution_text(solution, "");
+        throw;
+      }
       result.solution = solution;
       accepted = true;
 
       // TIDY
-      // With the placement kept, the wiring is shortened by a binary search
-      // on its length. This is not part of the proof: a check that runs out
-      // of steps ends the search and the shortest drawn wiring stands.
+      // With the placement kept, each net's wiring is shortened in turn by a
+      // binary search on its length, the other nets held as they are. This is
+      // not part of the proof: a check that runs out of steps ends that net's
+      // search and the shortest drawn wiring stands.
       std::vector<z3::expr> wires = builder.wires();
-      z3::expr_vector wire_vector(ctx);
-      for (const z3::expr& wire : wires) wire_vector.push_back(wire);
-      for (unsigned i = 0; i < chosen.size(); ++i) full.add(chosen[i]);
-      z3::params tidy_params(ctx);
-      tidy_params.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(options.tidy_steps, 4000000000u)));
-      full.set(tidy_params);
-      int low = 0, high = count_true(model, wires) - 1;
+      result.wires_before = count_true(model, wires);
       result.wires_drawn = drawn_wires(result.solution);
-      result.wires_before = high + 1;
-      result.wires = high + 1;
-      for (int tries = 0; low <= high && tries < options.tidy_checks; ++tries) {
-        int bound = (low + high) / 2;
-        full.push();
-        full.add(z3::atmost(wire_vector, static_cast<unsigned>(bound)));
-        auto begin = std::chrono::steady_clock::now();
-        z3::check_result tidy = full.check();
-        result.tidy_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-        ++result.tidy_checks;
-        if (tidy == z3::sat) {
-          z3::model shorter = full.get_model();
-          Solution candidate = builder.read(shorter);
-          draw(cell, fingers, candidate, tmpl);
-          result.solution = candidate;
-          result.wires = count_true(shorter, wires);
-          result.wires_drawn = drawn_wires(candidate);
-          high = result.wires - 1;
-        } else if (tidy == z3::unsat) {
-          low = bound + 1;
-        } else {
+      limit(full, options.tidy_steps);
+      z3::model current = model;
+      for (int net : builder.net_order()) {
+        std::vector<z3::expr> own = builder.edges_of(net);
+        z3::expr_vector own_vector(ctx);
+        for (const z3::expr& edge : own) own_vector.push_back(edge);
+        int low = 0, high = count_true(current, own) - 1;
+        for (int tries = 0; low <= high && tries < options.tidy_checks; ++tries) {
+          int bound = (low + high) / 2;
+          z3::expr_vector assumptions(ctx);
+          for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
+          for (const z3::expr& on : builder.active_) assumptions.push_back(on);
+          for (int other : builder.net_order())
+            if (other != net)
+              for (const z3::expr& edge : builder.edges_of(other))
+                assumptions.push_back(value(current, edge) ? edge : !edge);
+          full.push();
+          full.add(z3::atmost(own_vector, static_cast<unsigned>(bound)));
+          auto begin = std::chrono::steady_clock::now();
+          z3::check_result tidy = full.check(assumptions);
+          result.tidy_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+          ++result.tidy_checks;
+          if (tidy == z3::sat) {
+            z3::model shorter = full.get_model();
+            Solution candidate = builder.read(shorter);
+            draw(cell, fingers, candidate, tmpl);
+            result.solution = candidate;
+            result.wires_drawn = drawn_wires(candidate);
+            current = shorter;
+            high = count_true(current, own) - 1;
+          } else if (tidy == z3::unsat) {
+            low = bound + 1;
+          }
           full.pop();
-          break;
+          if (tidy == z3::unknown) break;
         }
-        full.pop();
       }
+      result.wires = count_true(current, wires);
       break;
     }
 

@@ -82,6 +82,12 @@ TEST_CASE("facing L and H devices: the derived minimum draws, one column closer 
                     ContainsSubstring("NW.b1"));
 }
 
+TEST_CASE("a diffusion in the first column is refused", "[geometry]") {
+  std::string wells = slurp(source("tests/cases/wells_lh_min.sol"));
+  CHECK_THROWS_WITH(draw_text(kWells, replaced(wells, "finger MPL P0 1 source", "finger MPL P0 0 source")),
+                    ContainsSubstring("Act.b / 2 of the cell edge"));
+}
+
 TEST_CASE("an H well too narrow for nBuLay is refused", "[geometry]") {
   Template tmpl = Template::build(kit_rules());
   CHECK(tmpl.h_nwell_min_width == from_um(3.0));
@@ -125,6 +131,21 @@ TEST_CASE("solutions that break the template are refused", "[geometry]") {
     CHECK_THROWS_WITH(draw_text(kShifter, replaced(replaced(good, "sites 23", "sites 22"),
                                                    "wells LLLLGGGGGGGGHHHHHGGGGGG", "wells LLLLGGGGGGGGHHHHHGGGGG")),
                       ContainsSubstring("neighbour's band"));
+  }
+  SECTION("two fingers of one row overlapping") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "finger MNO N0 6 source", "finger MNO N0 5 source")),
+                      ContainsSubstring("overlap or break Act.b"));
+  }
+  SECTION("two fingers of one row one column apart") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "finger MNO N0 6 source", "finger MNO N0 7 source")),
+                      ContainsSubstring("overlap or break Act.b"));
+  }
+  SECTION("a well tie beside a finger of its row") {
+    CHECK_THROWS_WITH(draw_text(kShifter, replaced(good, "tie VDDH P1 16", "tie VDDH P1 15")),
+                      ContainsSubstring("the well tie overlaps finger MPO"));
+  }
+  SECTION("Metal2 of one net leaving a notch") {
+    CHECK_THROWS_WITH(draw_text(kShifter, good + "m2 Y 9 14 15\n"), ContainsSubstring("notch below M2.b"));
   }
   SECTION("MN1 left whole under the L band") {
     std::string whole = replaced(good, "fold MN1 2\n", "");

@@ -72,18 +72,15 @@ TEST_CASE("no width past the limit is a failure, not a result", "[model]") {
   CHECK_THROWS_WITH(solve_case("tests/cases/brute_inv.cdl", options), ContainsSubstring("no solution up to 2 sites"));
 }
 
-TEST_CASE("the written LSDCVS_X1 placement is the least width of the placement model", "[model]") {
-  // The placement relaxation alone excludes every width below 23 sites; the
-  // routing check at 23 sites is not run here (see signoff/pending).
+TEST_CASE("LSDCVS_X1 fits no placement below 23 sites", "[model]") {
   Subckt cell = read_cdl(source("cells/LSDCVS_X1.cdl"));
   std::vector<Finger> fingers = fold(cell, kit_template(), {{"MN1", 2}});
   SolveOptions options;
-  options.step_limit = 2000000;
-  options.max_sites = 23;
+  options.max_sites = 22;
   try {
     solve(cell, fingers, kit_template(), options);
-    FAIL("the routing check at 23 sites finished within 2000000 steps");
+    FAIL("a solution was found below 23 sites");
   } catch (const std::runtime_error& error) {
-    CHECK_THAT(error.what(), ContainsSubstring("at 23 sites undecided"));
+    CHECK_THAT(error.what(), ContainsSubstring("no solution up to 22 sites"));
   }
 }

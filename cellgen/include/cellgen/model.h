@@ -12,13 +12,13 @@
 namespace cellgen {
 
 struct SolveOptions {
-  uint64_t step_limit = 40000000;  // z3 resource units (rlimit) for one check
-  unsigned seed = 4;  // chosen by trial, see design review B5
+  uint64_t step_limit = 200000000;  // z3 resource units (rlimit) for one check, about 90 s on one core
+  unsigned seed = 7;  // chosen by trial, see design review B5
   int max_sites = 48;
   int max_refused = 200;  // solutions the drawing stage may refuse at one width
   int max_placements = 2000;  // placements tried in the full model at one width
   int max_cuts = 5000;        // connectivity cuts added at one width
-  int tidy_checks = 12;    // checks that shorten the wiring once the width is proven
+  int tidy_checks = 10;    // checks for each net that shorten its wiring once the width is proven
   uint64_t tidy_steps = 20000000;  // step limit of each of those checks
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
 };
@@ -34,7 +34,8 @@ struct Check {
   int refused = 0;         // solutions the drawing stage refused
   int runs = 0;            // satisfiability checks
   int cores = 0;           // placements cut by an unsat core of the full model
-  int cuts = 0;            // rounds of connectivity cuts
+  int placements = 0;      // placements offered to the full model
+  int aside = 0;           // placements set aside when routing them was undecided
 };
 
 struct SolveResult {

@@ -12,8 +12,8 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | option | meaning |
 |---|---|
 | `--fold DEVICE=N` | fold a device into at least N fingers before solving |
-| `--steps N` | z3 step limit (rlimit) for each satisfiability check, 40,000,000 by default |
-| `--seed N` | z3 random seed, 4 by default (chosen by trial, design review B5) |
+| `--steps N` | z3 step limit (rlimit) for each satisfiability check, 200,000,000 by default |
+| `--seed N` | z3 random seed, 7 by default (chosen by trial, design review B5) |
 | `--max-sites N`, `--max-placements N` | widest cell tried, and placements tried in the full model at one width |
 | `--fix FILE` | hold the placement of a solution file while solving |
 | `--solution-out FILE` | write the solver's placement and routing |
@@ -70,16 +70,22 @@ The routing model adds, for every net but VSS and VDD:
 - a free Metal2 track between the ends of two nets in one column, and no two vias on neighbouring tracks of one column where only one of them sits on a strip;
 - a Metal1 wire at every gate contact (M1.d);
 - one column whose Metal2 carries VDDH from track 2 to track 16, the cell's VDDH pin;
-- for every signal pin, one point of its Metal1 with no other net's Metal2 on it or on the tracks above and below, so that a router can reach it;
+- for every signal pin, one point on its strip or gate contact, or one wire pitch from it, with no other net's Metal2 on it or on the tracks above and below, so that a router can reach it (cellbrute accepts any point of the pin's Metal1, so this rule is the stricter of the two);
 - one path from each net's first terminal to each other terminal (and to the VDDH pin), as a Boolean flow over directed arcs, and no wire that lies on no path, except a stub at a gate contact.
 
 ### Proof
 
-Widths are tried from a lower bound upward. At each width the placement model is asked for a placement, and the full model is then asked whether that placement can be routed, with the placement as assumptions. When it cannot, the unsat core is cut from both models and the next placement is asked for. A width is excluded when the placement model has no placement left, so every width below the accepted one is shown unsatisfiable by the placement model, by routing cores of the full model, or both. A width is accepted when the full model is satisfiable and the drawing stage draws the result. A placement that the drawing stage refuses is cut and counted, because a few of its rules, such as merged wells and oxide, are not pairwise.
+Widths are tried from a lower bound upward. At each width the placement model offers a placement, and the full model is asked whether it can be routed, with the placement as assumptions:
 
-Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. A check that reaches it, or any unknown answer, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, cores, steps, time and z3's peak memory.
+1. The nets are routed one at a time, each with the nets before it held, and a net that cannot be added is routed again together with all the nets before it. Each net has a literal that switches its paths and wires on, so the nets after it are simply left out. A routing found this way is confirmed in the full model with every net on.
+2. If that fails, a shorter check of the full model (a tenth of the step limit) runs. An unsat core cuts the placement's offending part from both models. An undecided answer sets the placement aside.
+3. When the placement model offers nothing more, a width with set-aside placements is searched again without them, and every check there must decide.
 
-After the proof, the wiring is shortened with the placement held, by a binary search on the number of edges and vias. This pass is not part of the proof and stops at its first undecided check.
+A width is therefore excluded only by the placement model and by unsat cores of the full model, and it is accepted when the full model is satisfiable and the drawing stage draws the result. A placement that the drawing stage refuses is cut and counted, because a few of its rules, such as merged wells and oxide, are not pairwise.
+
+Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. The default of 200,000,000 steps is about 80 s of one core: LSDCVS_X1's routing took 144,618,658 steps in 49 to 59 s on one core of this machine (8-core x86_64, `make cells`, December 2026), and a 2-core machine runs one check on one core the same way. A check that reaches its limit in step 3, or any unknown answer there, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, placements, cores, set-aside placements, steps, time and z3's peak memory.
+
+A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, each net's wiring is shortened in turn with the placement and the other nets held, by a binary search on its length. This pass is not part of the proof and stops a net's search at its first undecided check.
 
 ### cellbrute
 
@@ -93,4 +99,4 @@ After the proof, the wiring is shortened with the placement held, by a binary se
 | brute_hwell | a thick inverter on VDDH, where the H well's distance to the cell edges sets the width |
 | brute_route | a transmission-gate multiplexer with crossing nets, once routing-bound (listed miss, see tests/cases/widths_misses.txt) |
 | wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
-| LSDCVS_X1 | the shifter, with MN1 folded in two |
+| LSDCVS_X1 | the shifter, with MN1 folded in two, where the L to H well gap binds (dropping it gives 21 sites) |
