@@ -37,7 +37,7 @@ The pull-downs are as wide as one thick-oxide finger allows against minimum cros
 | tt, 25 C, 1.2 V / 3.3 V | 0.290 | 0.486 |
 | ss, 125 C, 1.08 V / 3.0 V | 0.652 | 0.915 |
 
-The same bench gives 0.527 ns and 0.629 ns for the kit's sg13g2_LevelUp at tt and 27 C, against the 0.56 ns and 0.64 ns the plan states for that cell (`make reference`). The layout is 23 sites wide (11.04 um by 7.56 um, 83.46 um2), and signoff measures 90.48 um2 on its bounding box, within the 95.2 um2 row.
+The same bench gives 0.527 ns and 0.629 ns for the kit's sg13g2_LevelUp at tt and 27 C, against the 0.56 ns and 0.64 ns the plan states for that cell (`make reference`). The layout is placed and routed by cellgen's solver at its proven least width of 23 sites (11.04 um by 7.56 um), with MN1 folded in two so that it clears the L band of the upper half. signoff measures 83.46 um2, within the 95.2 um2 row.
 
 ## LSDIO_X1 and LSDIO_X2
 
