@@ -36,7 +36,7 @@ First review
      - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
      - high
      - Boolean routing model solved with a SAT tactic, a step limit on every check, and the placement-only relaxation tried first below the accepted width. The spacing fault rebuilds only LSDCVS_X1.
-     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. LSDCVS_X1 is routed at 23 sites by routing its nets one at a time under assumptions, with the whole routing confirmed in the full model. The default limit of 200,000,000 steps is stated in doc/cellgen.md as about 80 s of one core, measured on one core of an 8-core machine and not on a 2-core one (signoff/pending).
+     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. LSDCVS_X1 is routed at 23 sites by routing its nets one at a time under assumptions, with the whole routing confirmed in the full model. The default limit of 200,000,000 steps is stated in doc/cellgen.md as about 90 s, from LSDCVS_X1's search with cellgen confined to two cores of this machine by taskset (not on a machine that has only two cores).
    * - DR5
      - The flow buffers ports by default, which puts 1.2 V kit buffers on 3.3 V nets. Thin gates see 3.3 V and SLEEP_N at 1.2 V leaves the header half on.
      - high

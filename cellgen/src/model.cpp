@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <cstdlib>
 #include <functional>
 #include <optional>
 #include <iostream>
@@ -113,7 +112,7 @@ class Builder {
           const std::vector<Object>& objects, const Probe& probe, int sites, z3::context& ctx,
           z3::solver& placement_solver, z3::solver& full_solver)
       : cell_(cell), fingers_(fingers), t_(tmpl), objects_(objects), probe_(probe), sites_(sites), ctx_(ctx),
-        solver_(*this), placement_solver_(placement_solver), full_solver_(full_solver) {}
+        placement_solver_(placement_solver), full_solver_(full_solver) {}
 
   // Placement constraints go to both solvers, routing only to the full one.
   void add(const z3::expr& constraint) {
@@ -138,7 +137,6 @@ class Builder {
   const Probe& probe_;
   int sites_;
   z3::context& ctx_;
-  Builder& solver_;
   z3::solver& placement_solver_;
   z3::solver& full_solver_;
   bool placing_ = true;
@@ -171,7 +169,6 @@ class Builder {
                      [&](int a, int b) { return terminals_[a].size() > terminals_[b].size(); });
     return order;
   }
-  const std::string& net_name(int net) const { return nets_[net]; }
 
  private:
   void flow(int net);
@@ -189,12 +186,12 @@ class Builder {
     if (literals.empty()) return ctx_.bool_val(false);
     if (literals.size() == 1) return literals[0];
     z3::expr name = fresh(stem);
-    solver_.add(name == any(literals));
+    add(name == any(literals));
     return name;
   }
   void at_most_one(const std::vector<z3::expr>& literals);
   void exactly_one(const std::vector<z3::expr>& literals) {
-    solver_.add(any(literals));
+    add(any(literals));
     at_most_one(literals);
   }
   z3::expr get(const std::map<Key, z3::expr>& variables, int net, int column, int track) const {
@@ -225,17 +222,17 @@ void Builder::at_most_one(const std::vector<z3::expr>& literals) {
   if (literals.size() <= 1) return;
   if (literals.size() <= 5) {
     for (size_t i = 0; i < literals.size(); ++i)
-      for (size_t j = i + 1; j < literals.size(); ++j) solver_.add(!literals[i] || !literals[j]);
+      for (size_t j = i + 1; j < literals.size(); ++j) add(!literals[i] || !literals[j]);
     return;
   }
   // sequential counter
   z3::expr seen = literals[0];
   for (size_t i = 1; i < literals.size(); ++i) {
-    solver_.add(!literals[i] || !seen);
+    add(!literals[i] || !seen);
     if (i + 1 == literals.size()) break;
     z3::expr next = fresh("amo");
-    solver_.add(!seen || next);
-    solver_.add(!literals[i] || next);
+    add(!seen || next);
+    add(!literals[i] || next);
     seen = next;
   }
 }
@@ -280,13 +277,13 @@ void Builder::placement() {
             std::vector<z3::expr> first, second;
             for (auto& item : list_a) first.push_back(item.second);
             for (auto& item : list_b) second.push_back(item.second);
-            solver_.add(!any(first) || !any(second));
+            add(!any(first) || !any(second));
             continue;
           }
           for (auto& [place_a, literal_a] : list_a)
             for (auto& [place_b, literal_b] : list_b)
               if (!probe_.pair(static_cast<int>(a), place_a, static_cast<int>(b), place_b))
-                solver_.add(!literal_a || !literal_b);
+                add(!literal_a || !literal_b);
         }
       }
     }
@@ -338,7 +335,7 @@ void Builder::well_region() {
     for (int right = left + merge + 1; right < sites_; ++right) {
       std::vector<z3::expr> between;
       for (int column = left + 1; column < right; ++column) between.push_back(covered[column]);
-      solver_.add(!covered[left] || !covered[right] || any(between));
+      add(!covered[left] || !covered[right] || any(between));
     }
   }
 
@@ -348,7 +345,7 @@ void Builder::well_region() {
     std::vector<z3::expr> outside;
     for (int column = 0; column < sites_; ++column)
       if (column < left || column > left + span - 1) outside.push_back(covered[column]);
-    solver_.add(any(outside));
+    add(any(outside));
   }
 }
 
@@ -439,8 +436,6 @@ void Builder::routing() {
     }
   }
   for (auto& [point, literals] : obstacles_) {
-    bool on_strip = false;
-    (void)on_strip;
     any_strip[point].insert(any_strip[point].end(), literals.begin(), literals.end());
   }
 
@@ -462,8 +457,8 @@ void Builder::routing() {
       for (int track = 1; track + 1 < t_.tracks; ++track) {
         if (!usable(track) || !usable(track + 1)) continue;
         z3::expr edge = fresh("s1");
-        solver_.add(!edge || get(strip_at_, net, column, track));
-        solver_.add(!edge || get(strip_at_, net, column, track + 1));
+        add(!edge || get(strip_at_, net, column, track));
+        add(!edge || get(strip_at_, net, column, track + 1));
         strip_edge_.emplace(Key{net, column, track}, edge);
       }
     }
@@ -475,7 +470,7 @@ void Builder::routing() {
       std::vector<z3::expr> m2_here;
       for (int net = 0; net < count; ++net) {
         z3::expr used2 = get(m2_used_, net, column, track);
-        solver_.add(used2 == any({get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)}));
+        add(used2 == any({get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)}));
         m2_here.push_back(used2);
       }
       at_most_one(m2_here);
@@ -484,7 +479,7 @@ void Builder::routing() {
       if (track + 1 < t_.tracks)
         for (int net = 0; net < count; ++net)
           for (int other = 0; other < count; ++other)
-            if (other != net) solver_.add(!get(m2_used_, net, column, track) || !get(m2_used_, other, column, track + 1));
+            if (other != net) add(!get(m2_used_, net, column, track) || !get(m2_used_, other, column, track + 1));
 
       if (!usable(track)) continue;
       std::vector<z3::expr> m1_here;
@@ -496,17 +491,17 @@ void Builder::routing() {
           sources.insert(sources.end(), gates->second.begin(), gates->second.end());
           // a gate contact alone is below M1.d, so a wire must touch it
           for (const z3::expr& gate : gates->second)
-            solver_.add(!active_[net] || !gate || get(m1_edge_, net, column, track) || get(m1_edge_, net, column - 1, track));
+            add(!active_[net] || !gate || get(m1_edge_, net, column, track) || get(m1_edge_, net, column - 1, track));
         }
         z3::expr used1 = get(m1_used_, net, column, track);
-        solver_.add(used1 == any(sources));
+        add(used1 == any(sources));
         z3::expr via = get(via_, net, column, track);
-        solver_.add(!via || used1);
-        solver_.add(!via || get(m2_used_, net, column, track));
+        add(!via || used1);
+        add(!via || get(m2_used_, net, column, track));
         m1_here.push_back(used1);
         auto blocked = obstacles_.find({column, track});
         if (blocked != obstacles_.end())
-          for (const z3::expr& obstacle : blocked->second) solver_.add(!obstacle || !used1);
+          for (const z3::expr& obstacle : blocked->second) add(!obstacle || !used1);
       }
       at_most_one(m1_here);
     }
@@ -527,7 +522,7 @@ void Builder::routing() {
     for (int track = 1; track + 1 < t_.tracks; ++track) {
       if (!usable(track) || !usable(track + 1)) continue;
       z3::expr both = via_any.at({column, track}) && via_any.at({column, track + 1});
-      solver_.add(z3::implies(both, strip_any_.at({column, track}) == strip_any_.at({column, track + 1})));
+      add(z3::implies(both, strip_any_.at({column, track}) == strip_any_.at({column, track + 1})));
     }
   }
 
@@ -537,11 +532,11 @@ void Builder::routing() {
     std::vector<z3::expr> columns;
     for (int column = 0; column < sites_; ++column) {
       z3::expr pin = fresh("pin");
-      for (int track = 2; track < t_.tracks - 2; ++track) solver_.add(!pin || get(m2_edge_, vddh, column, track));
+      for (int track = 2; track < t_.tracks - 2; ++track) add(!pin || get(m2_edge_, vddh, column, track));
       vddh_pin_.emplace(column, pin);
       columns.push_back(pin);
     }
-    solver_.add(!active_[vddh] || any(columns));
+    add(!active_[vddh] || any(columns));
   }
 
   // pin access: a point of the pin's Metal1 with Metal2 free around it
@@ -561,17 +556,17 @@ void Builder::routing() {
           return any(here);
         };
         z3::expr point = fresh("acc");
-        solver_.add(!point || terminal_at(column) || (terminal_at(column - 1) && get(m1_edge_, net, column - 1, track)) ||
+        add(!point || terminal_at(column) || (terminal_at(column - 1) && get(m1_edge_, net, column - 1, track)) ||
                     (terminal_at(column + 1) && get(m1_edge_, net, column, track)));
         for (int other = 0; other < count; ++other) {
           if (other == net) continue;
-          for (int near = track - 1; near <= track + 1; ++near) solver_.add(!point || !get(m2_used_, other, column, near));
+          for (int near = track - 1; near <= track + 1; ++near) add(!point || !get(m2_used_, other, column, near));
         }
         access.push_back(point);
         access_[net].push_back({Point{column, track}, point});
       }
     }
-    solver_.add(!active_[net] || any(access));
+    add(!active_[net] || any(access));
   }
 
   terminals_ = by_net;
@@ -1049,9 +1044,6 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         std::set<int> together{net};
         for (auto& [other, literals] : held) together.insert(other);
         step = attempt(together);
-        if (std::getenv("CELLGEN_TRACE"))
-          std::clog << "  " << builder.net_name(net) << " with " << together.size() - 1 << " nets freed: " << step
-                    << ", " << routed.seconds << " s\n";
         if (step != z3::sat) return std::nullopt;
         hold(together);
       }
@@ -1140,12 +1132,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         full.add(builder.blocking(model));
         continue;
       }
-      try {
-        draw(cell, fingers, solution, tmpl);
-      } catch (const std::runtime_error&) {
-        if (std::getenv("CELLGEN_DUMP")) std::clog << solution_text(solution, "");
-        throw;
-      }
+      draw(cell, fingers, solution, tmpl);
       result.solution = solution;
       accepted = true;
 

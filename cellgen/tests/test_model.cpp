@@ -84,3 +84,20 @@ TEST_CASE("LSDCVS_X1 fits no placement below 23 sites", "[model]") {
     CHECK_THAT(error.what(), ContainsSubstring("no solution up to 22 sites"));
   }
 }
+
+TEST_CASE("a held placement comes back as it was written", "[model]") {
+  Solution written = read_solution(source("tests/cases/wells_lh_min.sol"));
+  SolveOptions options;
+  options.fixed = &written;
+  SolveResult result = solve_case("tests/cases/wells_lh_min.cdl", options);
+  CHECK(result.solution.sites == written.sites);
+  REQUIRE(result.solution.fingers.size() == written.fingers.size());
+  for (size_t i = 0; i < written.fingers.size(); ++i) {
+    const PlacedFinger& want = written.fingers[i];
+    bool found = false;
+    for (const PlacedFinger& got : result.solution.fingers)
+      found = found || (got.id == want.id && got.row == want.row && got.column == want.column &&
+                        got.drain_left == want.drain_left);
+    CHECK(found);
+  }
+}

@@ -17,7 +17,6 @@ struct SolveOptions {
   int max_sites = 48;
   int max_refused = 200;  // solutions the drawing stage may refuse at one width
   int max_placements = 2000;  // placements tried in the full model at one width
-  int max_cuts = 5000;        // connectivity cuts added at one width
   int tidy_checks = 10;    // checks for each net that shorten its wiring once the width is proven
   uint64_t tidy_steps = 20000000;  // step limit of each of those checks
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)

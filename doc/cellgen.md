@@ -83,7 +83,7 @@ Widths are tried from a lower bound upward. At each width the placement model of
 
 A width is therefore excluded only by the placement model and by unsat cores of the full model, and it is accepted when the full model is satisfiable and the drawing stage draws the result. A placement that the drawing stage refuses is cut and counted, because a few of its rules, such as merged wells and oxide, are not pairwise.
 
-Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. The default of 200,000,000 steps is about 80 s of one core: LSDCVS_X1's routing took 144,618,658 steps in 49 to 59 s on one core of this machine (8-core x86_64, `make cells`, December 2026), and a 2-core machine runs one check on one core the same way. A check that reaches its limit in step 3, or any unknown answer there, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, placements, cores, set-aside placements, steps, time and z3's peak memory.
+Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. The default of 200,000,000 steps is about 90 s. LSDCVS_X1's routing took 144,618,658 steps in 64.7 s with cellgen confined to two cores of this 8-core x86_64 machine (`taskset -c 6,7`, while a CI run used other cores, December 2026), and in 49 to 59 s unconfined. A check that reaches its limit in step 3, or any unknown answer there, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, placements, cores, set-aside placements, steps, time and z3's peak memory.
 
 A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, each net's wiring is shortened in turn with the placement and the other nets held, by a binary search on its length. This pass is not part of the proof and stops a net's search at its first undecided check.
 
