@@ -129,6 +129,7 @@ int main(int argc, char** argv) {
   app.add_option("--solution-out", solution_out, "write the solver's placement and routing here");
   app.add_option("--fold", folds, "DEVICE=N: fold a device into at least N fingers");
   app.add_option("--steps", options.step_limit, "z3 step limit (rlimit) for each check");
+  app.add_option("--route-steps", options.route_steps, "step limit of each net-by-net routing check (default: --steps)");
   app.add_option("--seed", options.seed, "z3 random seed (default 7)");
   app.add_option("--max-sites", options.max_sites, "widest cell tried");
   app.add_option("--max-placements", options.max_placements, "placements tried in the full model at one width");

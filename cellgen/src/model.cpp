@@ -1012,7 +1012,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     // all free, and the whole routing is then confirmed in the full model.
     auto route_in_turn = [&](const z3::expr_vector& chosen) -> std::optional<z3::model> {
       std::vector<int> order = builder.net_order();
-      limit(full, options.step_limit);
+      limit(full, options.route_steps ? options.route_steps : options.step_limit);
       std::map<int, std::vector<z3::expr>> held;
       auto attempt = [&](const std::set<int>& free) {
         z3::expr_vector assumptions(ctx);

@@ -19,6 +19,7 @@ struct SolveOptions {
   int max_placements = 2000;  // placements tried in the full model at one width
   int tidy_checks = 10;    // checks for each net that shorten its wiring once the width is proven
   uint64_t tidy_steps = 20000000;  // step limit of each of those checks
+  uint64_t route_steps = 0;  // step limit of each net-by-net routing check, 0 for step_limit
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
 };
 

@@ -14,6 +14,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | `--fold DEVICE=N` | fold a device into at least N fingers before solving |
 | `--steps N` | z3 step limit (rlimit) for each satisfiability check, 200,000,000 by default |
 | `--seed N` | z3 random seed, 7 by default (chosen by trial, design review B5) |
+| `--route-steps N` | step limit of each net-by-net routing check, `--steps` by default (a tenth of it left LSDCVS_X1 unrouted after three minutes) |
 | `--max-sites N`, `--max-placements N` | widest cell tried, and placements tried in the full model at one width |
 | `--fix FILE` | hold the placement of a solution file while solving |
 | `--solution-out FILE` | write the solver's placement and routing |
