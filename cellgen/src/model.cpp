@@ -959,13 +959,9 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       continue;
     }
 
-    // Each placement the relaxation offers is tried in the full model. A
-    // routing failure comes back as the unsat core of the placement, which
-    // is cut from both models, so the width is out only when no placement
-    // is left.
     // z3 counts steps for the whole context, so each run adds its difference.
     double counted = 0.0;
-    auto run = [&](z3::solver& solver, Check& check, const z3::expr_vector* assumptions) {
+    auto quiet = [&](z3::solver& solver, Check& check, const z3::expr_vector* assumptions) {
       auto begin = std::chrono::steady_clock::now();
       z3::check_result answer = assumptions ? solver.check(*assumptions) : solver.check();
       check.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
@@ -974,6 +970,11 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       counted = now;
       check.memory_mb = std::max(check.memory_mb, statistic(solver, "max memory"));
       ++check.runs;
+      return answer;
+    };
+    // a check that must decide
+    auto run = [&](z3::solver& solver, Check& check, const z3::expr_vector* assumptions) {
+      z3::check_result answer = quiet(solver, check, assumptions);
       if (answer == z3::unknown) {
         check.answer = "unknown";
         result.checks.push_back(check);
@@ -995,17 +996,6 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       limited.set("random_seed", options.seed);
       solver.set(limited);
     };
-    auto quiet = [&](z3::solver& solver, Check& check, const z3::expr_vector& assumptions) {
-      auto begin = std::chrono::steady_clock::now();
-      z3::check_result answer = solver.check(assumptions);
-      check.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-      double now = statistic(solver, "rlimit count");
-      check.steps += static_cast<uint64_t>(now >= counted ? now - counted : now);
-      counted = now;
-      check.memory_mb = std::max(check.memory_mb, statistic(solver, "max memory"));
-      ++check.runs;
-      return answer;
-    };
 
     // Nets are routed one at a time, each with the nets before it held. A net
     // that cannot be added is routed again together with every net before it,
@@ -1024,7 +1014,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         for (auto& [other, literals] : held)
           if (!free.count(other))
             for (const z3::expr& literal : literals) assumptions.push_back(literal);
-        return quiet(full, routed, assumptions);
+        return quiet(full, routed, &assumptions);
       };
       auto hold = [&](const std::set<int>& nets) {
         z3::model model = full.get_model();
@@ -1053,7 +1043,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       for (const z3::expr& on : builder.active_) assumptions.push_back(on);
       for (auto& [net, literals] : held)
         for (const z3::expr& literal : literals) assumptions.push_back(literal);
-      if (quiet(full, routed, assumptions) == z3::sat) return full.get_model();
+      if (quiet(full, routed, &assumptions) == z3::sat) return full.get_model();
       return std::nullopt;
     };
 
@@ -1088,7 +1078,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         // A short check may still prove the placement unroutable; past its
         // limit the placement is set aside until no other is left.
         limit(full, exact ? options.step_limit : options.step_limit / 10);
-        z3::check_result answer = exact ? run(full, routed, &every_net) : quiet(full, routed, every_net);
+        z3::check_result answer = exact ? run(full, routed, &every_net) : quiet(full, routed, &every_net);
         if (answer == z3::unsat) {
           routed.answer = "unsat";
           z3::expr_vector core = full.unsat_core();
