@@ -144,5 +144,5 @@ Found while building
    * - B7
      - The plan's spacing fault drops the L to H well gap and expects drc to fail. With the gap gone the solver places LSDCVS_X1 in 21 sites with the L band of MPI lying over the H well, so the two wells form one NWell, no spacing rule applies, and drc passes. The damage is a short from VDD to VDDH through the well.
      - medium
-     - The `[[fault]]` entry spacing_dropped plants the dropped gap and must fail lvs ("the ports VDD and VDDH are shorted"). A patch that keeps the wells from touching but drops the gap would fail drc, but the solver had not routed LSDCVS_X1 at 21 sites with it after 15 minutes, which is too long for a fault's build.
+     - The `[[fault]]` entry spacing_dropped plants the dropped gap and must fail lvs ("the ports VDD and VDDH are shorted"). A patch that keeps the wells from touching but drops the gap would fail drc, but the solver had not routed LSDCVS_X1 at 21 sites with it after 15 minutes with the default limits, nor after 20 minutes with the net-by-net checks limited to 20,000,000 steps, which is too long for a fault's build.
      - Issue 3. signoff's faults check. The drc form stays open in signoff/pending as ivlift-faults:spacing_dropped/drc.
