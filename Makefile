@@ -29,7 +29,7 @@ timed = start=$$SECONDS; status=0; ( $(2) ) || status=$$?; \
 all: cellgen cells lib
 
 # The pending list is printed even when signoff fails, and the failure is kept.
-check: cellgen unit chartest brutetest widths cells lib cases sizing benchtest reference
+check: cellgen unit chartest brutetest cells widths lib cases sizing benchtest reference
 	@$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
@@ -45,11 +45,12 @@ chartest:
 	@$(call timed,chartest,PYTHONPATH=char $(PYTHON) -m unittest discover -s char/tests -v)
 
 # WIDTHS
-# cellgen's proven width against cellbrute's on every cell of 8 devices or fewer
+# cellgen's proven width against cellbrute's on every cell of 8 devices or fewer;
+# the library cells' own reports from `cells` are compared
 brutetest:
 	@$(call timed,brutetest,$(PYTHON) -m unittest discover -s cellbrute/tests -v)
 
-widths: cellgen
+widths: cellgen cells
 	@$(call timed,widths,bash cellbrute/compare_all.sh)
 
 # CELLS

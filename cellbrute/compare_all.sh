@@ -7,9 +7,8 @@ CELLGEN=build/cellgen/cellgen
 CELLBRUTE=build/cellgen/cellbrute
 OUT=build/widths
 MISSES=tests/cases/widths_misses.txt
-STEPS=${STEPS:-100000000}
 
-# name, schematic, folds
+# name, schematic
 CASES=(
 	"brute_inv tests/cases/brute_inv.cdl"
 	"brute_share tests/cases/brute_share.cdl"
@@ -17,30 +16,40 @@ CASES=(
 	"brute_hvstack tests/cases/brute_hvstack.cdl"
 	"brute_route tests/cases/brute_route.cdl"
 	"wells_lh_min tests/cases/wells_lh_min.cdl"
-	"LSDCVS_X1 cells/LSDCVS_X1.cdl MN1=2"
 )
+
+# Library cells are solved once, by `make cells`; their report is compared, and
+# cellbrute gets the folds that their solution names.
+LIBRARY=(LSDCVS_X1)
 
 [[ -f $MISSES ]] || { echo "missing $MISSES"; exit 1; }
 mkdir -p "$OUT/cellgen" "$OUT/cellbrute"
 passed=0 failed=0 listed=0
 
-for entry in "${CASES[@]}"; do
-	read -r name cdl folds <<<"$entry"
-	gen_folds=() brute_folds=()
-	for fold in $folds; do
-		gen_folds+=(--fold "$fold")
-		brute_folds+=(--fold "$fold")
-	done
-
-	rm -f "$OUT/cellgen/$name.txt" "$OUT/cellbrute/$name.txt"
+for entry in "${CASES[@]}" "${LIBRARY[@]}"; do
+	read -r name cdl <<<"$entry"
+	rm -f "$OUT/cellgen/$name.txt" "$OUT/cellbrute/$name.txt" "$OUT/cellgen/$name.log"
+	folds=()
 	start=$SECONDS
-	"$CELLGEN" --cdl "$cdl" "${gen_folds[@]}" --steps "$STEPS" \
-		--gds "$OUT/cellgen/$name.gds" --lef "$OUT/cellgen/$name.lef" \
-		--report "$OUT/cellgen/$name.txt" --solution-out "$OUT/cellgen/$name.sol" \
-		>"$OUT/cellgen/$name.log" 2>&1 || true
-	gen_seconds=$((SECONDS - start))
+	if [[ -z ${cdl:-} ]]; then
+		cdl=cells/$name.cdl
+		solution=build/solution/$name.sol
+		[[ -f build/report/$name.txt && -f $solution ]] || { echo "FAIL $name: run make cells first"; exit 1; }
+		cp "build/report/$name.txt" "$OUT/cellgen/$name.txt"
+		echo "report of make cells" >"$OUT/cellgen/$name.log"
+		while read -r key device count; do
+			folds+=(--fold "$device=$count")
+		done < <(grep '^fold ' "$solution")
+	else
+		"$CELLGEN" --cdl "$cdl" \
+			--gds "$OUT/cellgen/$name.gds" --lef "$OUT/cellgen/$name.lef" \
+			--report "$OUT/cellgen/$name.txt" --solution-out "$OUT/cellgen/$name.sol" \
+			>"$OUT/cellgen/$name.log" 2>&1 || true
+	fi
+	gen_time="cellgen $((SECONDS - start)) s"
+	[[ " ${LIBRARY[*]} " == *" $name "* ]] && gen_time="cellgen's report from make cells"
 	start=$SECONDS
-	"$CELLBRUTE" --cdl "$cdl" "${brute_folds[@]}" \
+	"$CELLBRUTE" --cdl "$cdl" "${folds[@]}" \
 		--report "$OUT/cellbrute/$name.txt" --solution "$OUT/cellbrute/$name.sol" \
 		>"$OUT/cellbrute/$name.log" 2>&1 || true
 	brute_seconds=$((SECONDS - start))
@@ -50,7 +59,7 @@ for entry in "${CASES[@]}"; do
 	else
 		ok=0
 	fi
-	echo "$verdict (cellgen ${gen_seconds} s, cellbrute ${brute_seconds} s)"
+	echo "$verdict (${gen_time}, cellbrute ${brute_seconds} s)"
 	if grep -qx "$name" <(grep -v '^#' "$MISSES" | awk '{print $1}'); then
 		if ((ok)); then
 			echo "FAIL $name is listed as a miss in $MISSES but now passes; take it off the list"

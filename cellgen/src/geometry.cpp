@@ -538,8 +538,7 @@ void Drawer::draw_wells() {
   for (const Rect& well : h_wells) {
     bool has_tie = std::any_of(hv_ties_.begin(), hv_ties_.end(), [&](const Rect& tie) { return overlaps(tie, well); });
     if (!has_tie && !partial_) fail(solution_, 0, "an H well has no VDDH tie");
-    // The kit's deck generates nBuLay only under wider wells. Without it, stacked
-    // cells show their H wells as two nets across the shared VSS rail (NW.b1).
+    // The kit's deck generates no nBuLay under narrower wells (design review B1).
     if (well.width() < t_.h_nwell_min_width && !partial_)
       fail(solution_, 0, "H well " + std::to_string(well.width().um()) + " um wide, below the " +
                              std::to_string(t_.h_nwell_min_width.um()) + " um that gets nBuLay (NW.NBL, NBL.a)");

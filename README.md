@@ -18,7 +18,7 @@ The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. 
 A few targets serve development:
 
 - `make signoff` and `make pending` run those two stages alone.
-- `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, `make brutetest` tests the comparison itself.
+- `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, reusing the reports of `make cells` for library cells. `make brutetest` tests the comparison itself.
 - `make sizing` runs the sizing bench in benches/ at both corners, `make benchtest` runs its tests, and `make reference` runs the same bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
 - `make cases` draws the geometry cases of tests/cases and runs signoff's drc, lvs and abutment on them (signoff/cases.toml).
 - `make lef-update` and `make lib-update` copy the built LEF and Liberty files into lef/ and lib/ after a change to a cell. These files are committed, and signoff compares them with the ones just built, so a change is committed together with its views. CI never runs these targets.

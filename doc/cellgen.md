@@ -90,7 +90,7 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 
 ### cellbrute
 
-`cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement with its own maze router and accepts the first that the drawing stage draws. Because a maze router can miss a routing that exists, its width is exact only where placement, not routing, sets it, and its report says which. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
+`cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement with its own maze router and accepts the first that the drawing stage draws. Because a maze router can miss a routing that exists, its width is exact only where placement, not routing, sets it, and its report says which. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. For a library cell it takes cellgen's report from `make cells` and gives cellbrute the folds that cell's solution names, so the cell is solved once. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
 
 | case | rule that binds |
 |---|---|
