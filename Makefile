@@ -77,12 +77,17 @@ build/lib/ivlift_%.lib: char/ivlift_char/*.py lef/*.lef cells/*.cdl signoff/ivli
 # GEOMETRY CASES
 # Drawn from tests/cases and judged by signoff's drawn checks alone.
 cases: cellgen
-	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
+	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
 
 build/cases/WELLS_LH_MIN.gds: tests/cases/wells_lh_min.cdl tests/cases/wells_lh_min.sol $(CELLGEN)
 	mkdir -p build/cases
 	$(CELLGEN) --cdl tests/cases/wells_lh_min.cdl --solution tests/cases/wells_lh_min.sol \
 		--gds $@ --lef build/cases/WELLS_LH_MIN.lef --report build/cases/WELLS_LH_MIN.txt
+
+build/cases/BRUTE_INV.gds: tests/cases/brute_inv.cdl tests/cases/via_pair.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/brute_inv.cdl --solution tests/cases/via_pair.sol \
+		--gds $@ --lef build/cases/BRUTE_INV.lef --report build/cases/BRUTE_INV.txt
 
 # Only a developer runs these, after a change to a cell, and commits the result.
 lef-update: cells

@@ -15,6 +15,7 @@ CASES=(
 	"brute_hwell tests/cases/brute_hwell.cdl"
 	"brute_hvstack tests/cases/brute_hvstack.cdl"
 	"brute_route tests/cases/brute_route.cdl"
+	"brute_hvchain tests/cases/brute_hvchain.cdl"
 	"wells_lh_min tests/cases/wells_lh_min.cdl"
 )
 

@@ -66,7 +66,7 @@ First review
      - A 0.16 um wire on the Metal1 track next to a 0.44 um rail is 0.12 um from it, breaking M1.b and M1.e.
      - low
      - The Metal1 tracks beside each rail are blocked, and the block sets its own tracks (0.48 um in x, 0.42 um in y).
-     - Issue 2. The template blocks tracks 1, 8, 10 and 17 by M1.e against the rail width, a unit test checks them and refuses a wire on track 1, and LSDCVS_X1 passes signoff's drc. Issue 3: the solver routes only on the free tracks. No tests/cases/ cell where the blocked tracks set the width is built yet. The routed block's drc is open, build order step 7.
+     - Issue 2. The template blocks tracks 1, 8, 10 and 17 by M1.e against the rail width, a unit test checks them and refuses a wire on track 1, and LSDCVS_X1 passes signoff's drc. Issue 3: the solver routes only on the free tracks. In tests/cases/brute_hvchain.cdl the blocked tracks set the width: `make widths` proves 11 sites in cellgen and cellbrute agrees, the unit test "a legal placement in brute_hvchain's least width has no routing" holds a 9-site placement and finds no routing up to 10 sites, and a copy of cellgen whose template leaves tracks 8 and 10 free routed the cell in 9 sites (one run on commit cced987, not repeated in CI). The routed block's drc is open, build order step 7.
    * - DR11
      - A double-height cell on the kit's CoreSite was placed on an odd row, its VSS rail on a VDD rail, and check_placement reported nothing.
      - high
@@ -144,5 +144,10 @@ Found while building
    * - B7
      - The plan's spacing fault drops the L to H well gap and expects drc to fail. With the gap gone the solver places LSDCVS_X1 in 21 sites with the L band of MPI lying over the H well, so the two wells form one NWell, no spacing rule applies, and drc passes. The damage is a short from VDD to VDDH through the well.
      - medium
-     - The `[[fault]]` entry spacing_dropped plants the dropped gap and must fail lvs ("the ports VDD and VDDH are shorted"). A patch that keeps the wells from touching but drops the gap would fail drc, but the solver had not routed LSDCVS_X1 at 21 sites with it after 15 minutes with the default limits, nor after 20 minutes with the net-by-net checks limited to 20,000,000 steps, which is too long for a fault's build.
-     - Issue 3. signoff's faults check. The drc form stays open in signoff/pending as ivlift-faults:spacing_dropped/drc.
+     - Two `[[fault]]` entries. metal2_space_dropped drops the rule that Metal2 ends of two nets in one column keep a free track between them, from the model and from the drawing stage. LSDCVS_X1 keeps its 23 sites, its routing puts the ends of Y and A on neighbouring tracks of column 19, and drc fails on M2.b, as the plan's table asks. spacing_dropped keeps the dropped L to H gap and must fail lvs ("the ports VDD and VDDH are shorted"). Two well faults that would fail drc were tried and dropped, because the solver did not finish LSDCVS_X1 in a fault build's time: the wells kept from touching but with no gap (unrouted at 21 sites after 15 minutes with the default limits, and after 20 minutes with the net-by-net checks limited to 20,000,000 steps), and the thick NMOS to H well distance (NW.d1) dropped (21-site placements offered, still unrouted after 45 minutes).
+     - Issue 3. signoff's faults check runs both entries.
+   * - B8
+     - A via pad on a diffusion strip is wider than the strip. Two pads of one net on neighbouring tracks of one strip leave a 0.13 um notch between them, below M1.b; neither the model nor the drawing stage forbade it. Found when the metal2_space_dropped fault's layout failed drc on M1.b as well as M2.b, at two vias of N2 on tracks 11 and 12 of column 16.
+     - medium
+     - The drawing stage joins such pads with Metal1 of the pad's width.
+     - Issue 3. The unit test "two via pads of one net on neighbouring tracks of a strip are joined" draws tests/cases/via_pair.sol, and `make cases` passes it through signoff's drc and lvs. Drawn by cellgen without the join (commit cced987), the same solution failed drc on M1.b at the notch.

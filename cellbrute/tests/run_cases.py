@@ -15,6 +15,7 @@ CASES = {
     "brute_hwell": ("tests/cases/brute_hwell.cdl", []),
     "brute_hvstack": ("tests/cases/brute_hvstack.cdl", []),
     "brute_route": ("tests/cases/brute_route.cdl", []),
+    "brute_hvchain": ("tests/cases/brute_hvchain.cdl", []),
     "LSDCVS_X1": ("cells/LSDCVS_X1.cdl", ["--fold", "MN1=2"]),
 }
 

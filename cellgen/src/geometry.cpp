@@ -7,6 +7,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace cellgen {
 
@@ -643,6 +644,7 @@ void Drawer::draw_routes() {
     }
   }
 
+  std::set<std::tuple<int, int, std::string>> strip_vias;  // column, track, net
   for (const Via& via : solution_.vias) {
     auto lower = metal1_.find({via.column, via.track});
     auto upper = metal2_.find({via.column, via.track});
@@ -678,8 +680,17 @@ void Drawer::draw_routes() {
                                         std::to_string(next));
       }
       add(kMetal1, Rect{vx - side, vy - end, vx + side, vy + end}, via.net);
+      strip_vias.insert({via.column, via.track, via.net});
     }
     else add(kMetal1, Rect{vx - end, vy - side, vx + end, vy + side}, via.net);
+  }
+
+  // Pads of one net on neighbouring tracks of a strip are wider than the strip
+  // and leave a notch below M1.b between them, so the gap is filled.
+  Nm side = half_via + t_.via_m1_side;
+  for (const auto& [column, track, net] : strip_vias) {
+    if (strip_vias.count({column, track + 1, net}))
+      add(kMetal1, Rect{x(column) - side, y(track), x(column) + side, y(track + 1)}, net);
   }
 }
 

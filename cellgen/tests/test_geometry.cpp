@@ -94,6 +94,25 @@ TEST_CASE("an H well too narrow for nBuLay is refused", "[geometry]") {
   CHECK_THROWS_WITH(draw_text(kWells, slurp(source("tests/cases/wells_h_narrow.sol"))), ContainsSubstring("nBuLay"));
 }
 
+TEST_CASE("two via pads of one net on neighbouring tracks of a strip are joined", "[geometry]") {
+  // The pads are wider than the strip; between tracks 2 and 3 they would leave a notch below M1.b.
+  Template tmpl = Template::build(kit_rules());
+  Nm side = tmpl.via / 2 + tmpl.via_m1_side;
+  Rect gap{from_um(3 * 0.48 + 0.24) - side, tmpl.track_y(2), from_um(3 * 0.48 + 0.24) + side, tmpl.track_y(3)};
+  auto filled = [&](const Drawing& drawing) {
+    for (const Shape& shape : drawing.layout.shapes)
+      if (shape.layer == "Metal1.drawing" && shape.net == "Y" && shape.box.x0 <= gap.x0 && shape.box.x1 >= gap.x1 &&
+          shape.box.y0 <= gap.y0 && shape.box.y1 >= gap.y1)
+        return true;
+    return false;
+  };
+  std::string pair = slurp(source("tests/cases/via_pair.sol"));
+  CHECK(filled(draw_text("tests/cases/brute_inv.cdl", pair)));
+  // with a single via on the strip there is nothing to fill
+  std::string apart = replaced(replaced(pair, "via Y 3 2\n", ""), "m2 Y 3 2 6", "m2 Y 3 3 6");
+  CHECK_FALSE(filled(draw_text("tests/cases/brute_inv.cdl", apart)));
+}
+
 TEST_CASE("solutions that break the template are refused", "[geometry]") {
   std::string good = slurp(source("tests/cases/LSDCVS_X1.sol"));
 

@@ -49,7 +49,7 @@ TEST_CASE("two gates on one contact keep their Metal1 stub", "[model]") {
   CHECK(solve_case("tests/cases/brute_share.cdl").solution.sites == 5);
 }
 
-// A listed miss (signoff/pending): since diffusions keep off the edge
+// A listed miss (signoff/pending, ivlift-cellgen:brute_route_mayfail): since diffusions keep off the edge
 // columns, the first width with a placement also routes.
 TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
   SolveResult result = solve_case("tests/cases/brute_route.cdl");
@@ -58,6 +58,21 @@ TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
     if (check.sites < result.solution.sites && check.model == "full" && check.answer == "unsat" && check.cores > 0)
       routing_refused = true;
   CHECK(routing_refused);
+}
+
+TEST_CASE("a legal placement in brute_hvchain's least width has no routing", "[model]") {
+  // Placement allows 9 sites, routing does not: no Metal1 track crosses a thick finger's
+  // half, and the tracks beside the middle rail are blocked. `make widths` proves 11.
+  Solution written = read_solution(source("tests/cases/brute_hvchain_9.sol"));
+  Subckt cell = read_cdl(source("tests/cases/brute_hvchain.cdl"));
+  std::vector<Finger> fingers = fold(cell, kit_template());
+  CHECK_NOTHROW(check_placement(cell, fingers, written, kit_template()));
+  SolveOptions options;
+  options.fixed = &written;
+  options.max_sites = 9;
+  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 9 sites"));
+  options.max_sites = 10;
+  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 10 sites"));
 }
 
 TEST_CASE("a check that runs out of steps fails the run", "[model]") {

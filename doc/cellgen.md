@@ -21,7 +21,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 
 ## Template
 
-A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. VSS runs on both outer Metal1 rails and VDD on the middle one. Metal1 tracks lie every 0.42 um from the lower rail, so the rails sit on tracks 0, 9 and 18. Tracks 1, 8, 10 and 17 are blocked, because a minimum wire there is closer than M1.e to a rail. Diffusion contacts, gates and Metal2 tracks lie on the site centres.
+A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. VSS runs on both outer Metal1 rails and VDD on the middle one. Metal1 tracks lie every 0.42 um from the lower rail, so the rails sit on tracks 0, 9 and 18. Tracks 1, 8, 10 and 17 are blocked, because a minimum wire there is closer than M1.e to a rail. They bind in tests/cases/brute_hvchain.cdl: a copy of cellgen whose template leaves tracks 8 and 10 free routes that cell in 9 sites, against 11 with them blocked (one run on commit cced987, December 2026, not repeated in CI). Diffusion contacts, gates and Metal2 tracks lie on the site centres.
 
 | row | devices | diffusion (lower half, um) | gate contact track |
 |---|---|---|---|
@@ -36,6 +36,7 @@ The upper rows mirror the lower ones about the VDD rail. A narrower finger lies 
 - An H well runs over both middle rows, 0.62 um beyond its thick PMOS and its VDDH tie. It must lie NW.b1 from every L band and from the band that a kit neighbour carries 0.24 um into the cell.
 - ThickGateOx covers each thick device by TGO.a and TGO.c and is merged where two pieces are closer than TGO.e. Thin diffusion and gates stay TGO.b and TGO.d away from it.
 - pSD covers thin PMOS by pSD.c and pSD.i and thick PMOS by pSD.c and pSD.i1, and keeps pSD.d1 from every NWell tie.
+- A via pad on a strip is wider than the strip, so two pads of one net on neighbouring tracks of a strip are joined; apart they leave a notch below M1.b.
 
 cellgen checks these distances while drawing and stops with the solution line that breaks one.
 
@@ -98,6 +99,7 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 | brute_share | a thin NAND2 with a shared diffusion and two gates on one contact |
 | brute_hvstack | a stack of thick NMOS, an H well and its tie |
 | brute_hwell | a thick inverter on VDDH, where the H well's distance to the cell edges sets the width |
-| brute_route | a transmission-gate multiplexer with crossing nets, once routing-bound (listed miss, see tests/cases/widths_misses.txt) |
+| brute_route | a transmission-gate multiplexer with crossing nets, once routing-bound; since diffusions keep off the edge columns it routes at its first legal width (listed miss, see tests/cases/widths_misses.txt) |
+| brute_hvchain | four thick NMOS stages, where routing sets the width: no Metal1 track passes both a thick finger's diffusion and its gate column, and the tracks beside the middle rail are blocked, so every placement of 9 and 10 sites is cut by an unsat core and the width is 11 |
 | wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
 | LSDCVS_X1 | the shifter, with MN1 folded in two, where the L to H well gap binds (dropping it gives 21 sites) |
