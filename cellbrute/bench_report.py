@@ -90,7 +90,7 @@ def main():
         "|---|---|---|---|---|---|---|",
     ]
     for name, sites, steps, gen_seconds, peak, brute_seconds, ratio in rows:
-        text.append(f"| {name} | {sites} | {steps:,.0f} | {gen_seconds:.2f} | {peak:.0f} | {brute_seconds:.2f} | {ratio:.2f} |")
+        text.append(f"| {name} | {sites} | {steps:,.0f} | {gen_seconds:.2f} | {peak:.0f} | {brute_seconds:.2f} | {ratio:.3g} |")
     if args.skip:
         text += ["", "Left out, because the two tools disagree on the width: " + ", ".join(args.skip) + "."]
     Path(args.out).write_text("\n".join(text) + "\n")

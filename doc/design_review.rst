@@ -114,8 +114,8 @@ Found while building
    * - B1
      - Two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart, and signoff's abutment reports NW.b1 (and, for a well wide enough for nBuLay, NBL.c and NBL.d) between them as two nets. In a block both wells are on the strapped VDDH net. wells_lh_min shows it with a 2.5 um well and again with a 3.46 um well, while LSDCVS_X1's 3.46 um well of the same height passes.
      - medium
-     - Issue 3 keeps every H well at least 3.0 um wide, the width below which the kit's deck generates no nBuLay (NW.NBL plus NBL.a), in the drawing stage and in the solver, and moved wells_lh_min's tie so that its well is 3.46 um wide. That did not clear the case, and why LSDCVS_X1 passes and wells_lh_min does not is not found.
-     - Open. The unit test "an H well too narrow for nBuLay is refused" draws tests/cases/wells_h_narrow.sol. The abutment run of wells_lh_min in `make cases` still fails and stands in signoff/pending as ivlift-cases:abutment.
+     - Issue 3 keeps every H well at least 3.0 um wide, the width below which the kit's deck generates no nBuLay (NW.NBL plus NBL.a), in the drawing stage and in the solver, and moved wells_lh_min's tie so that its well is 3.46 um wide. That did not clear the case. The cause, found in issue 3 by extracting the nets of both abutment arrays with a KLayout script that joins NWell, taps, diffusion, contacts, Metal1, Via1 and Metal2 as the kit deck's connectivity does: the deck joins a FET's source and drain through its diffusion, so LSDCVS_X1's H well reaches the shared VSS rail through MPO and MNO and two stacked copies form one net, while wells_lh_min's well reaches only Y and its copies stay two nets, since the array joins no VDDH pins. In a block the VDDH strap is meant to join the wells; the block is not built yet (build order step 7). A one-off run on commit 11ad1dd put two copies of wells_lh_min, flattened, on a shared VSS rail and ran the kit deck: alone they failed NW.b1, NBL.c and NBL.d once each, and with a Metal2 strap joining their VDDH pins they were clean.
+     - Open. The unit test "an H well too narrow for nBuLay is refused" draws tests/cases/wells_h_narrow.sol. The abutment run of wells_lh_min in `make cases` still fails and stands in signoff/pending as ivlift-cases:abutment, with a reason starting 'tool:'. The strapped pair above was a one-off run; no own check in CI stands in yet.
    * - B2
      - The drawing stage accepted two fingers of one row that overlap or lie one column apart (Act.b), a well tie beside a finger in its row, a thin NMOS near an H well (NW.d), and a diffusion in the first or last column. The solver takes its pair rules from the drawing stage, so it placed such cells. A solver-built LSDCVS_X1 with a diffusion in its last column failed signoff's abutment on Act.b against its own mirror image.
      - high
