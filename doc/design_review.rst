@@ -124,8 +124,8 @@ Found while building
    * - B3
      - The placement checks accept a gate contact on track 4 with other nets' gate contacts on both sides, which no Metal1 wire can reach (found by cellbrute on a thin cross-coupled cell: MNI N0 0 drain, MN2 N0 2 source, MP1 P0 1 drain, MPO P0 3 source at 6 sites). It breaks no drawn rule, and routing refuses it, but both tools spend time on such placements.
      - low
-     - None yet. A placement rule would help both tools.
-     - Open, issue 3.
+     - None yet. A clause in the placement model that forbids such a contact was tried in issue 3. Every width stayed as it was, but the changed clause set moved z3's search (B5): with the clause in both models LSDCVS_X1's routing took 777,648,713 steps against 144,618,658 and brute_hvchain's search 527,347,265 against 131,972,685, and with it in the placement model alone brute_hvchain's search took 427,613,212 steps and tried 205 placements at 11 sites instead of 6. The clause was dropped.
+     - Open. The unit test "a gate contact between two other nets' contacts is refused before routing" holds tests/cases/boxed_gate.sol, fails without the clause and stays in, marked [!mayfail] and listed in signoff/pending as ivlift-cellgen:boxed_gates.
    * - B4
      - With two gates on one contact the path between them has no edge, so the rule "no wire off the paths" forbade the Metal1 stub that M1.d asks for, and the solver called brute_share one site wider than cellbrute.
      - medium
@@ -151,3 +151,8 @@ Found while building
      - medium
      - The drawing stage joins such pads with Metal1 of the pad's width.
      - Issue 3. The unit test "two via pads of one net on neighbouring tracks of a strip are joined" draws tests/cases/via_pair.sol, and `make cases` passes it through signoff's drc and lvs. Drawn by cellgen without the join (commit cced987), the same solution failed drc on M1.b at the notch.
+   * - B9
+     - cellbrute's two routers never put a via on a gate contact that had no Metal1 stub yet, so they could not take Y straight up from its contact in brute_route. They refused both 7-site placements, one of which cellgen routes, and cellbrute reported 8 sites as an upper bound.
+     - medium
+     - A via may land on a gate contact whose stub can still go to a free or own grid point beside it, and the negotiated router adds that point's price to the via.
+     - Issue 3. `make widths` gives 7 sites for brute_route in both tools, and its width is exact in cellbrute's report.

@@ -51,6 +51,7 @@ class Negotiator {
   long long enter_metal1(int q, int net) const;
   long long enter_metal2(int q, int net) const;
   long long via_price(int p, int net) const;
+  long long gate_wire_price(int p, int net) const;
   void rip_up(int net);
   void use(int v, int net);
   bool connect(int net, int root, const std::set<int>& targets, std::string& failure);
@@ -116,6 +117,20 @@ long long Negotiator::via_price(int p, int net) const {
   return price(kVia, history_via_[p], others(clashing, net));
 }
 
+// A via on a gate contact pays for the wire the contact still needs.
+long long Negotiator::gate_wire_price(int p, int net) const {
+  if (!b_.gate[p] || has_wire(p, net)) return 0;
+  int column = b_.column_of(p), track = b_.track_of(p);
+  if (!b_.routable(track)) return -1;
+  long long best = -1;
+  for (int next : {column - 1, column + 1}) {
+    if (next < 0 || next >= b_.columns) continue;
+    long long cost = enter_metal1(b_.point(next, track), net);
+    if (cost >= 0 && (best < 0 || cost < best)) best = cost;
+  }
+  return best;
+}
+
 void Negotiator::rip_up(int net) {
   uint64_t keep = ~bit(net);
   Tree& tree = trees_[net];
@@ -174,7 +189,7 @@ bool Negotiator::connect(int net, int root, const std::set<int>& targets, std::s
     bool upper = v >= points_;
     int p = upper ? v - points_ : v;
     int column = b_.column_of(p), track = b_.track_of(p);
-    bool lone_gate = b_.gate[p] && !has_wire(p, net);
+    long long gate_wire = gate_wire_price(p, net);
 
     if (!upper) {
       if (b_.routable(track)) {
@@ -182,9 +197,9 @@ bool Negotiator::connect(int net, int root, const std::set<int>& targets, std::s
           if (next >= 0 && next < b_.columns) relax(v, node(kMetal1, b_.point(next, track)), enter_metal1(b_.point(next, track), net));
         }
       }
-      if (lone_gate) continue;
+      if (gate_wire < 0) continue;
       long long up = enter_metal2(p, net), via = via_price(p, net);
-      if (up >= 0 && via >= 0) relax(v, node(kMetal2, p), up + via);
+      if (up >= 0 && via >= 0) relax(v, node(kMetal2, p), up + via + gate_wire);
       continue;
     }
 
@@ -192,14 +207,14 @@ bool Negotiator::connect(int net, int root, const std::set<int>& targets, std::s
       if (next >= 0 && next < b_.tracks) relax(v, node(kMetal2, b_.point(column, next)), enter_metal2(b_.point(column, next), net));
     }
     bool lands = b_.metal1[p] == net || (b_.metal1[p] == kFree && b_.routable(track));
-    if (!lands || lone_gate) continue;
+    if (!lands || gate_wire < 0) continue;
     int before = parent[v];
     if (before >= points_ && b_.column_of(before - points_) == column) {
       int up_track = b_.track_of(before - points_);
       if (parent[before] == node(kMetal1, before - points_) && b_.via_pair_clash(column, up_track, track)) continue;
     }
     long long down = enter_metal1(p, net), via = via_price(p, net);
-    if (down >= 0 && via >= 0) relax(v, node(kMetal1, p), down + via);
+    if (down >= 0 && via >= 0) relax(v, node(kMetal1, p), down + via + gate_wire);
   }
   if (reached < 0) {
     failure = "no path for " + b_.nets[net] + " even through other nets";

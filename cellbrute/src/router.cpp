@@ -50,6 +50,7 @@ class Attempt {
   void join(int a, int b) { union_[find(a)] = find(b); }
 
   bool has_wire(int p) const;
+  bool takes_via(int p, int net) const;
   bool metal2_free(int p, int net) const;
   bool via_fits(int p) const;
   bool connect(int net, int root, const std::set<int>& others);
@@ -72,6 +73,19 @@ Attempt::Attempt(const Board& board) : b_(board), points_(board.size()) {
 bool Attempt::has_wire(int p) const {
   int column = b_.column_of(p), track = b_.track_of(p);
   return w_.wire_right[p] || (column > 0 && w_.wire_right[b_.point(column - 1, track)]);
+}
+
+// A via may sit on a gate contact that has, or can still get, its wire.
+bool Attempt::takes_via(int p, int net) const {
+  if (!b_.gate[p] || has_wire(p)) return true;
+  int column = b_.column_of(p), track = b_.track_of(p);
+  if (!b_.routable(track)) return false;
+  for (int next : {column - 1, column + 1}) {
+    if (next < 0 || next >= b_.columns) continue;
+    int q = b_.point(next, track);
+    if (w_.metal1[q] == kFree || w_.metal1[q] == net) return true;
+  }
+  return false;
 }
 
 // Metal2 of two nets needs a free grid point between their ends.
@@ -149,7 +163,7 @@ bool Attempt::connect(int net, int root, const std::set<int>& others) {
     bool upper = v >= points_;
     int p = upper ? v - points_ : v;
     int column = b_.column_of(p), track = b_.track_of(p);
-    bool lone_gate = b_.gate[p] && !has_wire(p);
+    bool via_here = takes_via(p, net);
 
     if (!upper) {
       if (b_.routable(track)) {
@@ -159,7 +173,7 @@ bool Attempt::connect(int net, int root, const std::set<int>& others) {
           if (w_.metal1[q] == kFree || w_.metal1[q] == net) relax(v, node(kMetal1, q), kStep);
         }
       }
-      if (!lone_gate && metal2_free(p, net) && via_fits(p)) relax(v, node(kMetal2, p), kVia + b_.over_port(p, net));
+      if (via_here && metal2_free(p, net) && via_fits(p)) relax(v, node(kMetal2, p), kVia + b_.over_port(p, net));
       continue;
     }
 
@@ -169,7 +183,7 @@ bool Attempt::connect(int net, int root, const std::set<int>& others) {
       if (metal2_free(q, net)) relax(v, node(kMetal2, q), kStep + b_.over_port(q, net));
     }
     bool lands = w_.metal1[p] == net || (w_.metal1[p] == kFree && b_.routable(track));
-    if (!lands || lone_gate || !via_fits(p)) continue;
+    if (!lands || !via_here || !via_fits(p)) continue;
     // a via up one track away in the same path counts as well
     int before = parent[v];
     if (before >= points_ && b_.column_of(before - points_) == column) {

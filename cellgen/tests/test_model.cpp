@@ -75,6 +75,32 @@ TEST_CASE("a legal placement in brute_hvchain's least width has no routing", "[m
   CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 10 sites"));
 }
 
+// A listed miss (signoff/pending, ivlift-cellgen:boxed_gates): the placement
+// model has no rule for such a contact yet (design review B3).
+TEST_CASE("a gate contact between two other nets' contacts is refused before routing", "[model][!mayfail]") {
+  Solution boxed = read_solution(source("tests/cases/boxed_gate.sol"));
+  Subckt cell = read_cdl(source("tests/cases/brute_share.cdl"));
+  std::vector<Finger> fingers = fold(cell, kit_template(), boxed.folds);
+  CHECK_NOTHROW(check_placement(cell, fingers, boxed, kit_template()));
+
+  // Too few steps for any routing check, so only the placement model can refuse.
+  SolveOptions options;
+  options.max_sites = 8;
+  options.step_limit = 300000;
+  options.fixed = &boxed;
+  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 8 sites"));
+
+  // with MP2.1 in the upper row, sharing Y with MP1, the contact is open on its right
+  Solution open = read_solution(source("tests/cases/boxed_gate.sol"));
+  for (PlacedFinger& finger : open.fingers) {
+    if (finger.id != "MP2.1") continue;
+    finger.row = Row::P1;
+    finger.drain_left = true;
+  }
+  options.fixed = &open;
+  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("undecided"));
+}
+
 TEST_CASE("a check that runs out of steps fails the run", "[model]") {
   SolveOptions options;
   options.step_limit = 50;

@@ -99,7 +99,7 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 | brute_share | a thin NAND2 with a shared diffusion and two gates on one contact |
 | brute_hvstack | a stack of thick NMOS, an H well and its tie |
 | brute_hwell | a thick inverter on VDDH, where the H well's distance to the cell edges sets the width |
-| brute_route | a transmission-gate multiplexer with crossing nets, once routing-bound; since diffusions keep off the edge columns it routes at its first legal width (listed miss, see tests/cases/widths_misses.txt) |
+| brute_route | a transmission-gate multiplexer with crossing nets, where Y must leave its gate contact by a via before the contact's Metal1 stub is drawn; once routing-bound, it routes at its first legal width since diffusions keep off the edge columns |
 | brute_hvchain | four thick NMOS stages, where routing sets the width: no Metal1 track passes both a thick finger's diffusion and its gate column, and the tracks beside the middle rail are blocked, so every placement of 9 and 10 sites is cut by an unsat core and the width is 11 |
 | wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
 | LSDCVS_X1 | the shifter, with MN1 folded in two, where the L to H well gap binds (dropping it gives 21 sites) |
