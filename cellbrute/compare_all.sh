@@ -38,6 +38,7 @@ for entry in "${CASES[@]}" "${LIBRARY[@]}"; do
 		[[ -f build/report/$name.txt && -f $solution ]] || { echo "FAIL $name: run make cells first"; exit 1; }
 		cp "build/report/$name.txt" "$OUT/cellgen/$name.txt"
 		echo "report of make cells" >"$OUT/cellgen/$name.log"
+		gen_time="cellgen's report from make cells"
 		while read -r key device count; do
 			folds+=(--fold "$device=$count")
 		done < <(grep '^fold ' "$solution")
@@ -46,9 +47,8 @@ for entry in "${CASES[@]}" "${LIBRARY[@]}"; do
 			--gds "$OUT/cellgen/$name.gds" --lef "$OUT/cellgen/$name.lef" \
 			--report "$OUT/cellgen/$name.txt" --solution-out "$OUT/cellgen/$name.sol" \
 			>"$OUT/cellgen/$name.log" 2>&1 || true
+		gen_time="cellgen $((SECONDS - start)) s"
 	fi
-	gen_time="cellgen $((SECONDS - start)) s"
-	[[ " ${LIBRARY[*]} " == *" $name "* ]] && gen_time="cellgen's report from make cells"
 	start=$SECONDS
 	"$CELLBRUTE" --cdl "$cdl" "${folds[@]}" \
 		--report "$OUT/cellbrute/$name.txt" --solution "$OUT/cellbrute/$name.sol" \

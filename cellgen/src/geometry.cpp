@@ -644,6 +644,7 @@ void Drawer::draw_routes() {
     }
   }
 
+  Nm side = half_via + t_.via_m1_side, end = half_via + t_.via_m1_endcap;
   std::set<std::tuple<int, int, std::string>> strip_vias;  // column, track, net
   for (const Via& via : solution_.vias) {
     auto lower = metal1_.find({via.column, via.track});
@@ -662,7 +663,6 @@ void Drawer::draw_routes() {
       if (diffusion.column == via.column && via.track >= diffusion.first && via.track <= diffusion.last)
         strip = &diffusion;
     }
-    Nm side = half_via + t_.via_m1_side, end = half_via + t_.via_m1_endcap;
     if (strip) {
       // The pad's endcap runs along the strip; past the strip's end it comes
       // closer than M1.b to anything on the next track.
@@ -687,7 +687,6 @@ void Drawer::draw_routes() {
 
   // Pads of one net on neighbouring tracks of a strip are wider than the strip
   // and leave a notch below M1.b between them, so the gap is filled.
-  Nm side = half_via + t_.via_m1_side;
   for (const auto& [column, track, net] : strip_vias) {
     if (strip_vias.count({column, track + 1, net}))
       add(kMetal1, Rect{x(column) - side, y(track), x(column) + side, y(track + 1)}, net);

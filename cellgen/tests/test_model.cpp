@@ -61,8 +61,9 @@ TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
 }
 
 TEST_CASE("a legal placement in brute_hvchain's least width has no routing", "[model]") {
-  // Placement allows 9 sites, routing does not: no Metal1 track crosses a thick finger's
-  // half, and the tracks beside the middle rail are blocked. `make widths` proves 11.
+  // Placement allows 9 sites and routing does not. No Metal1 track passes both a thick
+  // finger's diffusion column and its gate column, and the tracks beside the middle rail
+  // are blocked. `make widths` proves 11.
   Solution written = read_solution(source("tests/cases/brute_hvchain_9.sol"));
   Subckt cell = read_cdl(source("tests/cases/brute_hvchain.cdl"));
   std::vector<Finger> fingers = fold(cell, kit_template());
