@@ -97,11 +97,12 @@ lib-update: lib
 	cp build/lib/*.lib lib/
 
 # BENCHES
+# LSDCVS_X1's own bench, then LSDIO_X1 and LSSLP_X1 judged against the locked rows
 sizing:
-	@$(call timed,sizing,bash benches/run_sizing.sh)
+	@$(call timed,sizing,bash benches/run_sizing.sh && $(PYTHON) benches/sizing.py)
 
 benchtest:
-	@$(call timed,benchtest,bash benches/tests/run_tests.sh)
+	@$(call timed,benchtest,bash benches/tests/run_tests.sh && $(PYTHON) -m unittest discover -s benches/tests -p 'test_*.py')
 
 # The same bench on the kit's sg13g2_LevelUp, against the delays the plan states for it
 reference:

@@ -21,7 +21,7 @@ First review
      - At ss, 125 C, 1.08 V and 3.0 V a minimum LSSLP_X1 draws 72 to 77 pW in standby, over the 50 pW row, because the input inverter, the sleep inverter and the VDDH well junctions are not behind the header. The header moves standby power by only 3 to 9%, so a header with its gate contact cut looks like a good one.
      - high
      - Standby is measured on VDDH alone and limited per corner (0.05 nW typical, 0.5 nW slow). An HV NMOS discharges the virtual VDDH rail in standby, so a header that stays on draws a large current. The standby bench wakes, sleeps and wakes again and also reports wake_ns, so a header stuck off fails its own row.
-     - Open, build order steps 3 and 5: the header-contact fault must fail lvs and the standby row, and a hand sum of the off-state currents is compared once with the standby figure.
+     - Open. Issue 7 ran the standby bench on LSSLP_X1's schematic with MP9's gate cut onto a floating net (568,480 nW at tt and 324,925 nW at ss, against 0.00282 and 0.401 nW), and compared y_off_na with a hand sum of the off-device currents. The two `[[fault]]` entries wait for LSSLP_X1's layout (lvs) and for study_slp (the standby row), build order steps 3 and 4.
    * - DR2
      - An HV PMOS diffusion placed by NW.b1 alone ends up with its NWell 1.63 um from the kit neighbour's NWell, below NW.b1 (1.8 um). Facing LV and HV PMOS diffusions need 2.73 um, not four columns.
      - medium
@@ -46,7 +46,7 @@ First review
      - The thick-oxide NMOS is weakest cold at 0.7 V gate drive, so a shifter sized at ss 125 C can fail at 25 C or -40 C.
      - medium
      - The low-VDD rows hold at the slow corner at -40, 25 and 125 C, and sizing is done there.
-     - Open, build order step 5: the low-VDD rows in signoff.
+     - Issue 7: `make sizing` runs LSDIO_X1 and LSSLP_X1 on their schematics at VDD 1.0, 0.9 and 0.7 V at tt 25 C and at ss -40, 25 and 125 C (benches/sizing.py against the rows dio_low_vdd, dio_low_vdd_slow, slp_low_vdd and slp_low_vdd_slow). Both cells switch at 10 of the 12 points and miss ss -40 C and ss 25 C at 0.7 V, which stand in signoff/pending as ivlift-sizing rows. Open for the extracted netlists, build order step 4.
    * - DR7
      - LSDN_X1's input would be driven to 1.2 V in characterisation and signoff, while the block drives it to 3.3 V.
      - medium
@@ -73,31 +73,47 @@ First review
      - Our LEF defines the site IvliftDouble (0.48 by 7.56 um) and the floorplan adds it as an additional site. The signoff configuration names the kit's neighbours for the abutment check.
      - Issue 2: signoff abutment against the kit's neighbours. The routed block's lvs is open, build order step 7.
 
-Second review
--------------
+Second review and review of the changed plan
+---------------------------------------------
 
-Three cases were filed against the plan in issue 5. None of the parts they concern is built yet, so each rule is recorded here and in the circuit notes, and stands in signoff/pending.
+The plan's second review filed SR1 to SR3, and a reviewer of the changed plan filed RC1 to RC4. The locked limits took the rows each one names. Issue 7 drew up LSSLP_X1's schematic and its standby bench on these rules, and the runs below are on the schematic. The extracted cells and the study benches follow in build order steps 3 and 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 38 38 18
+   :widths: 6 34 30 30
 
-   * - Case
+   * - Finding
      - Failing case
      - Rule
-     - State
-   * - 1
+     - Test or run
+   * - SR1
      - LSSLP_X1's Y is not high impedance in standby. With SLEEP_N = 0 the virtual VDDH rail is discharged and the output PMOS gate falls near 0 V. When another driver holds Y at 3.3 V, current flows from Y through the output PMOS into the discharged rail and its discharge NMOS.
-     - The output pull-up has its own sleep-gated PMOS header, with no discharge device on that node. In standby the current into Y is measured with Y held at 0 and at VDDH.
-     - Not built yet (LSSLP_X1, build order step 3).
-   * - 2
+     - The output pull-up has its own sleep header (MP10), with no discharge device on its rail, and an HV NMOS footer (MNF) under the output pull-down opens in standby. y_off_na is bound by slp_y_off_typ (0.015 nA) and slp_y_off_slow (0.15 nA).
+     - Issue 7: benches/standby_slp.sp on the schematic gives y_off_na of 0.000101 nA at tt and 0.0338 nA at ss (`make sizing`). Open for the extracted cell, build order steps 3 and 4.
+   * - SR2
      - wake_ns can be met with A = 1 alone. With A = 0, Y can wake falsely high for several ns.
-     - wake_ns is the larger over A = 0 and A = 1, with Y starting at the opposite level, from SLEEP_N rising through half VDDH to Y's last crossing of half VDDH.
-     - Not built yet (bench study_slp, build order step 5).
-   * - 3
+     - wake_ns is the larger over A = 0 and A = 1, from the standby operating point with Y at the opposite level, from SLEEP_N rising through half VDDH to Y's last crossing of half VDDH.
+     - Issue 7: the standby bench runs both wake cases (0.887 and 0.720 ns at tt, 0.218 and 1.19 ns at ss), and the bench tests give the two cases unequal times in both orders (benches/tests/test_standby_figures.py). A sizing with weak loads woke in 5.01 ns with A = 0 at ss. Open for the extracted cell.
+   * - SR3
      - LSDIO_X2 has only an area row. No delay, power or leakage row covers it, since study_dio simulates LSDIO_X1.
-     - A bench study_dio_x2 on LSDIO_X2's extracted netlist, held to the same maxima (2.0 ns, 1.5 uW, 1.0 nW). Its rows belong in the locked limits, so they stay pending until those limits hold them.
-     - Not built yet (LSDIO_X2, build order step 8).
+     - A bench study_dio_x2 on LSDIO_X2's extracted netlist, with the rows dio_x2_delay, dio_x2_power and dio_x2_leakage.
+     - Open, LSDIO_X2 is build order step 8.
+   * - RC1
+     - Standby taken from a transient fails a good cell. The inner nodes reach the discharged rail only through PMOS and decay by leakage, so VDDH draws 149 pA averaged over the first microsecond at tt against 2.1 pW at the operating point, and wake_ns reads low after a short standby.
+     - standby_nw and y_off_na are taken at the standby operating point, over both input states and Y held at 0 and at VDDH, and the wake runs start from that point.
+     - Issue 7: benches/standby_slp.sp solves four operating points (.op, with every node shunted by 1e15 ohm) and starts both wake transients from the standby operating point. standby_nw is 0.00282 nW at tt and 0.401 nW at ss. With MP9's gate cut onto a floating net it is 568,480 nW at tt. Open for the extracted cell and the fault's standby half.
+   * - RC2
+     - LSDIO_X2 free of the low-VDD rows. A doubled output stage loads the conversion node, which is charged through the weak diode-load path (38.5 ns against 53.8 ns at ss -40 C and 0.9 V on the reviewer's deck).
+     - The rows dio_x2_low_vdd and dio_x2_low_vdd_slow with LSDIO_X1's points.
+     - Open, LSDIO_X2 is build order step 8.
+   * - RC3
+     - y_off_na as the largest signed value misses the path it was made for. With the output header's gate stuck on, the current into Y is -145 uA with Y at 0 and +0.036 pA with Y at 3.3 V.
+     - y_off_na is the largest magnitude.
+     - Issue 7: benches/standby_figures.py takes the magnitude, and its tests hold a case whose negative current is the larger magnitude, in both orders. At ss the bench's largest magnitude is a negative current (-33.8 pA with Y at 0 and A = 1). benches/y_off_hand_sum.py solves each off device on Y alone at its terminal voltages and sums them, within 0.3% of the bench in all four states at ss 125 C.
+   * - RC4
+     - The bench interface named six figures and three benches, so benches written to it would not print y_off_na or run study_dio_x2.
+     - The plan names study_dio_x2 and y_off_na among the figures the benches print.
+     - Issue 7: benches/standby_slp.sp and benches/standby_figures.py print y_off_na, and benches/sizing.py maps every locked row of study_dio and study_slp to its points. study_dio_x2 is build order step 8.
 
 Found while building
 --------------------
@@ -156,3 +172,19 @@ Found while building
      - medium
      - A via may land on a gate contact whose stub can still go to a free or own grid point beside it, and the negotiated router adds that point's price to the via.
      - Issue 3. `make widths` gives 7 sites for brute_route in both tools, and its width is exact in cellbrute's report.
+   * - B10
+     - The placement model took 104 s to refute LSDIO_X1 at 27 sites and 288 s at 28, and LSSLP_X1 took 442 s at 28. Every placement has three turned copies (about the vertical axis and the middle rail), and z3 refuted each width in one piece.
+     - medium
+     - Tried in issue 7 and dropped. The model kept one turned copy (the VDDH tie in the lower PMOS row and the left half), ordered the fingers folded from one device, decided each width once for each leftmost H column, and shrank the unsat core literal by literal when a set of nets had no routing even with the others left out. LSDIO_X1 was refuted at 28 sites in 17 s, and its 29-site placements were cut by cores of 3 or 4 placement literals instead of 11 to 14. `make widths` still gave 8 of 8 equal, and all four turned copies of LSDCVS_X1's written solution drew. But the search moved (B5): LSDCVS_X1 kept 23 sites with another routing, with which the metal2_space_dropped fault no longer broke M2.b, and the spacing_dropped fault's build was still solving after 13 minutes. Since neither new cell was finished either, the changes were dropped and the faults left as they were.
+     - Open. The changed model.cpp was not kept in the repository.
+   * - B11
+     - cellgen does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers). The placement model proves LSDIO_X1 needs at least 29 sites (28 refuted in 288 s), and the solver printed no answer for 29 sites within 20 minutes. With the changes of B10 the routing checks cut about one 29-site placement a minute, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps. The wide diode loads (2.44 um) and pull-downs fill their columns with diffusion strips from gate track to rail, so no Metal1 track crosses them, and nets with terminals on both sides have no path. cellbrute's maze router, given about 3,000 placements of the placement model at 29 to 33 sites and about 2,000 of one fixed chain order with the loads folded, routed none of them. With the three thick NMOS left out of one of those placements and of the schematic, the rest routed at 34 sites: the NMOS drains and their VSS diffusions, which run to the rails, wall both halves at the same columns and cut the input inverter off from the H columns.
+     - high
+     - None yet. LSDIO_X1 and LSSLP_X1 have schematics, sizing and Verilog models but no layout, and stand in signoff/pending. Folding the loads, and placements that keep the walls of the two halves in different columns, are the leads. cellbrute gained `--route` to route a written placement, so such placements can be tried in seconds.
+     - Open. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
+   * - B12
+     - The fold stage takes a thick finger up to the full 2.45 um of its row, but the drawing stage refuses a 2.45 um finger, so a schematic with one ends in "no solution up to 48 sites" instead of naming the finger. The largest finger that draws is 2.44 um.
+     - low
+     - The schematics use 2.44 um. The fold stage still accepts 2.45 um.
+     - Open. Found in issue 7 when LSDIO_X1's first sizing used 2.45 um fingers.
+

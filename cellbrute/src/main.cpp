@@ -21,7 +21,7 @@
 namespace {
 
 struct Options {
-  std::string cdl, cell, report, solution, check, refused, pdk_root;
+  std::string cdl, cell, report, solution, check, refused, route, pdk_root;
   std::vector<std::string> folds;
   cellbrute::Limits limits{20'000'000, 1'000'000};
   int max_sites = 64;
@@ -74,15 +74,20 @@ cellgen::Template load_template(const Options& options) {
   return cellgen::Template::build(cellgen::RuleTable::load(cellgen::KitFiles::under(options.pdk_root)));
 }
 
+// The problem of a written solution, with the folds it names as well as those asked for
+cellbrute::Problem written_problem(const Options& options, const cellgen::Solution& solution) {
+  cellgen::Template tmpl = load_template(options);
+  cellgen::Subckt subckt = cellgen::read_cdl(options.cdl, options.cell);
+  std::map<std::string, int> folds = parse_folds(options.folds);
+  for (const auto& [device, count] : solution.folds) folds[device] = std::max(folds[device], count);
+  return cellbrute::make_problem(subckt, tmpl, folds);
+}
+
 // CHECK A WRITTEN SOLUTION
 
 int check(const Options& options) {
-  cellgen::Template tmpl = load_template(options);
-  cellgen::Subckt subckt = cellgen::read_cdl(options.cdl, options.cell);
   cellgen::Solution solution = cellgen::read_solution(options.check);
-  std::map<std::string, int> folds = parse_folds(options.folds);
-  for (const auto& [device, count] : solution.folds) folds[device] = std::max(folds[device], count);
-  cellbrute::Problem problem = cellbrute::make_problem(subckt, tmpl, folds);
+  cellbrute::Problem problem = written_problem(options, solution);
 
   std::string broken = cellbrute::rule_failure(problem, solution);
   if (!broken.empty()) {
@@ -99,6 +104,26 @@ int check(const Options& options) {
     return 1;
   }
   std::cerr << "cellbrute: " << options.check << ": legal at " << solution.sites << " sites, and kept by the search\n";
+  return 0;
+}
+
+// ROUTE A WRITTEN PLACEMENT
+// For cells beyond the search, a placement given in a solution file is routed
+// by the maze router alone, and nothing is claimed about its width.
+
+int route_placement(const Options& options) {
+  cellgen::Solution written = cellgen::read_solution(options.route);
+  cellbrute::Problem problem = written_problem(options, written);
+
+  cellbrute::Routed routed = cellbrute::route(problem, written.sites, cellbrute::placement_of(problem, written));
+  if (!routed.done) {
+    std::cerr << "cellbrute: " << options.route << ": no routing after " << routed.attempts << " attempts ("
+              << routed.reason << ")\n";
+    return 1;
+  }
+  write_text(options.solution, routed.text);
+  std::cerr << "cellbrute: " << options.route << ": routed at " << written.sites << " sites after " << routed.attempts
+            << " attempts\n";
   return 0;
 }
 
@@ -202,12 +227,17 @@ int main(int argc, char** argv) {
   app.add_option("--max-sites", options.max_sites, "widest cell to search")->capture_default_str();
   app.add_option("--pdk-root", options.pdk_root, "PDK root (default $PDK_ROOT)");
   app.add_option("--check", options.check, "judge this solution by the rules instead of searching");
+  app.add_option("--route", options.route, "route this written placement, with no search, into --solution");
   app.add_option("--refused", options.refused, "write the first 100 placements that routing refused here");
   app.add_flag("--plain", options.plain, "cut by the own pair rules only, to test the other cuts");
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (!options.check.empty()) return check(options);
+    if (!options.route.empty()) {
+      if (options.solution.empty()) throw std::runtime_error("--route needs --solution");
+      return route_placement(options);
+    }
     if (options.report.empty() || options.solution.empty())
       throw std::runtime_error("--report and --solution are required for a search");
 

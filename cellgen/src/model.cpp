@@ -1096,6 +1096,8 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
           placement.add(cut);
           full.add(cut);
           ++routed.cores;
+          std::clog << "cellgen: " << cell.name << " " << sites << " sites, placement " << routed.placements
+                    << " has no routing, cut by a core of " << cut_literals.size() << " literals\n";
           continue;
         }
         if (answer == z3::unknown) {
@@ -1103,6 +1105,8 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
           for (unsigned i = 0; i < chosen.size(); ++i) negated.push_back(!chosen[i]);
           placement.add(!aside || z3::mk_or(negated));
           ++routed.aside;
+          std::clog << "cellgen: " << cell.name << " " << sites << " sites, placement " << routed.placements
+                    << " set aside, its routing undecided within the short limit\n";
           continue;
         }
         found = full.get_model();

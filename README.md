@@ -2,7 +2,7 @@
 
 Ivlift is a small cell library for IHP SG13G2 that carries signals from the 1.2 V core supply (VDD) up to 3.3 V (VDDH). It holds up-shifters, level-shifting gates and one down-shifter. The cells are double height (7.56 um) on our own site, IvliftDouble, with VSS on both outer Metal1 rails and VDD on the middle rail. VDDH enters each cell on a vertical Metal2 track.
 
-We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact z3 model that proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. doc/cellgen.md describes the template, the solution format and the solver. The other cells, the characteriser, the shifter study and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
+We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact z3 model that proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. LSDIO_X1 and LSSLP_X1, the paper's two other up-shifters, have their schematics, sizing benches and Verilog models, but the solver does not finish their layouts yet (doc/design_review.rst, B11). doc/cellgen.md describes the template, the solution format and the solver. The other cells, the characteriser, the shifter study and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
 
 ## Set-up and use
 
@@ -18,8 +18,9 @@ The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. 
 A few targets serve development:
 
 - `make signoff` and `make pending` run those two stages alone.
-- `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, reusing the reports of `make cells` for library cells. `make brutetest` tests the comparison itself.
-- `make sizing` runs the sizing bench in benches/ at both corners, `make benchtest` runs its tests, and `make reference` runs the same bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
+- `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, reusing the reports of `make cells` for library cells. `make brutetest` tests the comparison itself and cellbrute's `--route`, which routes a written placement with cellbrute's maze router alone.
+- `make sizing` runs LSDCVS_X1's sizing bench at both corners, then runs LSDIO_X1 and LSSLP_X1 on their schematics at every point of the locked rows and judges each row (benches/sizing.py). A miss passes only when signoff/pending lists it. `make benchtest` runs the benches' tests, and `make reference` runs LSDCVS_X1's bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
+- `benches/run_bench.sh --deck DECK --cell NAME [POINT...]` runs one bench on one schematic, with each point in its own folder under build/bench/.
 - `make cases` draws the geometry cases of tests/cases and runs signoff's drc, lvs and abutment on them (signoff/cases.toml).
 - `make lef-update` and `make lib-update` copy the built LEF and Liberty files into lef/ and lib/ after a change to a cell. These files are committed, and signoff compares them with the ones just built, so a change is committed together with its views. CI never runs these targets.
 

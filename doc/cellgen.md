@@ -89,6 +89,12 @@ Both models use z3's QF_FD solver (its SAT solver with cardinality), single-thre
 
 A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, each net's wiring is shortened in turn with the placement and the other nets held, by a binary search on its length. This pass is not part of the proof and stops a net's search at its first undecided check.
 
+### Cells the solver does not finish
+
+LSDIO_X1 (13 fingers) and LSSLP_X1 (20 fingers) have no layout yet (design review B11). The placement model refutes LSDIO_X1 up to 28 sites, the last width in 288 s, but the routing does not finish. The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The solver printed no answer for 29 sites within 20 minutes. With the search changes of design review B10, which were tried and dropped, each unroutable 29-site placement cost about a minute of routing checks and was cut by a core of 11 to 14 placement literals, nearly the whole placement, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps.
+
+`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns.
+
 ### cellbrute
 
 `cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement with its own maze router and accepts the first that the drawing stage draws. Because a maze router can miss a routing that exists, its width is exact only where placement, not routing, sets it, and its report says which. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. For a library cell it takes cellgen's report from `make cells` and gives cellbrute the folds that cell's solution names, so the cell is solved once. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
