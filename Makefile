@@ -77,7 +77,7 @@ build/lib/ivlift_%.lib: char/ivlift_char/*.py lef/*.lef cells/*.cdl signoff/ivli
 # GEOMETRY CASES
 # Drawn from tests/cases and judged by signoff's drawn checks alone.
 cases: cellgen
-	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
+	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds build/cases/WIDE_FINGER.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
 
 build/cases/WELLS_LH_MIN.gds: tests/cases/wells_lh_min.cdl tests/cases/wells_lh_min.sol $(CELLGEN)
 	mkdir -p build/cases
@@ -89,6 +89,11 @@ build/cases/BRUTE_INV.gds: tests/cases/brute_inv.cdl tests/cases/via_pair.sol $(
 	$(CELLGEN) --cdl tests/cases/brute_inv.cdl --solution tests/cases/via_pair.sol \
 		--gds $@ --lef build/cases/BRUTE_INV.lef --report build/cases/BRUTE_INV.txt
 
+build/cases/WIDE_FINGER.gds: tests/cases/wide_finger.cdl tests/cases/wide_finger.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/wide_finger.cdl --solution tests/cases/wide_finger.sol \
+		--gds $@ --lef build/cases/WIDE_FINGER.lef --report build/cases/WIDE_FINGER.txt
+
 # Only a developer runs these, after a change to a cell, and commits the result.
 lef-update: cells
 	cp build/lef/*.lef lef/
@@ -97,9 +102,10 @@ lib-update: lib
 	cp build/lib/*.lib lib/
 
 # BENCHES
-# LSDCVS_X1's own bench, then LSDIO_X1 and LSSLP_X1 judged against the locked rows
+# LSDCVS_X1's own bench, then LSDIO_X1 and LSSLP_X1 judged against the locked rows, and
+# LSSLP_X1's current at Y in standby against the sum of its off devices' currents
 sizing:
-	@$(call timed,sizing,bash benches/run_sizing.sh && $(PYTHON) benches/sizing.py)
+	@$(call timed,sizing,bash benches/run_sizing.sh && $(PYTHON) benches/sizing.py && $(PYTHON) benches/y_off_hand_sum.py)
 
 benchtest:
 	@$(call timed,benchtest,bash benches/tests/run_tests.sh && $(PYTHON) -m unittest discover -s benches/tests -p 'test_*.py')

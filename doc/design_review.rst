@@ -183,8 +183,7 @@ Found while building
      - None yet. LSDIO_X1 and LSSLP_X1 have schematics, sizing and Verilog models but no layout, and stand in signoff/pending. Folding the loads, and placements that keep the walls of the two halves in different columns, are the leads. cellbrute gained `--route` to route a written placement, so such placements can be tried in seconds.
      - Open. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
    * - B12
-     - The fold stage takes a thick finger up to the full 2.45 um of its row, but the drawing stage refuses a 2.45 um finger, so a schematic with one ends in "no solution up to 48 sites" instead of naming the finger. The largest finger that draws is 2.44 um.
+     - The fold stage takes a thick finger up to the full 2.45 um of its row, but the drawing stage refused a 2.45 um finger, because its top contact landed on the blocked track beside the middle rail, so a schematic with one ended in "no solution up to 48 sites" without naming the finger.
      - low
-     - The schematics use 2.44 um. The fold stage still accepts 2.45 um.
-     - Open. Found in issue 7 when LSDIO_X1's first sizing used 2.45 um fingers.
-
+     - The solver's strips and the drawing stage's contacts leave out blocked tracks, so such a finger's contacts stop one track short of the rail. The schematics of LSDIO_X1 and LSSLP_X1 keep their 2.44 um fingers, with which they were sized.
+     - Issue 7. The unit test "a thick finger as wide as its row keeps its contacts off the blocked track", and `make cases` draws tests/cases/wide_finger.sol (a 2.45 um thick NMOS) and passes signoff's drc and lvs.

@@ -146,6 +146,7 @@ class Drawer {
   Nm contact_reach() const { return t_.cont / 2 + t_.cont_in_activ; }
   void add_contacts(Diffusion& diffusion, const Rect& activ) const {
     for (int track = 0; track <= t_.tracks; ++track) {
+      if (t_.blocked[track]) continue;  // as in finger_strip
       if (y(track) - contact_reach() >= activ.y0 && y(track) + contact_reach() <= activ.y1)
         diffusion.contacts.insert(track);
     }
@@ -856,6 +857,9 @@ Strip finger_strip(const Template& tmpl, const Finger& finger, Row row) {
   Rect activ = finger_span(tmpl, span, finger.w, upper, reach, origin, 0);
   Strip strip{-1, -1};
   for (int track = 0; track <= tmpl.tracks; ++track) {
+    // A full-height thick finger reaches the track beside the middle rail; its
+    // contacts stop one track short, where Metal1 may run.
+    if (tmpl.blocked[track]) continue;
     if (tmpl.track_y(track) - reach >= activ.y0 && tmpl.track_y(track) + reach <= activ.y1) {
       if (strip.first < 0) strip.first = track;
       strip.last = track;

@@ -183,6 +183,20 @@ TEST_CASE("a garbled solution is refused with its line", "[solution]") {
   CHECK_THROWS(read_solution(source("tests/cases/no_such_case.sol")));
 }
 
+TEST_CASE("a thick finger as wide as its row keeps its contacts off the blocked track", "[geometry]") {
+  // 2.45 um reaches the track beside the middle rail, where Metal1 may not run
+  Template tmpl = Template::build(kit_rules());
+  Subckt cell = parse_cdl(".SUBCKT FULL A Y VSS\nMN1 Y A VSS VSS sg13_hv_nmos w=2.45u l=450n m=1\n.ENDS\n", "full.cdl");
+  std::vector<Finger> fingers = fold(cell, tmpl);
+  REQUIRE(fingers.size() == 1);
+  for (Row row : {Row::N0, Row::N1}) {
+    Strip strip = finger_strip(tmpl, fingers[0], row);
+    INFO("row " << static_cast<int>(row) << ", strip tracks " << strip.first << " to " << strip.last);
+    for (int track = strip.first; track <= strip.last; ++track) CHECK_FALSE(tmpl.blocked[track]);
+    CHECK(strip.last - strip.first == 4);
+  }
+}
+
 TEST_CASE("folding splits wide devices into equal fingers", "[fold]") {
   Template tmpl = Template::build(kit_rules());
   Subckt cell = parse_cdl(".SUBCKT WIDE A Y VSS\nMN1 Y A VSS VSS sg13_hv_nmos w=3u l=450n m=1\n.ENDS\n", "wide.cdl");

@@ -21,7 +21,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 
 ## Template
 
-A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. VSS runs on both outer Metal1 rails and VDD on the middle one. Metal1 tracks lie every 0.42 um from the lower rail, so the rails sit on tracks 0, 9 and 18. Tracks 1, 8, 10 and 17 are blocked, because a minimum wire there is closer than M1.e to a rail. They bind in tests/cases/brute_hvchain.cdl: a copy of cellgen whose template leaves tracks 8 and 10 free routes that cell in 9 sites, against 11 with them blocked (one run on commit cced987, December 2026, not repeated in CI). Diffusion contacts, gates and Metal2 tracks lie on the site centres.
+A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. VSS runs on both outer Metal1 rails and VDD on the middle one. Metal1 tracks lie every 0.42 um from the lower rail, so the rails sit on tracks 0, 9 and 18. Tracks 1, 8, 10 and 17 are blocked, because a minimum wire there is closer than M1.e to a rail. They bind in tests/cases/brute_hvchain.cdl: a copy of cellgen whose template leaves tracks 8 and 10 free routes that cell in 9 sites, against 11 with them blocked (one run on commit cced987, December 2026, not repeated in CI). No contact is placed on a blocked track, so a thick finger as wide as its row (2.45 um) has its top contact one track short of the middle rail (tests/cases/wide_finger.sol, drawn and signed off in `make cases`). Diffusion contacts, gates and Metal2 tracks lie on the site centres.
 
 | row | devices | diffusion (lower half, um) | gate contact track |
 |---|---|---|---|
