@@ -8,10 +8,11 @@ SHELL := bash
 .NOTPARALLEL:
 .DELETE_ON_ERROR:
 
-CELLS := LSDCVS_X1
+CELLS := LSDCVS_X1 LSDIO_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 CASES := WELLS_LH_MIN
 CELLGEN := build/cellgen/cellgen
+CELLBRUTE := build/cellgen/cellbrute
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ivlift.toml
 PYTHON := python3
@@ -59,6 +60,14 @@ cells: cellgen
 
 # Devices folded beyond what their rows need, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
+
+# The solver does not finish LSDIO_X1 (design review B11), so its placement is
+# routed by cellbrute and drawn by cellgen, with no claim to the least width.
+build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells/LSDIO_X1.cdl cells/LSDIO_X1.place $(CELLGEN) $(CELLBRUTE)
+	mkdir -p build/gds build/lef build/report build/solution
+	$(CELLBRUTE) --cdl cells/LSDIO_X1.cdl --route cells/LSDIO_X1.place --solution build/solution/LSDIO_X1.sol
+	$(CELLGEN) --cdl cells/LSDIO_X1.cdl --solution build/solution/LSDIO_X1.sol \
+		--gds build/gds/LSDIO_X1.gds --lef build/lef/LSDIO_X1.lef --report build/report/LSDIO_X1.txt
 
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution

@@ -180,8 +180,8 @@ Found while building
    * - B11
      - cellgen does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers). The placement model proves LSDIO_X1 needs at least 29 sites (28 refuted in 288 s), and the solver printed no answer for 29 sites within 20 minutes. With the changes of B10 the routing checks cut about one 29-site placement a minute, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps. The wide diode loads (2.44 um) and pull-downs fill their columns with diffusion strips from gate track to rail, so no Metal1 track crosses them, and nets with terminals on both sides have no path. cellbrute's maze router, given about 3,000 placements of the placement model at 29 to 33 sites and about 2,000 of one fixed chain order with the loads folded, routed none of them. With the three thick NMOS left out of one of those placements and of the schematic, the rest routed at 34 sites: the NMOS drains and their VSS diffusions, which run to the rails, wall both halves at the same columns and cut the input inverter off from the H columns.
      - high
-     - None yet. LSDIO_X1 and LSSLP_X1 have schematics, sizing and Verilog models but no layout, and stand in signoff/pending. Folding the loads, and placements that keep the walls of the two halves in different columns, are the leads. cellbrute gained `--route` to route a written placement, so such placements can be tried in seconds.
-     - Open. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
+     - For LSDIO_X1, MN1, MN2, MP5 and MP6 are folded in two, so that no strip fills its column, and a search offered placements of the placement model with the changes of B10 and routed each with the new `cellbrute --route`. The first 34-site placement offered routed, and it is the cell's layout (cells/LSDIO_X1.place, 123.38 um2, over the 120 um2 row). It is not proven least, because 29 to 33 sites are undecided. LSSLP_X1 has no layout yet.
+     - Open. LSDIO_X1 passes signoff's drc, lvs, abutment, lef and original in `make check`, and logic at the typical corner. Logic at the slow corner fails (Y at 2.348 V 1.8 ns after A falls), a listed miss. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
    * - B12
      - The fold stage takes a thick finger up to the full 2.45 um of its row, but the drawing stage refused a 2.45 um finger, because its top contact landed on the blocked track beside the middle rail, so a schematic with one ended in "no solution up to 48 sites" without naming the finger.
      - low

@@ -35,4 +35,8 @@ CELLS = {cell.name: cell for cell in (
         Pin("A", "input", "VDD", shifter_data=True),
         Pin("Y", "output", "VDDH", function="A"),
     ), shifter="LH"),
+    Cell("LSDIO_X1", (
+        Pin("A", "input", "VDD", shifter_data=True),
+        Pin("Y", "output", "VDDH", function="A"),
+    ), shifter="LH"),
 )}

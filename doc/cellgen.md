@@ -91,9 +91,9 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 
 ### Cells the solver does not finish
 
-LSDIO_X1 (13 fingers) and LSSLP_X1 (20 fingers) have no layout yet (design review B11). The placement model refutes LSDIO_X1 up to 28 sites, the last width in 288 s, but the routing does not finish. The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The solver printed no answer for 29 sites within 20 minutes. With the search changes of design review B10, which were tried and dropped, each unroutable 29-site placement cost about a minute of routing checks and was cut by a core of 11 to 14 placement literals, nearly the whole placement, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps.
+The solver does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers) (design review B11). The placement model refutes LSDIO_X1 up to 28 sites, the last width in 288 s, but the routing does not finish. The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The solver printed no answer for 29 sites within 20 minutes. With the search changes of design review B10, which were tried and dropped, each unroutable 29-site placement cost about a minute of routing checks and was cut by a core of 11 to 14 placement literals, nearly the whole placement, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps.
 
-`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns.
+`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
 
 ### cellbrute
 

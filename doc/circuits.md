@@ -7,7 +7,7 @@ We use two device families. Any device whose nodes can reach 3.3 V is a thick-ox
 | cell | function | state |
 |---|---|---|
 | LSDCVS_X1 | Y = A | built |
-| LSDIO_X1 | Y = A | schematic and sizing; no layout yet |
+| LSDIO_X1 | Y = A | built at 34 sites, not proven least |
 | LSDIO_X2 | Y = A, twice the output drive | not built yet |
 | LSSLP_X1 | Y = A while SLEEP_N = 1, high impedance while SLEEP_N = 0 | schematic and sizing; no layout yet |
 | LSNAND2_X1 | Y = !(A & B) | not built yet |
@@ -65,6 +65,8 @@ Sizing trades the cold low-VDD points against the slow corner's delay, and we ke
 | MN1, MN2 2.4; MP5 three in series, 2.4 / 0.58 | 17 | 1.73 | 0.9 V |
 | MN1, MN2 3.6; MP5 1.8; MP1 0.6 | 15 | 1.90 | 0.9 V |
 | chosen | 13 | 1.70 | 0.9 V (0.8 V in 3.4 ns) |
+
+The layout is 34 sites wide (16.32 um by 7.56 um, 123.38 um2), over the 120 um2 row. cellgen's solver does not finish this cell (design review B11), so its placement, with MN1, MN2, MP5 and MP6 folded in two, comes from a search that offered placements of the solver's placement model and routed each with `cellbrute --route`. `make cells` routes cells/LSDIO_X1.place with cellbrute and draws the result with cellgen. The placement model refutes 28 sites, so 29 to 33 sites are neither found nor excluded. signoff's drc, lvs, abutment, lef and original pass, but its logic check at the slow corner finds Y still at 2.348 V 1.8 ns after A falls on the extracted netlist, against a falling delay of 1.70 ns on the schematic, so the wiring adds enough to put the 2.0 ns row at risk there.
 
 LSDIO_X2 doubles the output stage. Its area row alone does not hold its timing and power, because study_dio simulates LSDIO_X1, so it gets its own bench, study_dio_x2, held to the same rows as LSDIO_X1.
 
