@@ -10,3 +10,19 @@ write_corner() {
 .param vdd=$4 vddh=$5
 CORNER
 }
+
+# kit_setup PROGRAM KIT
+# Sets spiceinit to the kit's .spiceinit, or stops when it or ngspice is missing.
+# The kit's .spiceinit finds its models through $PDK, so PDK is set here and
+# not taken from the caller's shell.
+kit_setup() {
+  : "${PDK_ROOT:?$1: PDK_ROOT is not set}"
+  spiceinit=$PDK_ROOT/$2/libs.tech/ngspice/.spiceinit
+  if [[ ! -f $spiceinit ]]; then
+    echo "$1: $spiceinit not found" >&2
+    exit 2
+  fi
+  command -v ngspice >/dev/null || { echo "$1: ngspice not found" >&2; exit 2; }
+  export PDK=$2
+  export OMP_NUM_THREADS=1
+}

@@ -77,18 +77,7 @@ for file in "$deck" "$post" ${cdl:+"$cdl"}; do
 done
 
 # KIT AND TOOLS
-: "${PDK_ROOT:?run_bench: PDK_ROOT is not set}"
-spiceinit=$PDK_ROOT/$kit/libs.tech/ngspice/.spiceinit
-if [[ ! -f $spiceinit ]]; then
-  echo "run_bench: $spiceinit not found" >&2
-  exit 2
-fi
-command -v ngspice >/dev/null || { echo "run_bench: ngspice not found" >&2; exit 2; }
-
-# The kit's .spiceinit finds its models through $PDK, so it is set here and
-# not taken from the caller's shell.
-export PDK=$kit
-export OMP_NUM_THREADS=1
+kit_setup run_bench "$kit"
 
 # RUN FOLDERS
 # Runs of another schematic go to a folder named after it, so they never

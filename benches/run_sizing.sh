@@ -43,18 +43,7 @@ for corner in "$@"; do
 done
 
 # KIT AND TOOLS
-: "${PDK_ROOT:?run_sizing: PDK_ROOT is not set}"
-spiceinit=$PDK_ROOT/$kit/libs.tech/ngspice/.spiceinit
-if [[ ! -f $spiceinit ]]; then
-  echo "run_sizing: $spiceinit not found" >&2
-  exit 2
-fi
-command -v ngspice >/dev/null || { echo "run_sizing: ngspice not found" >&2; exit 2; }
-
-# The kit's .spiceinit finds its models through $PDK, so it is set here and
-# not taken from the caller's shell.
-export PDK=$kit
-export OMP_NUM_THREADS=1
+kit_setup run_sizing "$kit"
 
 # NETLIST
 if [[ -z $cdl ]]; then
