@@ -56,6 +56,10 @@ def compare(cellgen_path, cellbrute_path):
     solver_sites = sites(solver, cellgen_path, "cellgen")
     brute_sites = sites(brute, cellbrute_path, "cellbrute")
 
+    held = solver.get("held", [])
+    if held:
+        source = " ".join(held[0]) or "a file"
+        raise ReportError(f"{cell}: cellgen's placement was held from {source} with --fix, which proves no width")
     proof = single(solver, "proof", cellgen_path, "cellgen")
     if proof != "proven":
         raise ReportError(f"{cell}: cellgen's width is not proven (proof {proof})")

@@ -72,6 +72,14 @@ class CompareWidths(unittest.TestCase):
     def test_cellgen_without_proof_line_fails(self):
         self.refused("widths_cellgen_no_proof.txt", "widths_cellbrute_23.txt", "no 'proof' line")
 
+    def test_held_placement_fails(self):
+        self.refused("widths_cellgen_held_none.txt", "widths_cellbrute_23.txt",
+                     "held from tests/cases/LSDCVS_X1.sol with --fix")
+
+    def test_held_placement_fails_whatever_its_proof_line(self):
+        self.refused("widths_cellgen_held.txt", "widths_cellbrute_23.txt",
+                     "held from tests/cases/LSDCVS_X1.sol with --fix")
+
     def test_unproven_cellbrute_fails(self):
         self.refused("widths_cellgen_23.txt", "widths_cellbrute_status_limit.txt", "cellbrute's width is not proven")
 

@@ -256,8 +256,7 @@ void Drawer::place_fingers() {
       }
     }
 
-    Nm widest_gate = (t_.site - t_.cont / 2 - t_.cont_to_gate) * 2;
-    if (finger.l > widest_gate) fail(solution_, place.line, "finger " + place.id + " is longer than one gate pitch allows");
+    if (finger.l > t_.widest_gate()) fail(solution_, place.line, "finger " + place.id + " is longer than one gate pitch allows");
 
     bool upper = row_is_upper(place.row);
     const RowSpan& span = t_.span(finger.thick, finger.pmos);

@@ -53,7 +53,8 @@ void write_search(std::ostream& out, const cellgen::SolveResult& search, const c
 void write_report(const std::string& path, const cellgen::Subckt& cell, const cellgen::Solution& solution,
                   const cellgen::Template& tmpl, const cellgen::RuleTable& rules,
                   const std::vector<cellgen::Finger>& fingers, const cellgen::Drawing& drawing,
-                  const cellgen::SolveResult* search, const cellgen::SolveOptions& options) {
+                  const cellgen::SolveResult* search, const cellgen::SolveOptions& options,
+                  const std::string& held) {
   make_parent(path);
   std::ofstream out(path);
   if (!out) throw std::runtime_error("cannot write report " + path);
@@ -66,7 +67,9 @@ void write_report(const std::string& path, const cellgen::Subckt& cell, const ce
   out << "width_um " << width << "\n";
   out << "height_um " << height << "\n";
   out << "area_um2 " << width * height << "\n";
-  out << "proof " << (search ? "proven" : "none, the solution was written directly") << "\n";
+  // A held placement refutes the smaller widths only for that placement, so it proves nothing.
+  out << "proof " << (search && held.empty() ? "proven" : "none") << "\n";
+  if (!held.empty()) out << "held " << held << "\n";
   if (search) write_search(out, *search, options);
   out << "\n";
 
@@ -182,7 +185,10 @@ int main(int argc, char** argv) {
       if (!solution_out.empty()) {
         make_parent(solution_out);
         std::ofstream out(solution_out);
-        out << cellgen::solution_text(solution, "# Written by cellgen's solver from " + cdl + "; proven least width.\n");
+        std::string header = "# Written by cellgen's solver from " + cdl +
+                             (fixed_path.empty() ? "; proven least width.\n"
+                                                 : " with the placement of " + fixed_path + " held; no proof.\n");
+        out << cellgen::solution_text(solution, header);
         if (!out) throw std::runtime_error("cannot write " + solution_out);
       }
     }
@@ -192,7 +198,8 @@ int main(int argc, char** argv) {
     cellgen::write_gds(drawing.layout, rules, gds_path);
     make_parent(lef_path);
     cellgen::write_lef(drawing.macro, lef_path);
-    write_report(report_path, cell, solution, tmpl, rules, fingers, drawing, search.get(), options);
+    write_report(report_path, cell, solution, tmpl, rules, fingers, drawing, search.get(), options,
+                 search ? fixed_path : "");
   } catch (const std::exception& error) {
     std::cerr << "cellgen: " << error.what() << "\n";
     return 1;

@@ -365,7 +365,6 @@ std::vector<std::vector<Terminal>> Builder::terminals() {
       continue;
     }
     const Finger& finger = fingers_[object.finger];
-    if (is_rail_net(finger.gate)) throw std::runtime_error(finger.id + ": a gate on a rail is not supported");
     Terminal drain{finger.id + ".d", {}}, source{finger.id + ".s", {}}, gate{finger.id + ".g", {}};
     for (auto& [place, literal] : places_[index]) {
       Strip strip = finger_strip(t_, finger, place.row);

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -75,8 +76,12 @@ std::vector<Word> joined(const std::vector<Word>& pieces) {
   return words;
 }
 
+bool is_pininfo(const std::string& line, size_t first) {
+  return lower(line.substr(first, 10)) == "*.pininfo " || lower(line.substr(first)) == "*.pininfo";
+}
+
 // Joins "+" continuation lines onto the statement they continue and drops
-// comments, *.PININFO included.
+// comments. *.PININFO stays, as a statement of its own.
 std::vector<Statement> statements(const std::string& text, const std::string& origin, int& last_line) {
   std::vector<Statement> list;
   std::istringstream lines(text);
@@ -86,6 +91,11 @@ std::vector<Statement> statements(const std::string& text, const std::string& or
     ++number;
     if (!line.empty() && line.back() == '\r') line.pop_back();
     size_t first = line.find_first_not_of(" \t");
+    if (first != std::string::npos && is_pininfo(line, first)) {
+      list.push_back({number, line.substr(first), {}});
+      split(line.substr(first), number, list.back().words);
+      continue;
+    }
     if (first == std::string::npos || line[first] == '*') continue;
 
     if (line[first] == '+') {
@@ -217,6 +227,7 @@ Subckt parse_cdl(const std::string& text, const std::string& origin, const std::
   int opened_at = 0;
   std::string opened_name;
   std::set<std::string> device_names;
+  std::map<std::string, int> pininfo;  // pin, line
 
   for (const auto& statement : list) {
     std::vector<std::string> fields;
@@ -240,6 +251,16 @@ Subckt parse_cdl(const std::string& text, const std::string& origin, const std::
           if (fields[i].find('=') != std::string::npos) fail("subcircuit parameters are not supported");
           if (!ports.insert(fields[i]).second) fail("port " + fields[i] + " is listed twice");
           result.ports.push_back(fields[i]);
+        }
+      } else if (keyword == "*.pininfo") {
+        if (!inside) fail("*.PININFO outside any .SUBCKT");
+        if (!wanted) continue;
+        for (size_t i = 1; i < fields.size(); ++i) {
+          size_t colon = fields[i].find(':');
+          if (colon == 0 || colon == std::string::npos || colon + 1 == fields[i].size())
+            fail("expected PIN:DIRECTION in *.PININFO, found " + fields[i]);
+          std::string pin = fields[i].substr(0, colon);
+          if (!pininfo.emplace(pin, statement.line).second) fail("pin " + pin + " is named twice in *.PININFO");
         }
       } else if (keyword == ".ends") {
         if (!inside) fail(".ENDS without .SUBCKT");
@@ -270,8 +291,23 @@ Subckt parse_cdl(const std::string& text, const std::string& origin, const std::
   if (inside)
     throw std::runtime_error(where(last_line) + ".SUBCKT " + opened_name + " of line " +
                              std::to_string(opened_at) + " has no .ENDS");
+  if (text.find_first_not_of(" \t\r\n") == std::string::npos) throw std::runtime_error(origin + ": the file is empty");
   if (!any_subckt) throw std::runtime_error(where(last_line) + "no .SUBCKT found");
   if (!found) throw std::runtime_error(where(last_line) + "no .SUBCKT named " + cell);
+
+  // A pin left out of either list would be drawn as an inner net with no pin in the LEF.
+  if (!pininfo.empty()) {
+    for (const std::string& port : result.ports) {
+      if (!pininfo.count(port))
+        throw std::runtime_error(where(opened_at) + "pin " + port + " is on the .SUBCKT line of " + result.name +
+                                 " but not in its *.PININFO");
+    }
+    for (const auto& [pin, line] : pininfo) {
+      if (std::find(result.ports.begin(), result.ports.end(), pin) == result.ports.end())
+        throw std::runtime_error(where(line) + "pin " + pin + " is in the *.PININFO of " + result.name +
+                                 " but not on its .SUBCKT line");
+    }
+  }
   return result;
 }
 

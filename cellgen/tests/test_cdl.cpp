@@ -74,3 +74,37 @@ TEST_CASE("unsupported input is refused", "[cdl]") {
                     ContainsSubstring("unsupported element XI1"));
   CHECK_THROWS_WITH(parse_cdl(head + ".ENDS\n", "named.cdl", "TWO"), ContainsSubstring("no .SUBCKT named TWO"));
 }
+
+// PIN LISTS
+TEST_CASE("a pin missing from the .SUBCKT line stops the reader", "[cdl]") {
+  CHECK_THROWS_WITH(read_cdl(test_case("pins_subckt_short.cdl")),
+                    ContainsSubstring("pins_subckt_short.cdl:3: pin A is in the *.PININFO of PINS_INV but not on its "
+                                      ".SUBCKT line"));
+}
+
+TEST_CASE("a pin missing from *.PININFO stops the reader", "[cdl]") {
+  CHECK_THROWS_WITH(read_cdl(test_case("pins_pininfo_short.cdl")),
+                    ContainsSubstring("pins_pininfo_short.cdl:2: pin Y is on the .SUBCKT line of PINS_INV but not "
+                                      "in its *.PININFO"));
+}
+
+TEST_CASE("a garbled or doubled *.PININFO entry stops the reader", "[cdl]") {
+  const std::string head = ".SUBCKT INV A Y VDD VSS\n";
+  const std::string body = "MN Y A VSS VSS sg13_lv_nmos w=0.5u l=130n\n.ENDS\n";
+  CHECK_THROWS_WITH(parse_cdl(head + "*.PININFO A Y:O VDD:B VSS:B\n" + body, "garbled.cdl"),
+                    ContainsSubstring("garbled.cdl:2: expected PIN:DIRECTION in *.PININFO, found A"));
+  CHECK_THROWS_WITH(parse_cdl(head + "*.PININFO A:I A:I Y:O VDD:B VSS:B\n" + body, "twice.cdl"),
+                    ContainsSubstring("twice.cdl:2: pin A is named twice in *.PININFO"));
+}
+
+TEST_CASE("equal pin lists in any order are accepted", "[cdl]") {
+  Subckt cell = parse_cdl(".SUBCKT INV A Y VDD VSS\n*.PININFO VSS:B Y:O A:I VDD:B\n"
+                          "MN Y A VSS VSS sg13_lv_nmos w=0.5u l=130n\n.ENDS\n",
+                          "reordered.cdl");
+  CHECK(cell.ports == std::vector<std::string>{"A", "Y", "VDD", "VSS"});
+}
+
+TEST_CASE("an empty file is named as empty", "[cdl]") {
+  CHECK_THROWS_WITH(read_cdl(test_case("empty.cdl")), ContainsSubstring("empty.cdl: the file is empty"));
+  CHECK_THROWS_WITH(parse_cdl("\n  \n", "blank.cdl"), ContainsSubstring("blank.cdl: the file is empty"));
+}

@@ -88,6 +88,9 @@ class Template {
   Nm activ_space;         // Act.b
   Nm hv_length_min_n, hv_length_min_p;
   Nm grid;
+
+  // longest gate that fits between two diffusion contacts one site apart
+  Nm widest_gate() const { return (site - cont / 2 - cont_to_gate) * 2; }
 };
 
 }  // namespace cellgen

@@ -16,8 +16,10 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | `--seed N` | z3 random seed, 7 by default (chosen by trial, design review B5) |
 | `--route-steps N` | step limit of each net-by-net routing check, `--steps` by default (a tenth of it left LSDCVS_X1 unrouted after three minutes) |
 | `--max-sites N`, `--max-placements N` | widest cell tried, and placements tried in the full model at one width |
-| `--fix FILE` | hold the placement of a solution file while solving |
+| `--fix FILE` | hold the placement of a solution file while solving; the report then says `proof none` and `held FILE`, because smaller widths are refuted for that placement alone |
 | `--solution-out FILE` | write the solver's placement and routing |
+
+The schematic's `.SUBCKT` line and its `*.PININFO` line must name the same pins, because a pin left out of the subcircuit line would be drawn as an inner net with no pin in the LEF. A device whose gate is longer than one gate column (0.58 um) or whose gate is on VSS, VDD or VDDH is refused before solving, in cellgen and in cellbrute alike, until the template draws long gates and gates on a supply.
 
 ## Template
 
