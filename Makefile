@@ -16,6 +16,7 @@ CELLBRUTE := build/cellgen/cellbrute
 JOBS ?= $(shell nproc)
 CONFIG := signoff/ivlift.toml
 PYTHON := python3
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 comma := ,
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -25,12 +26,12 @@ LIBS := $(CORNERS:%=build/lib/ivlift_%.lib)
 timed = start=$$SECONDS; status=0; ( $(2) ) || status=$$?; \
 	echo "== $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all check cellgen unit chartest brutetest widths cells lib cases lef-update lib-update sizing benchtest reference signoff pending
+.PHONY: all check cellgen unit chartest brutetest drctest widths cells lib cases lef-update lib-update sizing benchtest reference signoff pending
 
 all: cellgen cells lib
 
 # The pending list is printed even when signoff fails, and the failure is kept.
-check: cellgen unit chartest brutetest cells widths lib cases sizing benchtest reference
+check: cellgen unit chartest brutetest drctest cells widths lib cases sizing benchtest reference
 	@$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}
@@ -84,9 +85,17 @@ build/lib/ivlift_%.lib: char/ivlift_char/*.py lef/*.lef cells/*.cdl signoff/ivli
 	PYTHONPATH=char $(PYTHON) -m ivlift_char liberty --corner $* --out $@
 
 # GEOMETRY CASES
-# Drawn from tests/cases and judged by signoff's drawn checks alone.
+# Drawn from tests/cases and judged by signoff's drawn checks alone, then the
+# abutment stand-in: the kit deck on two stacked WELLS_LH_MIN, clean with their
+# VDDH pins strapped and showing the well errors without the strap.
 cases: cellgen
-	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds build/cases/WIDE_FINGER.gds && signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment)
+	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds build/cases/WIDE_FINGER.gds \
+		&& signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment \
+		&& $(KLAYOUT_PYTHON) drc/abut_pair.py build/cases/WELLS_LH_MIN.gds build/abut/strapped \
+		&& $(KLAYOUT_PYTHON) drc/abut_pair.py build/cases/WELLS_LH_MIN.gds build/abut/unstrapped --no-strap --expect NW.b1$(comma)NBL.c$(comma)NBL.d)
+
+drctest:
+	@$(call timed,drctest,$(PYTHON) -m unittest discover -s drc/tests -v)
 
 build/cases/WELLS_LH_MIN.gds: tests/cases/wells_lh_min.cdl tests/cases/wells_lh_min.sol $(CELLGEN)
 	mkdir -p build/cases

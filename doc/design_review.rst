@@ -131,7 +131,7 @@ Found while building
      - Two of our cells stacked on a shared VSS rail show their H wells 0.88 um apart, and signoff's abutment reports NW.b1 (and, for a well wide enough for nBuLay, NBL.c and NBL.d) between them as two nets. In a block both wells are on the strapped VDDH net. wells_lh_min shows it with a 2.5 um well and again with a 3.46 um well, while LSDCVS_X1's 3.46 um well of the same height passes.
      - medium
      - Issue 3 keeps every H well at least 3.0 um wide, the width below which the kit's deck generates no nBuLay (NW.NBL plus NBL.a), in the drawing stage and in the solver, and moved wells_lh_min's tie so that its well is 3.46 um wide. That did not clear the case. The cause, found in issue 3 by extracting the nets of both abutment arrays with a KLayout script that joins NWell, taps, diffusion, contacts, Metal1, Via1 and Metal2 as the kit deck's connectivity does: the deck joins a FET's source and drain through its diffusion, so LSDCVS_X1's H well reaches the shared VSS rail through MPO and MNO and two stacked copies form one net, while wells_lh_min's well reaches only Y and its copies stay two nets, since the array joins no VDDH pins. In a block the VDDH strap is meant to join the wells; the block is not built yet (build order step 7). A one-off run on commit 11ad1dd put two copies of wells_lh_min, flattened, on a shared VSS rail and ran the kit deck: alone they failed NW.b1, NBL.c and NBL.d once each, and with a Metal2 strap joining their VDDH pins they were clean.
-     - Open. The unit test "an H well too narrow for nBuLay is refused" draws tests/cases/wells_h_narrow.sol. The abutment run of wells_lh_min in `make cases` still fails and stands in signoff/pending as ivlift-cases:abutment, with a reason starting 'tool:'. The strapped pair above was a one-off run; no own check in CI stands in yet.
+     - Open. The unit test "an H well too narrow for nBuLay is refused" draws tests/cases/wells_h_narrow.sol. The abutment run of wells_lh_min in `make cases` still fails and stands in signoff/pending as ivlift-cases:abutment, with a reason starting 'tool:'. Since issue 13 the strapped pair is an own check in `make cases` (T4 below).
    * - B2
      - The drawing stage accepted two fingers of one row that overlap or lie one column apart (Act.b), a well tie beside a finger in its row, a thin NMOS near an H well (NW.d), and a diffusion in the first or last column. The solver takes its pair rules from the drawing stage, so it placed such cells. A solver-built LSDCVS_X1 with a diffusion in its last column failed signoff's abutment on Act.b against its own mirror image.
      - high
@@ -187,3 +187,43 @@ Found while building
      - low
      - The solver's strips and the drawing stage's contacts leave out blocked tracks, so such a finger's contacts stop one track short of the rail. The schematics of LSDIO_X1 and LSSLP_X1 keep their 2.44 um fingers, with which they were sized.
      - Issue 7. The unit test "a thick finger as wide as its row keeps its contacts off the blocked track", and `make cases` draws tests/cases/wide_finger.sol (a 2.45 um thick NMOS) and passes signoff's drc and lvs.
+
+Third review
+------------
+
+A review of commit 79bcda9 ran cellgen and cellbrute on cells written apart from the project, ran the extracted shifters beside the kit's sg13g2_LevelUp, and read the pending list. Issue 13 made the repairs below. The tests of T1 to T3 were run on commit 79bcda9's code with the new test files copied in, where each failed but the positive case "equal pin lists in any order are accepted", and all pass after the repair. The stand-in of T4 did not exist on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - `cellgen --fix FILE` wrote `proof proven` although the smaller widths were refuted with that placement held, and cellbrute/compare_widths.py accepted such a report as the cellgen side of a comparison.
+     - medium
+     - A run with `--fix` writes `proof none` and a line `held FILE`, and its solution file says that no proof was made. compare_widths.py refuses any report with a `held` line, whatever its proof line says.
+     - cellbrute/tests/test_refusals.py runs cellgen with `--fix` on brute_inv and compares its report with cellbrute's, which must be refused. test_compare_widths.py refuses tests/cases/widths_cellgen_held.txt (`proof proven` with a `held` line) and widths_cellgen_held_none.txt.
+   * - T2
+     - A CDL whose `.SUBCKT` line left out a pin that its `*.PININFO` named was drawn with the pin as an inner net and no pin in the LEF, with exit status 0, by cellgen and by cellbrute. An empty file gave `empty.cdl:0: no .SUBCKT found`.
+     - medium
+     - The reader keeps `*.PININFO` and stops when a pin is in one list and not the other, naming the file, the line and the pin. An empty file is named as empty.
+     - Unit tests in cellgen/tests/test_cdl.cpp on tests/cases/pins_subckt_short.cdl, pins_pininfo_short.cdl and empty.cdl, with a garbled and a doubled `*.PININFO` entry. test_refusals.py runs both tools on the three files.
+   * - T3
+     - A thick PMOS with l=2.00u ended in `no solution up to 48 sites` in cellgen and in a search to 65 sites in cellbrute, with no cause named. A gate tied to VSS stopped cellgen's solver but was placed and routed by cellbrute at 19 sites, and cellgen drew that solution with exit 0.
+     - medium
+     - The fold stage, which both tools share, refuses a gate longer than one gate column (0.58 um) and a gate on VSS, VDD or VDDH, naming the device and its length or gate net, until the template draws them.
+     - test_refusals.py runs both tools on tests/cases/long_gate.cdl and gate_on_vss.cdl and requires the same reason from each, and cellgen on gate_on_vss.sol, the solution cellbrute wrote on commit 79bcda9.
+   * - T4
+     - The 'tool:' row ivlift-cases:abutment said that no own check stands in for signoff's abutment of wells_lh_min.
+     - medium
+     - drc/abut_pair.py stacks two WELLS_LH_MIN on their shared VSS rail, flattens them, adds a Metal2 strap between their VDDH pins and runs the kit's deck (`run_drc.py --mp=1 --no_density`). It fails on any violation, on a deck that exits without a verdict and on a missing or unreadable report. Without the strap it must report NW.b1, NBL.c and NBL.d.
+     - `make cases` runs both pairs: the strapped pair is clean and the unstrapped one reports NW.b1, NBL.c and NBL.d once each (about 18 s each). drc/tests/test_abut_pair.py tests the report reader and the failures on small report files in tests/cases/abut/. The stand-in does not cover the junctions of WELLS_LH_MIN with WIDE_FINGER that signoff also reports.
+   * - T5
+     - Pending rows quoted LSDIO_X1's 123.38 um2 cell area where signoff judges 132.72 um2 at the bounding box, gave no cause for ivlift-views:parasitics_rc, and did not say that dio_delay is expected to miss on the extracted LSDIO_X1.
+     - low
+     - The area rows quote signoff's bounding-box figures (also 90.48 um2 for LSDCVS_X1's stretch row). The rc row gives the cause, the upper VSS rail reaching the pin through about 9 kOhm of substrate (1.51 ns C-only, 4.09 ns rc, 1.52 ns with the rail tied, LSDCVS_X1 falling at ss 125 C), and the template's VSS strap as its fix. The logic row gives the extracted falling delay of 2.21 ns against 1.70 ns on the schematic.
+     - signoff/pending, read against signoff's report of `make check` on commit 79bcda9.
