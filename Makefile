@@ -41,7 +41,8 @@ cellgen:
 	@$(call timed,cellgen,cmake -S . -B build/cellgen -DCMAKE_BUILD_TYPE=Release && cmake --build build/cellgen -j$(JOBS))
 
 unit: cellgen
-	@$(call timed,unit,ctest --test-dir build/cellgen --output-on-failure --no-tests=error)
+	@$(call timed,unit,ctest --test-dir build/cellgen --output-on-failure --no-tests=error \
+		&& build/venv/bin/python -m unittest discover -s cellgen/tests -p 'test_*.py' -v)
 
 chartest:
 	@$(call timed,chartest,PYTHONPATH=char $(PYTHON) -m unittest discover -s char/tests -v)
@@ -62,6 +63,9 @@ cells: cellgen
 # Devices folded beyond what their rows need, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
 
+# A library cell's wiring is shortened for longer than a test case's, since its parasitics are extracted.
+CELL_TIDY := --tidy-limit 20
+
 # The solver does not finish LSDIO_X1 (design review B11), so its placement is
 # routed by cellbrute and drawn by cellgen, with no claim to the least width.
 build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells/LSDIO_X1.cdl cells/LSDIO_X1.place $(CELLGEN) $(CELLBRUTE)
@@ -72,7 +76,7 @@ build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells
 
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution
-	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) --solution-out build/solution/$*.sol \
+	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) $(CELL_TIDY) --solution-out build/solution/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
 # LIBERTY
@@ -133,8 +137,12 @@ reference:
 	@$(call timed,reference,bash benches/levelup_reference.sh)
 
 # SIGNOFF
+# The fault builds run inside signoff; their times are printed from its logs.
 signoff:
-	@$(call timed,signoff,signoff run $(CONFIG))
+	@$(call timed,signoff,signoff run $(CONFIG); status=$$?; \
+	for log in build/signoff/ivlift/faults/*/build.log; do \
+		grep -h '^== fault' "$$log" || echo "== fault $$(basename $$(dirname $$log)) build: no time in $$log"; \
+	done; exit $$status)
 
 pending:
 	@echo "== open items (signoff/pending)"

@@ -17,6 +17,7 @@ CASES=(
 	"brute_route tests/cases/brute_route.cdl"
 	"brute_hvchain tests/cases/brute_hvchain.cdl"
 	"wells_lh_min tests/cases/wells_lh_min.cdl"
+	"brute_dcvs tests/cases/brute_dcvs.cdl"
 )
 
 # Library cells are solved once, by `make cells`; their report is compared, and

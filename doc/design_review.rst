@@ -36,7 +36,7 @@ First review
      - Integer-flow routing of LSDCVS_X1's five nets with a fixed placement was undecided after 110 s at 14.5 GB in z3.
      - high
      - Boolean routing model solved with a SAT tactic, a step limit on every check, and the placement-only relaxation tried first below the accepted width. The spacing fault rebuilds only LSDCVS_X1.
-     - Issue 3. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. LSDCVS_X1 is routed at 23 sites by routing its nets one at a time under assumptions, with the whole routing confirmed in the full model. The default limit of 200,000,000 steps is stated in doc/cellgen.md as about 90 s, from LSDCVS_X1's search with cellgen confined to two cores of this machine by taskset (not on a machine that has only two cores).
+     - Issue 14 replaced z3 by CP-SAT (see RT2 below); the text that follows is issue 3's. The routing model is Boolean (a flow per sink over Metal1, Metal2, via and strip edges) on z3's SAT solver, every check has a step limit, and the placement model alone is asked first at every width. cellgen's report gives runs, steps, time and z3's peak memory for each width, and the unit test "a check that runs out of steps fails the run" shows a too-small limit failing. LSDCVS_X1 is routed at 23 sites by routing its nets one at a time under assumptions, with the whole routing confirmed in the full model. The default limit of 200,000,000 steps is stated in doc/cellgen.md as about 90 s, from LSDCVS_X1's search with cellgen confined to two cores of this machine by taskset (not on a machine that has only two cores).
    * - DR5
      - The flow buffers ports by default, which puts 1.2 V kit buffers on 3.3 V nets. Thin gates see 3.3 V and SLEEP_N at 1.2 V leaves the header half on.
      - high
@@ -151,7 +151,7 @@ Found while building
      - The SAT solver's time on a routing check depends strongly on the seed. With one check over every net, brute_hvstack at 21 sites was undecided after 400,000,000 steps with seed 1 and took about 8,000,000 with seeds 2 to 4, and LSDCVS_X1 at 23 sites was undecided after 200,000,000 steps with seeds 2, 3 and 5. Two other routing encodings were tried and dropped: connectivity cuts added after each answer, which had not converged after 5,000 rounds on LSDCVS_X1, and a parent tree with bit-vector depths, which left even brute_hwell undecided.
      - high
      - Nets are routed one at a time under assumptions, with a joint reroute of the nets before a net that cannot be added, and the routing is confirmed in the full model. Placements whose short check is undecided are set aside until nothing else is left. With net-by-net routing, seed 4 at 200,000,000 steps was still working on LSDCVS_X1 after five minutes and seed 7 routed it in 59 s, so the seed is fixed at 7. It is stated in every report.
-     - Issue 3. LSDCVS_X1 is built by the solver in `make cells` and signed off. The choice of seed is a trial on these cells and may not serve the next ones.
+     - Issue 3. LSDCVS_X1 is built by the solver in `make cells` and signed off. The choice of seed is a trial on these cells and may not serve the next ones. Issue 14 replaced z3 by CP-SAT with one check of the full model per width, and the net-by-net routing, the cores and the set-aside placements went, because every case of `make widths` was decided by those checks.
    * - B6
      - Metal2 runs of one net ending on neighbouring tracks of one column leave a 0.11 um notch, below M2.b. The drawing stage checked end-to-end Metal2 only between different nets, so the first solver-built LSDCVS_X1 failed signoff's drc.
      - medium
@@ -181,7 +181,7 @@ Found while building
      - cellgen does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers). The placement model proves LSDIO_X1 needs at least 29 sites (28 refuted in 288 s), and the solver printed no answer for 29 sites within 20 minutes. With the changes of B10 the routing checks cut about one 29-site placement a minute, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps. The wide diode loads (2.44 um) and pull-downs fill their columns with diffusion strips from gate track to rail, so no Metal1 track crosses them, and nets with terminals on both sides have no path. cellbrute's maze router, given about 3,000 placements of the placement model at 29 to 33 sites and about 2,000 of one fixed chain order with the loads folded, routed none of them. With the three thick NMOS left out of one of those placements and of the schematic, the rest routed at 34 sites: the NMOS drains and their VSS diffusions, which run to the rails, wall both halves at the same columns and cut the input inverter off from the H columns.
      - high
      - For LSDIO_X1, MN1, MN2, MP5 and MP6 are folded in two, so that no strip fills its column, and a search offered placements of the placement model with the changes of B10 and routed each with the new `cellbrute --route`. The first 34-site placement offered routed, and it is the cell's layout (cells/LSDIO_X1.place, 123.38 um2, over the 120 um2 row). It is not proven least, because 29 to 33 sites are undecided. LSSLP_X1 has no layout yet.
-     - Open. LSDIO_X1 passes signoff's drc, lvs, abutment, lef and original in `make check`, and logic at the typical corner. Logic at the slow corner fails (Y at 2.348 V 1.8 ns after A falls), a listed miss. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
+     - Open. On CP-SAT (issue 14) the placement model refutes 29 sites, is UNKNOWN at 30 to 32 sites, and the full model is UNKNOWN at 33 sites and on the held 34-site placement, each at 500 deterministic seconds. LSDIO_X1 passes signoff's drc, lvs, abutment, lef and original in `make check`, and logic at the typical corner. Logic at the slow corner fails (Y at 2.348 V 1.8 ns after A falls), a listed miss. The unit tests of `cellbrute --route` (cellbrute/tests/test_route.py) route via_pair's placement and find no routing for brute_hvchain's 9-site placement.
    * - B12
      - The fold stage takes a thick finger up to the full 2.45 um of its row, but the drawing stage refused a 2.45 um finger, because its top contact landed on the blocked track beside the middle rail, so a schematic with one ended in "no solution up to 48 sites" without naming the finger.
      - low
@@ -227,3 +227,28 @@ A review of commit 79bcda9 ran cellgen and cellbrute on cells written apart from
      - low
      - The area rows quote signoff's bounding-box figures (also 90.48 um2 for LSDCVS_X1's stretch row). The rc row gives the cause, the upper VSS rail reaching the pin through about 9 kOhm of substrate (1.51 ns C-only, 4.09 ns rc, 1.52 ns with the rail tied, LSDCVS_X1 falling at ss 125 C), and the template's VSS strap as its fix. The logic row gives the extracted falling delay of 2.21 ns against 1.70 ns on the schematic.
      - signoff/pending, read against signoff's report of `make check` on commit 79bcda9.
+
+Change of template and solver
+-----------------------------
+
+Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width is decided by the placement model and then by the full model, and the template gains a VSS strap, contact strips, long gates and gates on a supply. Issue 14 moved cellgen to CP-SAT with the routing encoding unchanged. The findings RT1 and RT3, and RF1 to RF4 of the routing amendment, belong to the issues on the template and on cellgen's router and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RT2
+     - CP-SAT (ortools 9.15.6755, one worker, seed 7, a deterministic limit) answers OPTIMAL, never FEASIBLE, on a satisfiable model with no objective, so a wrapper that accepts only FEASIBLE fails every cell at its first feasible width.
+     - medium
+     - OPTIMAL or FEASIBLE accepts a width once cellgen has checked every returned value against its own model. INFEASIBLE excludes the width, and UNKNOWN, MODEL_INVALID, a wrapper that exits non-zero or an unreadable answer fail the run with no layout written.
+     - Issue 14. cellgen/tests/test_cpsat.cpp: a satisfiable model answered OPTIMAL with values that hold, an infeasible one answered INFEASIBLE, a pigeonhole model answered UNKNOWN at 0.0001 deterministic s, values that break a clause, an at-most-one and an exactly-one constraint, answer files with a missing value, no `end` line, an unknown status or a garbled time, a wrapper that exits 3, a model file cut in half before the real wrapper reads it, and a wrapper that answers OPTIMAL with every variable 0, which solve() refuses. cellgen/tests/test_solve.py tests the wrapper on its own (20 cases). The unit test "a check that reaches its limit fails the run" gives LSDCVS_X1 a limit of 0.01 deterministic s.
+   * - RT4
+     - The fault builds regenerate cells inside `signoff run`, so every landing proves a cell again for each fault, and an undecided proof in a fault copy fails CI.
+     - low
+     - The budget counts the fault builds. Each cellgen fault builds its own cellgen in the copy and regenerates LSDCVS_X1 alone, through tests/faults/build_cellgen.sh, which prints the build's time. `make check` prints those times after signoff's own.
+     - Issue 14. CI's stage times name both fault builds (metal2_space_dropped and spacing_dropped). The swap fault of LSAOI21_X1 waits for that cell, build order step 5.

@@ -12,11 +12,12 @@ CASES = ROOT / "tests" / "cases" / "bench"
 
 class CellgenFigures(unittest.TestCase):
     def test_sums_every_check(self):
-        # hand sum of the three rows: 1000 + 2000 + 300000 steps, 0.5 + 1.5 + 2.0 s, peak 18.0 MB
-        steps, seconds, peak = bench_report.cellgen_figures(CASES / "gen_ok.txt")
-        self.assertEqual(steps, 303000)
+        # hand sum of the four rows: 0 + 0.25 + 0.25 + 1.5 deterministic s, 0 + 0.5 + 1.5 + 2.0 s, peak 60.0 MB
+        # in the third row, so the largest is picked whatever its place
+        deterministic, seconds, peak = bench_report.cellgen_figures(CASES / "gen_ok.txt")
+        self.assertAlmostEqual(deterministic, 2.0)
         self.assertAlmostEqual(seconds, 4.0)
-        self.assertEqual(peak, 18.0)
+        self.assertEqual(peak, 60.0)
 
     def test_unproven_report_fails(self):
         with self.assertRaises(bench_report.ReportError):

@@ -15,7 +15,6 @@
 #include "cellgen/lef.h"
 #include "cellgen/model.h"
 
-#include <z3.h>
 #include "cellgen/netlist.h"
 #include "cellgen/rules.h"
 #include "cellgen/solution.h"
@@ -30,23 +29,20 @@ void make_parent(const std::string& path) {
 
 void write_search(std::ostream& out, const cellgen::SolveResult& search, const cellgen::SolveOptions& options) {
   out << "\nSEARCH\n";
-  unsigned major = 0, minor = 0, build = 0, revision = 0;
-  Z3_get_version(&major, &minor, &build, &revision);
-  out << "  z3 " << major << "." << minor << "." << build << ", QF_FD SAT solver, one thread, seed " << options.seed << ", step limit "
-      << options.step_limit << " per check\n";
+  out << "  CP-SAT through " << options.cpsat.wrapper << ", one worker, seed " << options.cpsat.seed << ", limit "
+      << options.cpsat.limit << " deterministic s per check\n";
   out << "  lower bound " << search.lower_bound << " sites\n";
-  out << "  sites  model      answer  runs  placements  cores  aside  refused  steps         seconds  peak_MB\n";
+  out << "  sites  model      status         runs  refused  booleans  constraints    det_s     wall_s  peak_MB\n";
   for (const cellgen::Check& check : search.checks) {
     out << "  " << std::left << std::setw(6) << check.sites << " " << std::setw(10) << check.model << " "
-        << std::setw(7) << check.answer << " " << std::right << std::setw(4) << check.runs << "  " << std::setw(10)
-        << check.placements << "  " << std::setw(5) << check.cores << "  " << std::setw(5) << check.aside << "  "
-        << std::setw(7) << check.refused << "  " << std::setw(12) << check.steps << "  "
-        << std::setw(7) << std::setprecision(2) << check.seconds << "  " << std::setw(7) << std::setprecision(1)
-        << check.memory_mb << "\n";
+        << std::setw(13) << check.status << " " << std::right << std::setw(5) << check.runs << "  " << std::setw(7)
+        << check.refused << "  " << std::setw(8) << check.booleans << "  " << std::setw(11) << check.constraints
+        << "  " << std::setprecision(2) << std::setw(7) << check.deterministic_seconds << "  " << std::setw(9)
+        << check.wall_seconds << "  " << std::setprecision(1) << std::setw(7) << check.peak_mb << "\n";
   }
-  out << "  wiring " << search.wires_before << " edges and vias as found, " << search.wires << " after "
-      << search.tidy_checks << " tidying checks (" << std::setprecision(2) << search.tidy_seconds
-      << " s), " << search.wires_drawn << " drawn once loose wires are dropped; the tidying is a search, not a proof\n";
+  out << "  wiring " << search.wires_before << " edges and vias as found, " << search.wires << " after tidying ("
+      << search.tidy_status << ", " << std::setprecision(2) << search.tidy_seconds << " deterministic s), "
+      << search.wires_drawn << " drawn once loose wires are dropped; the tidying is a search, not a proof\n";
   out << std::setprecision(3);
 }
 
@@ -68,8 +64,10 @@ void write_report(const std::string& path, const cellgen::Subckt& cell, const ce
   out << "height_um " << height << "\n";
   out << "area_um2 " << width * height << "\n";
   // A held placement refutes the smaller widths only for that placement, so it proves nothing.
-  out << "proof " << (search && held.empty() ? "proven" : "none") << "\n";
+  bool skipped = search && options.min_sites > search->lower_bound;
+  out << "proof " << (search && held.empty() && !skipped ? "proven" : "none") << "\n";
   if (!held.empty()) out << "held " << held << "\n";
+  if (skipped) out << "skipped widths below " << options.min_sites << " sites (--min-sites)\n";
   if (search) write_search(out, *search, options);
   out << "\n";
 
@@ -131,11 +129,16 @@ int main(int argc, char** argv) {
   app.add_option("--solution", solution_path, "draw this placement and routing instead of solving");
   app.add_option("--solution-out", solution_out, "write the solver's placement and routing here");
   app.add_option("--fold", folds, "DEVICE=N: fold a device into at least N fingers");
-  app.add_option("--steps", options.step_limit, "z3 step limit (rlimit) for each check");
-  app.add_option("--route-steps", options.route_steps, "step limit of each net-by-net routing check (default: --steps)");
-  app.add_option("--seed", options.seed, "z3 random seed (default 7)");
-  app.add_option("--max-sites", options.max_sites, "widest cell tried");
-  app.add_option("--max-placements", options.max_placements, "placements tried in the full model at one width");
+  std::string work;
+  app.add_option("--limit", options.cpsat.limit, "CP-SAT limit in deterministic seconds for each check")
+      ->capture_default_str();
+  app.add_option("--tidy-limit", options.tidy_limit, "CP-SAT limit for shortening the wiring")->capture_default_str();
+  app.add_option("--seed", options.cpsat.seed, "CP-SAT random seed")->capture_default_str();
+  app.add_option("--max-sites", options.max_sites, "widest cell tried")->capture_default_str();
+  app.add_option("--min-sites", options.min_sites, "narrowest cell tried; a run that skips widths proves nothing");
+  app.add_option("--python", options.cpsat.python, "interpreter with the pinned ortools wheel")->capture_default_str();
+  app.add_option("--wrapper", options.cpsat.wrapper, "the CP-SAT wrapper script")->capture_default_str();
+  app.add_option("--work", work, "folder for model and answer files (default: beside the report)");
   std::string fixed_path;
   app.add_option("--fix", fixed_path, "hold the placement of this solution while solving");
   app.add_option("--gds", gds_path, "layout to write")->required();
@@ -178,6 +181,7 @@ int main(int argc, char** argv) {
       options.fixed = &fixed;
     }
     if (solution_path.empty()) {
+      options.cpsat.folder = work.empty() ? report_path + ".cpsat" : work;
       search = std::make_unique<cellgen::SolveResult>(cellgen::solve(cell, fingers, tmpl, options));
       solution = search->solution;
       solution.folds = asked;
@@ -185,9 +189,10 @@ int main(int argc, char** argv) {
       if (!solution_out.empty()) {
         make_parent(solution_out);
         std::ofstream out(solution_out);
-        std::string header = "# Written by cellgen's solver from " + cdl +
-                             (fixed_path.empty() ? "; proven least width.\n"
-                                                 : " with the placement of " + fixed_path + " held; no proof.\n");
+        std::string header = "# Written by cellgen's solver from " + cdl;
+        if (!fixed_path.empty()) header += " with the placement of " + fixed_path + " held; no proof.\n";
+        else if (options.min_sites > search->lower_bound) header += " from " + std::to_string(options.min_sites) + " sites; no proof.\n";
+        else header += "; proven least width.\n";
         out << cellgen::solution_text(solution, header);
         if (!out) throw std::runtime_error("cannot write " + solution_out);
       }

@@ -1,7 +1,6 @@
 #include "cellgen/model.h"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <functional>
 #include <optional>
@@ -12,8 +11,6 @@
 #include <stdexcept>
 #include <tuple>
 
-#include <z3++.h>
-
 #include "cellgen/geometry.h"
 
 namespace cellgen {
@@ -23,11 +20,6 @@ namespace {
 constexpr int kProbeWidth = 64;
 constexpr int kProbeBase = 30;
 constexpr int kReach = 14;  // columns beyond which two objects never meet a rule
-
-int next_name() {
-  static int count = 0;
-  return ++count;
-}
 
 bool is_rail_net(const std::string& net) { return net == "VSS" || net == "VDD"; }
 
@@ -100,34 +92,27 @@ class Probe {
 // grid point it may cover lists the placement literals that put it there.
 struct Terminal {
   std::string name;
-  std::map<Point, std::vector<z3::expr>> at;
+  std::map<Point, std::vector<Lit>> at;
 };
 
 using Key = std::tuple<int, int, int>;  // net, column, track
 using Node = std::tuple<int, int, int>;  // layer (0 Metal1, 1 Metal2), column, track
 
+bool value(const std::vector<int64_t>& values, Lit literal) { return (values[literal.var()] == 1) == (literal.code >= 0); }
+
 class Builder {
  public:
   Builder(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
-          const std::vector<Object>& objects, const Probe& probe, int sites, z3::context& ctx,
-          z3::solver& placement_solver, z3::solver& full_solver)
-      : cell_(cell), fingers_(fingers), t_(tmpl), objects_(objects), probe_(probe), sites_(sites), ctx_(ctx),
-        placement_solver_(placement_solver), full_solver_(full_solver) {}
-
-  // Placement constraints go to both solvers, routing only to the full one.
-  void add(const z3::expr& constraint) {
-    full_solver_.add(constraint);
-    if (placing_) placement_solver_.add(constraint);
-  }
+          const std::vector<Object>& objects, const Probe& probe, int sites, BoolModel& model)
+      : cell_(cell), fingers_(fingers), t_(tmpl), objects_(objects), probe_(probe), sites_(sites), m_(model) {}
 
   void placement();
   void routing();
   const Solution* fixed_ = nullptr;
-  Solution read(const z3::model& model) const;
-  z3::expr blocking(const z3::model& model) const;
-  z3::expr_vector chosen(const z3::model& model) const;
-  void prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
-  std::vector<z3::expr> wires() const;
+  Solution read(const std::vector<int64_t>& values) const;
+  std::vector<Lit> chosen(const std::vector<int64_t>& values) const;
+  void prune(const std::vector<int64_t>& values, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
+  std::vector<Lit> wires() const;
 
  private:
   const Subckt& cell_;
@@ -136,67 +121,32 @@ class Builder {
   const std::vector<Object>& objects_;
   const Probe& probe_;
   int sites_;
-  z3::context& ctx_;
-  z3::solver& placement_solver_;
-  z3::solver& full_solver_;
-  bool placing_ = true;
+  BoolModel& m_;
 
-  std::vector<std::vector<std::pair<Place, z3::expr>>> places_;  // by object
-  std::vector<std::string> nets_;                                  // routed nets
-  std::map<Key, z3::expr> m1_edge_, m2_edge_, via_, strip_edge_, m1_used_, m2_used_, strip_at_;
-  std::map<Point, z3::expr> strip_any_;
-  std::map<Point, std::vector<z3::expr>> obstacles_;
-  std::map<int, z3::expr> vddh_pin_;  // by column
-  std::map<int, std::vector<std::pair<Point, z3::expr>>> access_;  // by net
-  std::map<Key, std::vector<z3::expr>> gate_sources_;
+  std::vector<std::vector<std::pair<Place, Lit>>> places_;  // by object
+  std::vector<std::string> nets_;                            // routed nets
+  std::map<Key, Lit> m1_edge_, m2_edge_, via_, strip_edge_, m1_used_, m2_used_, strip_at_;
+  std::map<Point, Lit> strip_any_;
+  std::map<Point, std::vector<Lit>> obstacles_;
+  std::map<int, Lit> vddh_pin_;  // by column
+  std::map<int, std::vector<std::pair<Point, Lit>>> access_;  // by net
+  std::map<Key, std::vector<Lit>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
 
- public:
-  // A net without its literal is left unrouted and draws no metal, so that
-  // nets can be routed one at a time under assumptions.
-  std::vector<z3::expr> active_;
-  std::vector<z3::expr> edges_of(int net) const {
-    std::vector<z3::expr> literals;
-    for (const auto* edges : {&m1_edge_, &m2_edge_, &via_, &strip_edge_})
-      for (auto& [key, literal] : *edges)
-        if (std::get<0>(key) == net) literals.push_back(literal);
-    return literals;
-  }
-  std::vector<int> net_order() const {
-    std::vector<int> order(nets_.size());
-    for (size_t i = 0; i < order.size(); ++i) order[i] = static_cast<int>(i);
-    std::stable_sort(order.begin(), order.end(),
-                     [&](int a, int b) { return terminals_[a].size() > terminals_[b].size(); });
-    return order;
-  }
-
- private:
   void flow(int net);
 
-  z3::expr fresh(const char* stem) { return ctx_.bool_const((stem + std::to_string(next_name())).c_str()); }
-  z3::expr any(const std::vector<z3::expr>& literals) {
-    if (literals.empty()) return ctx_.bool_val(false);
-    if (literals.size() == 1) return literals[0];
-    z3::expr_vector vector(ctx_);
-    for (const z3::expr& literal : literals) vector.push_back(literal);
-    return z3::mk_or(vector);
+  // name holds exactly when one of the literals does
+  void equal_any(Lit name, const std::vector<Lit>& literals) {
+    std::vector<Lit> wide = {!name};
+    for (Lit literal : literals) {
+      wide.push_back(literal);
+      m_.clause({!literal, name});
+    }
+    m_.clause(wide);
   }
-  // a new literal equal to the disjunction
-  z3::expr defined(const char* stem, const std::vector<z3::expr>& literals) {
-    if (literals.empty()) return ctx_.bool_val(false);
-    if (literals.size() == 1) return literals[0];
-    z3::expr name = fresh(stem);
-    add(name == any(literals));
-    return name;
-  }
-  void at_most_one(const std::vector<z3::expr>& literals);
-  void exactly_one(const std::vector<z3::expr>& literals) {
-    add(any(literals));
-    at_most_one(literals);
-  }
-  z3::expr get(const std::map<Key, z3::expr>& variables, int net, int column, int track) const {
+  Lit get(const std::map<Key, Lit>& variables, int net, int column, int track) const {
     auto found = variables.find({net, column, track});
-    return found == variables.end() ? ctx_.bool_val(false) : found->second;
+    return found == variables.end() ? m_.never() : found->second;
   }
 
   std::vector<Row> rows_of(const Object& object) const {
@@ -215,75 +165,63 @@ class Builder {
   void well_region();
   void hold(const Solution& fixed);
   std::vector<std::vector<Terminal>> terminals();
-
 };
-
-void Builder::at_most_one(const std::vector<z3::expr>& literals) {
-  if (literals.size() <= 1) return;
-  if (literals.size() <= 5) {
-    for (size_t i = 0; i < literals.size(); ++i)
-      for (size_t j = i + 1; j < literals.size(); ++j) add(!literals[i] || !literals[j]);
-    return;
-  }
-  // sequential counter
-  z3::expr seen = literals[0];
-  for (size_t i = 1; i < literals.size(); ++i) {
-    add(!literals[i] || !seen);
-    if (i + 1 == literals.size()) break;
-    z3::expr next = fresh("amo");
-    add(!seen || next);
-    add(!literals[i] || next);
-    seen = next;
-  }
-}
 
 // PLACEMENT
 void Builder::placement() {
+  m_.set_phase(Phase::Placement);
   places_.assign(objects_.size(), {});
   for (size_t index = 0; index < objects_.size(); ++index) {
     const Object& object = objects_[index];
     bool finger = object.finger >= 0;
     int last = finger ? sites_ - 3 : sites_ - 1;
-    std::vector<z3::expr> literals;
+    std::vector<Lit> literals;
     for (Row row : rows_of(object)) {
       for (int column = 0; column <= last; ++column) {
         if (!probe_.legal({{static_cast<int>(index), Place{row, column, false}}}, sites_)) continue;
         for (bool drain_left : finger ? std::vector<bool>{false, true} : std::vector<bool>{false}) {
-          z3::expr literal = fresh("place");
+          Lit literal = m_.variable();
           places_[index].push_back({Place{row, column, drain_left}, literal});
           literals.push_back(literal);
         }
       }
     }
     if (literals.empty()) throw std::runtime_error(object.id + " fits nowhere in " + std::to_string(sites_) + " sites");
-    exactly_one(literals);
+    m_.exactly_one(literals);
   }
   if (fixed_) hold(*fixed_);
+
+  // An object's row and column, whatever its orientation
+  std::vector<std::map<std::tuple<int, int>, Lit>> at(objects_.size());
+  std::vector<std::map<std::tuple<int, int>, std::vector<std::pair<Place, Lit>>>> by_place(objects_.size());
+  for (size_t index = 0; index < objects_.size(); ++index) {
+    for (auto& [place, literal] : places_[index])
+      by_place[index][{static_cast<int>(place.row), place.column}].push_back({place, literal});
+    for (auto& [key, list] : by_place[index]) {
+      std::vector<Lit> literals;
+      for (auto& item : list) literals.push_back(item.second);
+      at[index][key] = m_.any_of(literals);
+    }
+  }
 
   // Pairs. Orientation matters only where two fingers may share a diffusion.
   for (size_t a = 0; a < objects_.size(); ++a) {
     for (size_t b = a + 1; b < objects_.size(); ++b) {
-      std::map<std::tuple<int, int>, std::vector<std::pair<Place, z3::expr>>> at_a, at_b;
-      for (auto& [place, literal] : places_[a]) at_a[{static_cast<int>(place.row), place.column}].push_back({place, literal});
-      for (auto& [place, literal] : places_[b]) at_b[{static_cast<int>(place.row), place.column}].push_back({place, literal});
-      for (auto& [key_a, list_a] : at_a) {
-        for (auto& [key_b, list_b] : at_b) {
+      for (auto& [key_a, list_a] : by_place[a]) {
+        for (auto& [key_b, list_b] : by_place[b]) {
           int distance = std::get<1>(key_b) - std::get<1>(key_a);
           if (std::abs(distance) > kReach) continue;
           bool same_row = std::get<0>(key_a) == std::get<0>(key_b);
           bool sharing = same_row && std::abs(distance) == 2 && objects_[a].finger >= 0 && objects_[b].finger >= 0;
           if (!sharing) {
             if (probe_.pair(static_cast<int>(a), list_a[0].first, static_cast<int>(b), list_b[0].first)) continue;
-            std::vector<z3::expr> first, second;
-            for (auto& item : list_a) first.push_back(item.second);
-            for (auto& item : list_b) second.push_back(item.second);
-            add(!any(first) || !any(second));
+            m_.clause({!at[a][key_a], !at[b][key_b]});
             continue;
           }
           for (auto& [place_a, literal_a] : list_a)
             for (auto& [place_b, literal_b] : list_b)
               if (!probe_.pair(static_cast<int>(a), place_a, static_cast<int>(b), place_b))
-                add(!literal_a || !literal_b);
+                m_.clause({!literal_a, !literal_b});
         }
       }
     }
@@ -295,7 +233,7 @@ void Builder::placement() {
 void Builder::hold(const Solution& fixed) {
   for (size_t index = 0; index < objects_.size(); ++index) {
     const Object& object = objects_[index];
-    std::vector<z3::expr> matching;
+    std::vector<Lit> matching;
     for (auto& [place, literal] : places_[index]) {
       if (object.finger < 0) {
         for (const PlacedTie& tie : fixed.ties)
@@ -307,14 +245,14 @@ void Builder::hold(const Solution& fixed) {
             matching.push_back(literal);
       }
     }
-    add(any(matching));
+    m_.clause(matching);
   }
 }
 
 // One VDDH tie serves the cell, so every thick PMOS shares one H well with
 // it, and that well must be wide enough for the deck to generate nBuLay.
 void Builder::well_region() {
-  std::vector<std::vector<z3::expr>> covering(sites_);
+  std::vector<std::vector<Lit>> covering(sites_);
   bool any_h = false;
   for (size_t index = 0; index < objects_.size(); ++index) {
     if (!thick_pmos(objects_[index])) continue;
@@ -324,8 +262,8 @@ void Builder::well_region() {
       for (int column = place.column; column < place.column + span; ++column) covering[column].push_back(literal);
   }
   if (!any_h) return;
-  std::vector<z3::expr> covered;
-  for (int column = 0; column < sites_; ++column) covered.push_back(defined("h", covering[column]));
+  std::vector<Lit> covered;
+  for (int column = 0; column < sites_; ++column) covered.push_back(m_.any_of(covering[column]));
 
   // wells from diffusion columns this far apart merge (NW.b)
   Nm reach = t_.cont / 2 + t_.cont_in_activ + t_.nwell_hv_p;
@@ -333,26 +271,26 @@ void Builder::well_region() {
   while (t_.site * (merge + 1) - reach * 2 < t_.nwell_space_same) ++merge;
   for (int left = 0; left < sites_; ++left) {
     for (int right = left + merge + 1; right < sites_; ++right) {
-      std::vector<z3::expr> between;
-      for (int column = left + 1; column < right; ++column) between.push_back(covered[column]);
-      add(!covered[left] || !covered[right] || any(between));
+      std::vector<Lit> clause = {!covered[left], !covered[right]};
+      for (int column = left + 1; column < right; ++column) clause.push_back(covered[column]);
+      m_.clause(clause);
     }
   }
 
   int span = 0;
   while (t_.site * span + reach * 2 < t_.h_nwell_min_width) ++span;
   for (int left = 0; left + span <= sites_ + span; ++left) {
-    std::vector<z3::expr> outside;
+    std::vector<Lit> outside;
     for (int column = 0; column < sites_; ++column)
       if (column < left || column > left + span - 1) outside.push_back(covered[column]);
-    add(any(outside));
+    m_.clause(outside);
   }
 }
 
 // ROUTING
 std::vector<std::vector<Terminal>> Builder::terminals() {
   std::map<std::string, std::vector<Terminal>> by_net;
-  auto add_strip = [&](Terminal& terminal, int column, Strip strip, const z3::expr& literal) {
+  auto add_strip = [&](Terminal& terminal, int column, Strip strip, Lit literal) {
     for (int track = strip.first; track <= strip.last; ++track) terminal.at[{column, track}].push_back(literal);
   };
 
@@ -415,15 +353,14 @@ std::vector<std::vector<Terminal>> Builder::terminals() {
 }
 
 void Builder::routing() {
-  placing_ = false;
+  m_.set_phase(Phase::Full);
   std::vector<std::vector<Terminal>> by_net = terminals();
   int count = static_cast<int>(nets_.size());
-  for (int net = 0; net < count; ++net) active_.push_back(fresh("active"));
 
   // strips and gate contacts by net and point
-  std::map<Key, std::vector<z3::expr>> strip_sources;
-  std::map<Key, std::vector<z3::expr>>& gate_sources = gate_sources_;
-  std::map<Point, std::vector<z3::expr>> any_strip;
+  std::map<Key, std::vector<Lit>> strip_sources;
+  std::map<Key, std::vector<Lit>>& gate_sources = gate_sources_;
+  std::map<Point, std::vector<Lit>> any_strip;
   for (int net = 0; net < count; ++net) {
     for (const Terminal& terminal : by_net[net]) {
       bool gate = terminal.name.size() > 2 && terminal.name.substr(terminal.name.size() - 2) == ".g";
@@ -443,21 +380,21 @@ void Builder::routing() {
     for (int column = 0; column < sites_; ++column) {
       for (int track = 1; track < t_.tracks; ++track) {
         if (usable(track)) {
-          if (column + 1 < sites_) m1_edge_.emplace(Key{net, column, track}, fresh("m1"));
-          via_.emplace(Key{net, column, track}, fresh("via"));
-          m1_used_.emplace(Key{net, column, track}, fresh("u1"));
+          if (column + 1 < sites_) m1_edge_.emplace(Key{net, column, track}, m_.variable());
+          via_.emplace(Key{net, column, track}, m_.variable());
+          m1_used_.emplace(Key{net, column, track}, m_.variable());
           auto here = strip_sources.find({net, column, track});
           strip_at_.emplace(Key{net, column, track},
-                            defined("strip", here == strip_sources.end() ? std::vector<z3::expr>{} : here->second));
+                            m_.any_of(here == strip_sources.end() ? std::vector<Lit>{} : here->second));
         }
-        if (track + 1 < t_.tracks) m2_edge_.emplace(Key{net, column, track}, fresh("m2"));
-        m2_used_.emplace(Key{net, column, track}, fresh("u2"));
+        if (track + 1 < t_.tracks) m2_edge_.emplace(Key{net, column, track}, m_.variable());
+        m2_used_.emplace(Key{net, column, track}, m_.variable());
       }
       for (int track = 1; track + 1 < t_.tracks; ++track) {
         if (!usable(track) || !usable(track + 1)) continue;
-        z3::expr edge = fresh("s1");
-        add(!edge || get(strip_at_, net, column, track));
-        add(!edge || get(strip_at_, net, column, track + 1));
+        Lit edge = m_.variable();
+        m_.clause({!edge, get(strip_at_, net, column, track)});
+        m_.clause({!edge, get(strip_at_, net, column, track + 1)});
         strip_edge_.emplace(Key{net, column, track}, edge);
       }
     }
@@ -466,76 +403,77 @@ void Builder::routing() {
   // NODES
   for (int column = 0; column < sites_; ++column) {
     for (int track = 1; track < t_.tracks; ++track) {
-      std::vector<z3::expr> m2_here;
+      std::vector<Lit> m2_here;
       for (int net = 0; net < count; ++net) {
-        z3::expr used2 = get(m2_used_, net, column, track);
-        add(used2 == any({get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)}));
+        Lit used2 = get(m2_used_, net, column, track);
+        equal_any(used2, {get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)});
         m2_here.push_back(used2);
       }
-      at_most_one(m2_here);
+      m_.at_most_one(m2_here);
 
       // Metal2 ends of two nets need a free track between them
       if (track + 1 < t_.tracks)
         for (int net = 0; net < count; ++net)
           for (int other = 0; other < count; ++other)
-            if (other != net) add(!get(m2_used_, net, column, track) || !get(m2_used_, other, column, track + 1));
+            if (other != net) m_.clause({!get(m2_used_, net, column, track), !get(m2_used_, other, column, track + 1)});
 
       if (!usable(track)) continue;
-      std::vector<z3::expr> m1_here;
+      std::vector<Lit> m1_here;
       for (int net = 0; net < count; ++net) {
-        std::vector<z3::expr> sources = {get(strip_at_, net, column, track), get(m1_edge_, net, column, track),
-                                         get(m1_edge_, net, column - 1, track)};
+        std::vector<Lit> sources = {get(strip_at_, net, column, track), get(m1_edge_, net, column, track),
+                                    get(m1_edge_, net, column - 1, track)};
         auto gates = gate_sources.find({net, column, track});
         if (gates != gate_sources.end()) {
           sources.insert(sources.end(), gates->second.begin(), gates->second.end());
           // a gate contact alone is below M1.d, so a wire must touch it
-          for (const z3::expr& gate : gates->second)
-            add(!active_[net] || !gate || get(m1_edge_, net, column, track) || get(m1_edge_, net, column - 1, track));
+          for (Lit gate : gates->second)
+            m_.clause({!gate, get(m1_edge_, net, column, track), get(m1_edge_, net, column - 1, track)});
         }
-        z3::expr used1 = get(m1_used_, net, column, track);
-        add(used1 == any(sources));
-        z3::expr via = get(via_, net, column, track);
-        add(!via || used1);
-        add(!via || get(m2_used_, net, column, track));
+        Lit used1 = get(m1_used_, net, column, track);
+        equal_any(used1, sources);
+        Lit via = get(via_, net, column, track);
+        m_.clause({!via, used1});
+        m_.clause({!via, get(m2_used_, net, column, track)});
         m1_here.push_back(used1);
         auto blocked = obstacles_.find({column, track});
         if (blocked != obstacles_.end())
-          for (const z3::expr& obstacle : blocked->second) add(!obstacle || !used1);
+          for (Lit obstacle : blocked->second) m_.clause({!obstacle, !used1});
       }
-      at_most_one(m1_here);
+      m_.at_most_one(m1_here);
     }
   }
 
   // A via pad at a strip's end reaches within M1.b of a via on the next track.
-  std::map<Point, z3::expr> via_any;
+  std::map<Point, Lit> via_any;
   for (int column = 0; column < sites_; ++column) {
     for (int track = 1; track < t_.tracks; ++track) {
       if (!usable(track)) continue;
-      std::vector<z3::expr> vias;
+      std::vector<Lit> vias;
       for (int net = 0; net < count; ++net) vias.push_back(get(via_, net, column, track));
-      via_any.emplace(Point{column, track}, defined("va", vias));
+      via_any.emplace(Point{column, track}, m_.any_of(vias));
       auto strips = any_strip.find({column, track});
-      strip_any_.emplace(Point{column, track},
-                         defined("sa", strips == any_strip.end() ? std::vector<z3::expr>{} : strips->second));
+      strip_any_.emplace(Point{column, track}, m_.any_of(strips == any_strip.end() ? std::vector<Lit>{} : strips->second));
     }
     for (int track = 1; track + 1 < t_.tracks; ++track) {
       if (!usable(track) || !usable(track + 1)) continue;
-      z3::expr both = via_any.at({column, track}) && via_any.at({column, track + 1});
-      add(z3::implies(both, strip_any_.at({column, track}) == strip_any_.at({column, track + 1})));
+      Lit lower = via_any.at({column, track}), upper = via_any.at({column, track + 1});
+      Lit strip_lower = strip_any_.at({column, track}), strip_upper = strip_any_.at({column, track + 1});
+      m_.clause({!lower, !upper, !strip_lower, strip_upper});
+      m_.clause({!lower, !upper, strip_lower, !strip_upper});
     }
   }
 
   // VDDH pin: one column of Metal2 from track 2 to 16
   int vddh = net_of("VDDH");
   if (vddh >= 0) {
-    std::vector<z3::expr> columns;
+    std::vector<Lit> columns;
     for (int column = 0; column < sites_; ++column) {
-      z3::expr pin = fresh("pin");
-      for (int track = 2; track < t_.tracks - 2; ++track) add(!pin || get(m2_edge_, vddh, column, track));
+      Lit pin = m_.variable();
+      for (int track = 2; track < t_.tracks - 2; ++track) m_.clause({!pin, get(m2_edge_, vddh, column, track)});
       vddh_pin_.emplace(column, pin);
       columns.push_back(pin);
     }
-    add(!active_[vddh] || any(columns));
+    m_.clause(columns);
   }
 
   // pin access: a point of the pin's Metal1 with Metal2 free around it
@@ -543,37 +481,40 @@ void Builder::routing() {
     if (port == "VDD" || port == "VSS" || port == "VDDH") continue;
     int net = net_of(port);
     if (net < 0) throw std::runtime_error("port " + port + " reaches no device");
-    std::vector<z3::expr> access;
-    for (int column = 0; column < sites_; ++column) {
-      for (int track = 1; track < t_.tracks; ++track) {
-        if (!usable(track)) continue;
-        // on a strip or gate contact, or one wire pitch from one, so never on a loose loop
-        auto terminal_at = [&](int where) {
-          std::vector<z3::expr> here = {get(strip_at_, net, where, track)};
-          auto gates = gate_sources.find({net, where, track});
-          if (gates != gate_sources.end()) here.insert(here.end(), gates->second.begin(), gates->second.end());
-          return any(here);
-        };
-        z3::expr point = fresh("acc");
-        add(!point || terminal_at(column) || (terminal_at(column - 1) && get(m1_edge_, net, column - 1, track)) ||
-                    (terminal_at(column + 1) && get(m1_edge_, net, column, track)));
+    std::map<int, Lit> terminal_at;  // by column, on this track
+    std::vector<Lit> access;
+    for (int track = 1; track < t_.tracks; ++track) {
+      if (!usable(track)) continue;
+      terminal_at.clear();
+      for (int column = 0; column < sites_; ++column) {
+        std::vector<Lit> here = {get(strip_at_, net, column, track)};
+        auto gates = gate_sources.find({net, column, track});
+        if (gates != gate_sources.end()) here.insert(here.end(), gates->second.begin(), gates->second.end());
+        terminal_at[column] = m_.any_of(here);
+      }
+      auto terminal = [&](int column) {
+        auto found = terminal_at.find(column);
+        return found == terminal_at.end() ? m_.never() : found->second;
+      };
+      // on a strip or gate contact, or one wire pitch from one, so never on a loose loop
+      for (int column = 0; column < sites_; ++column) {
+        Lit point = m_.variable();
+        m_.clause({!point, terminal(column), m_.both(terminal(column - 1), get(m1_edge_, net, column - 1, track)),
+                   m_.both(terminal(column + 1), get(m1_edge_, net, column, track))});
         for (int other = 0; other < count; ++other) {
           if (other == net) continue;
-          for (int near = track - 1; near <= track + 1; ++near) add(!point || !get(m2_used_, other, column, near));
+          for (int near = track - 1; near <= track + 1; ++near) m_.clause({!point, !get(m2_used_, other, column, near)});
         }
         access.push_back(point);
         access_[net].push_back({Point{column, track}, point});
       }
     }
-    add(!active_[net] || any(access));
+    m_.clause(access);
   }
 
   terminals_ = by_net;
   for (int net = 0; net < count; ++net) flow(net);
 }
-
-bool value(const z3::model& model, const z3::expr& literal) { return model.eval(literal, true).is_true(); }
-
 
 // One path from the net's first terminal to each other terminal, as a
 // Boolean flow over directed arcs, and no wire off the paths.
@@ -583,15 +524,16 @@ void Builder::flow(int net) {
   int sinks = static_cast<int>(terminals.size()) - 1 + (pin ? 1 : 0);
   if (sinks <= 0) return;
 
-  std::map<std::tuple<int, int, int>, std::vector<z3::expr>> on_edge;  // kind, column, track
-  std::map<Point, z3::expr> root_at;
-  for (auto& [point, literals] : terminals[0].at) root_at.emplace(point, defined("at", literals));
+  std::map<std::tuple<int, int, int>, std::vector<Lit>> on_edge;  // kind, column, track
+  std::map<Point, Lit> root_at;
+  for (auto& [point, literals] : terminals[0].at) root_at.emplace(point, m_.any_of(literals));
 
   for (int sink = 1; sink <= sinks; ++sink) {
-    std::map<Node, std::vector<z3::expr>> in, out;
-    auto arc = [&](int kind, int column, int track, Node from, Node to, const z3::expr& edge) {
-      z3::expr literal = fresh("f");
-      add(!literal || edge);
+    std::map<Node, std::vector<Lit>> in, out;
+    auto arc = [&](int kind, int column, int track, Node from, Node to, Lit edge) {
+      if (edge == m_.never()) return;
+      Lit literal = m_.variable();
+      m_.clause({!literal, edge});
       out[from].push_back(literal);
       in[to].push_back(literal);
       if (kind >= 0) on_edge[{kind, column, track}].push_back(literal);
@@ -601,21 +543,21 @@ void Builder::flow(int net) {
       for (int track = 1; track < t_.tracks; ++track) {
         if (usable(track)) {
           if (column + 1 < sites_) {
-            z3::expr edge = get(m1_edge_, net, column, track);
+            Lit edge = get(m1_edge_, net, column, track);
             arc(0, column, track, {0, column, track}, {0, column + 1, track}, edge);
             arc(0, column, track, {0, column + 1, track}, {0, column, track}, edge);
           }
-          z3::expr via = get(via_, net, column, track);
+          Lit via = get(via_, net, column, track);
           arc(2, column, track, {0, column, track}, {1, column, track}, via);
           arc(2, column, track, {1, column, track}, {0, column, track}, via);
           if (track + 1 < t_.tracks && usable(track + 1)) {
-            z3::expr strip = get(strip_edge_, net, column, track);
+            Lit strip = get(strip_edge_, net, column, track);
             arc(3, column, track, {0, column, track}, {0, column, track + 1}, strip);
             arc(3, column, track, {0, column, track + 1}, {0, column, track}, strip);
           }
         }
         if (track + 1 < t_.tracks) {
-          z3::expr edge = get(m2_edge_, net, column, track);
+          Lit edge = get(m2_edge_, net, column, track);
           arc(1, column, track, {1, column, track}, {1, column, track + 1}, edge);
           arc(1, column, track, {1, column, track + 1}, {1, column, track}, edge);
         }
@@ -627,23 +569,32 @@ void Builder::flow(int net) {
     for (auto& [point, at] : root_at) arc(-1, 0, 0, source, {0, point.column, point.track}, at);
     if (sink < static_cast<int>(terminals.size())) {
       for (auto& [point, literals] : terminals[sink].at)
-        arc(-1, 0, 0, {0, point.column, point.track}, target, any(literals));
+        arc(-1, 0, 0, {0, point.column, point.track}, target, m_.any_of(literals));
     } else {
       for (auto& [column, pin_literal] : vddh_pin_) arc(-1, 0, 0, {1, column, t_.tracks / 2}, target, pin_literal);
     }
-    at_most_one(out[source]);
-    at_most_one(in[target]);
-    add(!active_[net] || any(out[source]));
-    add(!active_[net] || any(in[target]));
+    m_.exactly_one(out[source]);
+    m_.exactly_one(in[target]);
 
     std::set<Node> nodes;
     for (auto& [node, list] : in) nodes.insert(node);
     for (auto& [node, list] : out) nodes.insert(node);
     for (const Node& node : nodes) {
       if (node == source || node == target) continue;
-      at_most_one(in[node]);
-      at_most_one(out[node]);
-      add(any(in[node]) == any(out[node]));
+      const std::vector<Lit>& entering = in[node];
+      const std::vector<Lit>& leaving = out[node];
+      m_.at_most_one(entering);
+      m_.at_most_one(leaving);
+      for (Lit arc_in : entering) {
+        std::vector<Lit> clause = {!arc_in};
+        clause.insert(clause.end(), leaving.begin(), leaving.end());
+        m_.clause(clause);
+      }
+      for (Lit arc_out : leaving) {
+        std::vector<Lit> clause = {!arc_out};
+        clause.insert(clause.end(), entering.begin(), entering.end());
+        m_.clause(clause);
+      }
     }
   }
 
@@ -651,7 +602,7 @@ void Builder::flow(int net) {
   // for it even where the path ends on the contact.
   auto gate_at = [&](int column, int track) {
     auto found = gate_sources_.find({net, column, track});
-    return found == gate_sources_.end() ? std::vector<z3::expr>{} : found->second;
+    return found == gate_sources_.end() ? std::vector<Lit>{} : found->second;
   };
   int kind = 0;
   for (const auto* edges : {&m1_edge_, &m2_edge_, &via_, &strip_edge_}) {
@@ -659,13 +610,13 @@ void Builder::flow(int net) {
       if (std::get<0>(key) != net) continue;
       auto [owner, column, track] = key;
       auto found = on_edge.find({kind, column, track});
-      std::vector<z3::expr> reasons = found == on_edge.end() ? std::vector<z3::expr>{} : found->second;
+      std::vector<Lit> clause = {!edge};
+      if (found != on_edge.end()) clause.insert(clause.end(), found->second.begin(), found->second.end());
       if (kind == 0) {
         for (int end : {column, column + 1})
-          for (const z3::expr& gate : gate_at(end, track)) reasons.push_back(gate);
+          for (Lit gate : gate_at(end, track)) clause.push_back(gate);
       }
-      add(!edge || any(reasons));
-      add(!edge || active_[net]);
+      m_.clause(clause);
     }
     ++kind;
   }
@@ -673,7 +624,7 @@ void Builder::flow(int net) {
 
 // READING A MODEL
 
-Solution Builder::read(const z3::model& model) const {
+Solution Builder::read(const std::vector<int64_t>& model) const {
   Solution solution;
   solution.cell = cell_.name;
   solution.sites = sites_;
@@ -728,7 +679,7 @@ Solution Builder::read(const z3::model& model) const {
                    value(model, get(strip_at_, net, column, track));
         auto gates = gate_sources_.find({net, column, track});
         if (gates != gate_sources_.end())
-          for (const z3::expr& gate : gates->second) own = own || value(model, gate);
+          for (Lit gate : gates->second) own = own || value(model, gate);
         if (!own) continue;
         bool clear = true;
         for (int other = 0; other < static_cast<int>(nets_.size()); ++other)
@@ -769,16 +720,16 @@ Solution Builder::read(const z3::model& model) const {
   return solution;
 }
 
-z3::expr_vector Builder::chosen(const z3::model& model) const {
-  z3::expr_vector vector(ctx_);
+std::vector<Lit> Builder::chosen(const std::vector<int64_t>& model) const {
+  std::vector<Lit> literals;
   for (const auto& list : places_)
     for (auto& [place, literal] : list)
-      if (value(model, literal)) vector.push_back(literal);
-  return vector;
+      if (value(model, literal)) literals.push_back(literal);
+  return literals;
 }
 
-std::vector<z3::expr> Builder::wires() const {
-  std::vector<z3::expr> literals;
+std::vector<Lit> Builder::wires() const {
+  std::vector<Lit> literals;
   for (const auto* edges : {&m1_edge_, &m2_edge_, &via_})
     for (auto& [key, literal] : *edges) literals.push_back(literal);
   return literals;
@@ -791,26 +742,26 @@ int drawn_wires(const Solution& solution) {
   return count;
 }
 
-int count_true(const z3::model& model, const std::vector<z3::expr>& literals) {
+int count_true(const std::vector<int64_t>& model, const std::vector<Lit>& literals) {
   int count = 0;
-  for (const z3::expr& literal : literals) count += value(model, literal) ? 1 : 0;
+  for (Lit literal : literals) count += value(model, literal) ? 1 : 0;
   return count;
 }
 
 // A flow may carry loops and detours that join nothing. Wires that end
 // nowhere, and pieces that hold no terminal, are dropped; terminals, gate
 // stubs and the VDDH column stay. Pin access is checked again afterwards.
-void Builder::prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const {
+void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const {
   using Edge = std::pair<Node, Node>;
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     std::set<Node> kept;
     for (const Terminal& terminal : terminals_[net])
       for (auto& [point, literals] : terminal.at)
-        if (std::any_of(literals.begin(), literals.end(), [&](const z3::expr& l) { return value(model, l); }))
+        if (std::any_of(literals.begin(), literals.end(), [&](Lit l) { return value(model, l); }))
           kept.insert(Node{0, point.column, point.track});
     for (auto& [key, literals] : gate_sources_) {
       if (std::get<0>(key) != net) continue;
-      if (!std::any_of(literals.begin(), literals.end(), [&](const z3::expr& l) { return value(model, l); })) continue;
+      if (!std::any_of(literals.begin(), literals.end(), [&](Lit l) { return value(model, l); })) continue;
       auto [owner, column, track] = key;
       for (int side : {column - 1, column + 1})
         if (m1.count({net, std::min(side, column), track})) {
@@ -891,15 +842,6 @@ void Builder::prune(const z3::model& model, std::set<Key>& m1, std::set<Key>& m2
   }
 }
 
-z3::expr Builder::blocking(const z3::model& model) const {
-  std::vector<z3::expr> literals;
-  for (const auto& list : places_)
-    for (auto& [place, literal] : list)
-      if (value(model, literal)) literals.push_back(!literal);
-  z3::expr_vector vector(ctx_);
-  for (const z3::expr& literal : literals) vector.push_back(literal);
-  return z3::mk_or(vector);
-}
 
 // SEARCH
 int lower_bound(const std::vector<Finger>& fingers) {
@@ -909,13 +851,8 @@ int lower_bound(const std::vector<Finger>& fingers) {
   return std::max(3, 2 * per_row + 1);
 }
 
-double statistic(const z3::solver& solver, const char* name) {
-  z3::stats stats = solver.statistics();
-  for (unsigned i = 0; i < stats.size(); ++i) {
-    if (stats.key(i) != name) continue;
-    return stats.is_uint(i) ? static_cast<double>(stats.uint_value(i)) : stats.double_value(i);
-  }
-  return 0.0;
+std::string sites_name(const Subckt& cell, int sites, const char* model, int run) {
+  return cell.name + "_" + std::to_string(sites) + "_" + model + (run > 1 ? "_" + std::to_string(run) : "");
 }
 
 }  // namespace
@@ -931,198 +868,80 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
   if (thick_pmos) objects.push_back(Object{-1, "tie"});
   Probe probe(cell, fingers, tmpl, objects);
 
-  z3::set_param("sat.random_seed", static_cast<int>(options.seed));
-  z3::set_param("smt.random_seed", static_cast<int>(options.seed));
-  z3::set_param("sat.threads", 1);
-
   SolveResult result;
   result.lower_bound = lower_bound(fingers);
-  for (int sites = result.lower_bound; sites <= options.max_sites; ++sites) {
-    z3::context ctx;
-    z3::params params(ctx);
-    params.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(options.step_limit, 4000000000u)));
-    params.set("random_seed", options.seed);
-    z3::solver placement(ctx, "QF_FD"), full(ctx, "QF_FD");
-    placement.set(params);
-    full.set(params);
-
-    Builder builder(cell, fingers, tmpl, objects, probe, sites, ctx, placement, full);
+  for (int sites = std::max(result.lower_bound, options.min_sites); sites <= options.max_sites; ++sites) {
+    BoolModel model;
+    Builder builder(cell, fingers, tmpl, objects, probe, sites, model);
     builder.fixed_ = options.fixed;
-    Check placed{sites, "placement", "", 0, 0.0, 0.0, 0, 0};
-    Check routed{sites, "full", "", 0, 0.0, 0.0, 0, 0};
+    Check placed, routed;
+    placed.sites = routed.sites = sites;
+    placed.model = "placement";
+    routed.model = "full";
     try {
       builder.placement();
     } catch (const std::runtime_error&) {
-      placed.answer = "unsat";  // an object fits nowhere in this width
+      placed.status = "excluded";  // an object fits nowhere in this width
       result.checks.push_back(placed);
       continue;
     }
 
-    // z3 counts steps for the whole context, so each run adds its difference.
-    double counted = 0.0;
-    auto quiet = [&](z3::solver& solver, Check& check, const z3::expr_vector* assumptions) {
-      auto begin = std::chrono::steady_clock::now();
-      z3::check_result answer = assumptions ? solver.check(*assumptions) : solver.check();
-      check.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-      double now = statistic(solver, "rlimit count");
-      check.steps += static_cast<uint64_t>(now >= counted ? now - counted : now);
-      counted = now;
-      check.memory_mb = std::max(check.memory_mb, statistic(solver, "max memory"));
+    // Each check runs CP-SAT once. INFEASIBLE excludes the width, OPTIMAL or
+    // FEASIBLE counts once the values are checked against the model, and
+    // any other answer fails the run.
+    std::vector<Lit> blocked;  // placements the drawing stage refused, as clauses
+    auto run = [&](Check& check, Phase phase, const BoolModel::Extra& extra) {
+      check.booleans = model.variables(phase);
+      check.constraints = model.constraints(phase) + static_cast<int>(extra.units.size());
       ++check.runs;
-      return answer;
-    };
-    // a check that must decide
-    auto run = [&](z3::solver& solver, Check& check, const z3::expr_vector* assumptions) {
-      z3::check_result answer = quiet(solver, check, assumptions);
-      if (answer == z3::unknown) {
-        check.answer = "unknown";
+      CpSatAnswer answer = run_cpsat(model.proto(phase, extra), check.booleans,
+                                     sites_name(cell, sites, check.model.c_str(), check.runs), options.cpsat);
+      check.status = answer.status;
+      check.deterministic_seconds += answer.deterministic_seconds;
+      check.wall_seconds += answer.wall_seconds;
+      check.peak_mb = std::max(check.peak_mb, answer.peak_mb);
+      std::clog << "cellgen: " << cell.name << " " << sites << " sites, " << check.model << ": " << answer.status
+                << " in " << answer.deterministic_seconds << " deterministic s, " << answer.wall_seconds << " s\n";
+      if (answer.status != "INFEASIBLE" && !answer.solved()) {
         result.checks.push_back(check);
-        throw std::runtime_error(cell.name + ": " + check.model + " check at " + std::to_string(sites) +
-                                 " sites undecided (" + solver.reason_unknown() + ")");
+        throw SolveError(cell.name + ": " + check.model + " check at " + std::to_string(sites) +
+                                 " sites answered " + answer.status + "; no width is accepted",
+                         result.checks);
+      }
+      if (answer.solved()) {
+        std::optional<std::string> broken = model.broken(phase, answer.values, extra.units);
+        if (broken) {
+          result.checks.push_back(check);
+          throw SolveError(cell.name + ": CP-SAT's answer to the " + check.model + " check at " +
+                               std::to_string(sites) + " sites " + *broken,
+                           result.checks);
+        }
       }
       return answer;
     };
 
-    bool routing_built = false;
+    CpSatAnswer offered = run(placed, Phase::Placement, {});
+    result.checks.push_back(placed);
+    if (!offered.solved()) continue;
+
+    builder.routing();
     bool accepted = false;
-    bool exact = false;  // set-aside placements are offered again, and every check must decide
-    z3::expr aside = ctx.bool_const("aside");
-    z3::expr_vector with_aside(ctx);
-    with_aside.push_back(aside);
-    auto limit = [&](z3::solver& solver, uint64_t steps) {
-      z3::params limited(ctx);
-      limited.set("rlimit", static_cast<unsigned>(std::min<uint64_t>(steps, 4000000000u)));
-      limited.set("random_seed", options.seed);
-      solver.set(limited);
-    };
-
-    // Nets are routed one at a time, each with the nets before it held. A net
-    // that cannot be added is routed again together with every net before it,
-    // all free, and the whole routing is then confirmed in the full model.
-    auto route_in_turn = [&](const z3::expr_vector& chosen) -> std::optional<z3::model> {
-      std::vector<int> order = builder.net_order();
-      limit(full, options.route_steps ? options.route_steps : options.step_limit);
-      std::map<int, std::vector<z3::expr>> held;
-      auto attempt = [&](const std::set<int>& free) {
-        z3::expr_vector assumptions(ctx);
-        for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
-        for (int other : order) {
-          bool on = held.count(other) || free.count(other);
-          assumptions.push_back(on ? builder.active_[other] : !builder.active_[other]);
-        }
-        for (auto& [other, literals] : held)
-          if (!free.count(other))
-            for (const z3::expr& literal : literals) assumptions.push_back(literal);
-        return quiet(full, routed, &assumptions);
-      };
-      auto hold = [&](const std::set<int>& nets) {
-        z3::model model = full.get_model();
-        for (int net : nets) {
-          std::vector<z3::expr>& fixed = held[net];
-          fixed.clear();
-          for (const z3::expr& edge : builder.edges_of(net)) fixed.push_back(value(model, edge) ? edge : !edge);
-        }
-      };
-
-      for (int net : order) {
-        z3::check_result step = attempt({net});
-        if (step == z3::sat) {
-          hold({net});
-          continue;
-        }
-        std::set<int> together{net};
-        for (auto& [other, literals] : held) together.insert(other);
-        step = attempt(together);
-        if (step != z3::sat) return std::nullopt;
-        hold(together);
-      }
-
-      z3::expr_vector assumptions(ctx);
-      for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
-      for (const z3::expr& on : builder.active_) assumptions.push_back(on);
-      for (auto& [net, literals] : held)
-        for (const z3::expr& literal : literals) assumptions.push_back(literal);
-      if (quiet(full, routed, &assumptions) == z3::sat) return full.get_model();
-      return std::nullopt;
-    };
-
     while (true) {
-      z3::check_result offered_answer = exact ? run(placement, placed, nullptr) : run(placement, placed, &with_aside);
-      if (offered_answer == z3::unsat) {
-        if (!exact && routed.aside > 0) {
-          exact = true;  // the set-aside placements still need a decision
-          continue;
-        }
-        placed.answer = "unsat";
-        break;
-      }
-      placed.answer = "sat";
-      if (!routing_built) {
-        builder.routing();
-        routing_built = true;
-      }
-      if (routed.placements >= options.max_placements)
-        throw std::runtime_error(cell.name + ": more than " + std::to_string(options.max_placements) +
-                                 " placements tried at " + std::to_string(sites) + " sites");
-      ++routed.placements;
-      z3::model offered = placement.get_model();
-      z3::expr_vector chosen = builder.chosen(offered);
-      z3::expr_vector every_net(ctx);
-      for (unsigned i = 0; i < chosen.size(); ++i) every_net.push_back(chosen[i]);
-      for (const z3::expr& on : builder.active_) every_net.push_back(on);
-
-      std::optional<z3::model> found;
-      found = route_in_turn(chosen);
-      if (!found) {
-        // A short check may still prove the placement unroutable; past its
-        // limit the placement is set aside until no other is left.
-        limit(full, exact ? options.step_limit : options.step_limit / 10);
-        z3::check_result answer = exact ? run(full, routed, &every_net) : quiet(full, routed, &every_net);
-        if (answer == z3::unsat) {
-          routed.answer = "unsat";
-          z3::expr_vector core = full.unsat_core();
-          z3::expr_vector negated(ctx);
-          for (unsigned i = 0; i < core.size(); ++i)
-            if (!z3::eq(core[i], aside)) negated.push_back(!core[i]);
-          // The core may name the net literals; the cut keeps only the placement's part.
-          z3::expr_vector cut_literals(ctx);
-          for (unsigned i = 0; i < negated.size(); ++i) {
-            bool net_literal = false;
-            for (const z3::expr& on : builder.active_) net_literal = net_literal || z3::eq(negated[i], !on);
-            if (!net_literal) cut_literals.push_back(negated[i]);
-          }
-          z3::expr cut = cut_literals.empty() ? ctx.bool_val(false) : z3::mk_or(cut_literals);
-          placement.add(cut);
-          full.add(cut);
-          ++routed.cores;
-          std::clog << "cellgen: " << cell.name << " " << sites << " sites, placement " << routed.placements
-                    << " has no routing, cut by a core of " << cut_literals.size() << " literals\n";
-          continue;
-        }
-        if (answer == z3::unknown) {
-          z3::expr_vector negated(ctx);
-          for (unsigned i = 0; i < chosen.size(); ++i) negated.push_back(!chosen[i]);
-          placement.add(!aside || z3::mk_or(negated));
-          ++routed.aside;
-          std::clog << "cellgen: " << cell.name << " " << sites << " sites, placement " << routed.placements
-                    << " set aside, its routing undecided within the short limit\n";
-          continue;
-        }
-        found = full.get_model();
-      }
-      routed.answer = "sat";
+      CpSatAnswer answer = run(routed, Phase::Full, {});
+      if (!answer.solved()) break;
 
       // The drawing stage judges the whole placement; a refused one is cut.
-      z3::model model = *found;
-      Solution solution = builder.read(model);
+      Solution solution = builder.read(answer.values);
       try {
         check_placement(cell, fingers, solution, tmpl);
       } catch (const std::runtime_error&) {
         if (++routed.refused > options.max_refused)
-          throw std::runtime_error(cell.name + ": more than " + std::to_string(options.max_refused) +
-                                   " placements refused by the drawing stage at " + std::to_string(sites) + " sites");
-        placement.add(builder.blocking(model));
-        full.add(builder.blocking(model));
+          throw SolveError(cell.name + ": more than " + std::to_string(options.max_refused) +
+                               " placements refused by the drawing stage at " + std::to_string(sites) + " sites",
+                           result.checks);
+        std::vector<Lit> cut;
+        for (Lit literal : builder.chosen(answer.values)) cut.push_back(!literal);
+        model.clause(cut);
         continue;
       }
       draw(cell, fingers, solution, tmpl);
@@ -1130,63 +949,36 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       accepted = true;
 
       // TIDY
-      // With the placement kept, each net's wiring is shortened in turn by a
-      // binary search on its length, the other nets held as they are. This is
-      // not part of the proof: a check that runs out of steps ends that net's
-      // search and the shortest drawn wiring stands.
-      std::vector<z3::expr> wires = builder.wires();
-      result.wires_before = count_true(model, wires);
-      result.wires_drawn = drawn_wires(result.solution);
-      limit(full, options.tidy_steps);
-      z3::model current = model;
-      for (int net : builder.net_order()) {
-        std::vector<z3::expr> own = builder.edges_of(net);
-        z3::expr_vector own_vector(ctx);
-        for (const z3::expr& edge : own) own_vector.push_back(edge);
-        int low = 0, high = count_true(current, own) - 1;
-        for (int tries = 0; low <= high && tries < options.tidy_checks; ++tries) {
-          int bound = (low + high) / 2;
-          z3::expr_vector assumptions(ctx);
-          for (unsigned i = 0; i < chosen.size(); ++i) assumptions.push_back(chosen[i]);
-          for (const z3::expr& on : builder.active_) assumptions.push_back(on);
-          for (int other : builder.net_order())
-            if (other != net)
-              for (const z3::expr& edge : builder.edges_of(other))
-                assumptions.push_back(value(current, edge) ? edge : !edge);
-          full.push();
-          full.add(z3::atmost(own_vector, static_cast<unsigned>(bound)));
-          auto begin = std::chrono::steady_clock::now();
-          z3::check_result tidy = full.check(assumptions);
-          result.tidy_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-          ++result.tidy_checks;
-          if (tidy == z3::sat) {
-            z3::model shorter = full.get_model();
-            Solution candidate = builder.read(shorter);
-            draw(cell, fingers, candidate, tmpl);
-            result.solution = candidate;
-            result.wires_drawn = drawn_wires(candidate);
-            current = shorter;
-            high = count_true(current, own) - 1;
-          } else if (tidy == z3::unsat) {
-            low = bound + 1;
-          }
-          full.pop();
-          if (tidy == z3::unknown) break;
-        }
+      // With the placement held, CP-SAT looks for the routing with the fewest
+      // wires, starting from the one found. This is not part of the proof:
+      // any answer but a checked solution keeps the routing as found.
+      std::vector<Lit> wires = builder.wires();
+      result.wires_before = count_true(answer.values, wires);
+      result.wires = result.wires_before;
+      result.wires_drawn = drawn_wires(solution);
+      BoolModel::Extra tidy;
+      tidy.units = builder.chosen(answer.values);
+      tidy.minimise = wires;
+      tidy.hint = &answer.values;
+      CpSatOptions limited = options.cpsat;
+      limited.limit = options.tidy_limit;
+      CpSatAnswer shorter = run_cpsat(model.proto(Phase::Full, tidy), model.variables(Phase::Full),
+                                      sites_name(cell, sites, "tidy", 1), limited);
+      result.tidy_status = shorter.status;
+      result.tidy_seconds = shorter.deterministic_seconds;
+      if (shorter.solved() && !model.broken(Phase::Full, shorter.values, tidy.units)) {
+        Solution candidate = builder.read(shorter.values);
+        draw(cell, fingers, candidate, tmpl);
+        result.solution = candidate;
+        result.wires = count_true(shorter.values, wires);
+        result.wires_drawn = drawn_wires(candidate);
       }
-      result.wires = count_true(current, wires);
       break;
     }
-
-    for (Check* check : {&placed, &routed}) {
-      if (check->runs == 0) continue;
-      result.checks.push_back(*check);
-      std::clog << "cellgen: " << cell.name << " " << sites << " sites, " << check->model << ": " << check->answer
-                << " after " << check->runs << " runs, " << check->steps << " steps, " << check->seconds << " s\n";
-    }
+    result.checks.push_back(routed);
     if (accepted) return result;
   }
-  throw std::runtime_error(cell.name + ": no solution up to " + std::to_string(options.max_sites) + " sites");
+  throw SolveError(cell.name + ": no solution up to " + std::to_string(options.max_sites) + " sites", result.checks);
 }
 
 std::string solution_text(const Solution& solution, const std::string& header) {

@@ -55,7 +55,7 @@ TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
   SolveResult result = solve_case("tests/cases/brute_route.cdl");
   bool routing_refused = false;
   for (const Check& check : result.checks)
-    if (check.sites < result.solution.sites && check.model == "full" && check.answer == "unsat" && check.cores > 0)
+    if (check.sites < result.solution.sites && check.model == "full" && check.status == "INFEASIBLE")
       routing_refused = true;
   CHECK(routing_refused);
 }
@@ -84,12 +84,21 @@ TEST_CASE("a gate contact between two other nets' contacts is refused before rou
   std::vector<Finger> fingers = fold(cell, kit_template(), boxed.folds);
   CHECK_NOTHROW(check_placement(cell, fingers, boxed, kit_template()));
 
-  // Too few steps for any routing check, so only the placement model can refuse.
-  SolveOptions options;
-  options.max_sites = 8;
-  options.step_limit = 300000;
-  options.fixed = &boxed;
-  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 8 sites"));
+  auto placement_at = [&](const Solution& held) {
+    SolveOptions options;
+    options.max_sites = 8;
+    options.fixed = &held;
+    std::vector<Check> checks;
+    try {
+      checks = solve(cell, fingers, kit_template(), options).checks;
+    } catch (const SolveError& error) {
+      checks = error.checks;
+    }
+    for (const Check& check : checks)
+      if (check.sites == 8 && check.model == "placement") return check.status;
+    return std::string("no placement check at 8 sites");
+  };
+  CHECK(placement_at(boxed) == "INFEASIBLE");
 
   // with MP2.1 in the upper row, sharing Y with MP1, the contact is open on its right
   Solution open = read_solution(source("tests/cases/boxed_gate.sol"));
@@ -98,14 +107,15 @@ TEST_CASE("a gate contact between two other nets' contacts is refused before rou
     finger.row = Row::P1;
     finger.drain_left = true;
   }
-  options.fixed = &open;
-  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("undecided"));
+  CHECK(placement_at(open) == "OPTIMAL");
 }
 
-TEST_CASE("a check that runs out of steps fails the run", "[model]") {
+TEST_CASE("a check that reaches its limit fails the run", "[model]") {
+  Subckt cell = read_cdl(source("cells/LSDCVS_X1.cdl"));
   SolveOptions options;
-  options.step_limit = 50;
-  CHECK_THROWS_WITH(solve_case("tests/cases/brute_inv.cdl", options), ContainsSubstring("undecided"));
+  options.cpsat.limit = 0.01;
+  CHECK_THROWS_WITH(solve(cell, fold(cell, kit_template(), {{"MN1", 2}}), kit_template(), options),
+                    ContainsSubstring("answered UNKNOWN; no width is accepted"));
 }
 
 TEST_CASE("no width past the limit is a failure, not a result", "[model]") {

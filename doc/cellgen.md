@@ -12,10 +12,12 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | option | meaning |
 |---|---|
 | `--fold DEVICE=N` | fold a device into at least N fingers before solving |
-| `--steps N` | z3 step limit (rlimit) for each satisfiability check, 200,000,000 by default |
-| `--seed N` | z3 random seed, 7 by default (chosen by trial, design review B5) |
-| `--route-steps N` | step limit of each net-by-net routing check, `--steps` by default (a tenth of it left LSDCVS_X1 unrouted after three minutes) |
-| `--max-sites N`, `--max-placements N` | widest cell tried, and placements tried in the full model at one width |
+| `--limit SECONDS` | CP-SAT limit of each check in deterministic seconds, 300 by default |
+| `--tidy-limit SECONDS` | CP-SAT limit of the wiring pass after the proof, 2 by default |
+| `--seed N` | CP-SAT random seed, 7 by default |
+| `--max-sites N`, `--min-sites N` | widest and narrowest cell tried; a run with `--min-sites` above the lower bound proves nothing and its report says so |
+| `--python FILE`, `--wrapper FILE` | the interpreter with the pinned ortools wheel (build/venv/bin/python) and the wrapper (cellgen/cpsat/solve.py) |
+| `--work DIR` | folder for the model and answer files, REPORT.cpsat by default |
 | `--fix FILE` | hold the placement of a solution file while solving; the report then says `proof none` and `held FILE`, because smaller widths are refuted for that placement alone |
 | `--solution-out FILE` | write the solver's placement and routing |
 
@@ -79,21 +81,22 @@ The routing model adds, for every net but VSS and VDD:
 
 ### Proof
 
-Widths are tried from a lower bound upward. At each width the placement model offers a placement, and the full model is asked whether it can be routed, with the placement as assumptions:
+Widths are tried from a lower bound upward, and each width is decided by at most two CP-SAT checks:
 
-1. The nets are routed one at a time, each with the nets before it held, and a net that cannot be added is routed again together with all the nets before it. Each net has a literal that switches its paths and wires on, so the nets after it are simply left out. A routing found this way is confirmed in the full model with every net on.
-2. If that fails, a shorter check of the full model (a tenth of the step limit) runs. An unsat core cuts the placement's offending part from both models. An undecided answer sets the placement aside.
-3. When the placement model offers nothing more, a width with set-aside placements is searched again without them, and every check there must decide.
+1. The placement model alone. INFEASIBLE excludes the width.
+2. The full model, placement and routing together. INFEASIBLE excludes the width, and OPTIMAL or FEASIBLE accepts it once cellgen has checked every returned value against its own copy of the model. CP-SAT answers OPTIMAL on a satisfiable model with no objective (design review RT2).
 
-A width is therefore excluded only by the placement model and by unsat cores of the full model, and it is accepted when the full model is satisfiable and the drawing stage draws the result. A placement that the drawing stage refuses is cut and counted, because a few of its rules, such as merged wells and oxide, are not pairwise.
+Any other answer (UNKNOWN at the limit, MODEL_INVALID, a wrapper that exits non-zero, an answer file that cannot be read) stops the run with no layout written. A placement that the drawing stage refuses is cut from the full model, which is then solved again, because a few of the drawing stage's rules, such as merged wells and oxide, are not pairwise. A run with `--fix` or `--min-sites` proves nothing, and its report says `proof none`.
 
-Both models use z3's QF_FD solver (its SAT solver with cardinality), single-threaded, with a fixed seed. Every check has a limit in z3's own steps (rlimit), never in seconds. The default of 200,000,000 steps is about 90 s. LSDCVS_X1's routing took 144,618,658 steps in 64.7 s with cellgen confined to two cores of this 8-core x86_64 machine (`taskset -c 6,7`, while a CI run used other cores, December 2026), and in 49 to 59 s unconfined. A check that reaches its limit in step 3, or any unknown answer there, stops the run with no layout written, and so do more placements, refusals or widths than the limits allow. The report lists each width's placement and full checks with their runs, placements, cores, set-aside placements, steps, time and z3's peak memory.
+cellgen writes each model as a binary CpModelProto under the `--work` folder. Exactly-one choices are exactly-one constraints, the routing's at-most-one rules are at-most-one constraints, and the rest are clauses. The wrapper cellgen/cpsat/solve.py reads the file with the pinned ortools wheel (9.15.6755, installed in build/venv by `.ci/run`), solves it with one worker, seed 7 and a limit in CP-SAT's deterministic seconds, never in wall time, and writes the status, the times, its peak memory and the values to an answer file. The report lists, for every width and check, the status, the runs, the refused placements, the model's Booleans and constraints, CP-SAT's deterministic and wall seconds and the wrapper's peak memory.
 
-A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, each net's wiring is shortened in turn with the placement and the other nets held, by a binary search on its length. This pass is not part of the proof and stops a net's search at its first undecided check.
+The limit of 300 deterministic seconds comes from the slowest check of `make widths`, brute_dcvs at 23 sites, which took 164 deterministic seconds in 144 s on one core of this 8-core x86_64 machine (December 2026). Over the checks measured the wall time per deterministic second lay between 0.61 and 1.27, so a check at the limit takes about six to seven minutes on one core of a 2-core machine of the same speed. The wiring pass below minimises wire counts and ran up to 11.5 wall seconds per deterministic second, so it has a limit of its own, 2 deterministic seconds for the cases of `make widths` and 20 for the library cells of `make cells`, whose parasitics are extracted.
+
+A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, CP-SAT is asked once more for the routing with the fewest wires, with the placement held and the found routing as its hint. This pass is not part of the proof, and any answer but a checked solution keeps the routing as found.
 
 ### Cells the solver does not finish
 
-The solver does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers) (design review B11). The placement model refutes LSDIO_X1 up to 28 sites, the last width in 288 s, but the routing does not finish. The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The solver printed no answer for 29 sites within 20 minutes. With the search changes of design review B10, which were tried and dropped, each unroutable 29-site placement cost about a minute of routing checks and was cut by a core of 11 to 14 placement literals, nearly the whole placement, and at 31 and 33 sites the first placement's routing was undecided within 200,000,000 steps.
+The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). With CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites it offers a placement in 7 deterministic seconds, but the full model was UNKNOWN at 501 deterministic seconds (479 s), and so was the routing of the 34-site placement of cells/LSDIO_X1.place held with `--fix` (500 deterministic seconds, 375 s). These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The template's contact strips and cellgen's own router with a full hint to CP-SAT are the planned fixes (the issues after issue 14).
 
 `cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
 
@@ -111,3 +114,4 @@ The solver does not finish LSDIO_X1 (13 fingers) or LSSLP_X1 (20 fingers) (desig
 | brute_hvchain | four thick NMOS stages, where routing sets the width: no Metal1 track passes both a thick finger's diffusion and its gate column, and the tracks beside the middle rail are blocked, so every placement of 9 and 10 sites is cut by an unsat core and the width is 11 |
 | wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
 | LSDCVS_X1 | the shifter, with MN1 folded in two, where the L to H well gap binds (dropping it gives 21 sites) |
+| brute_dcvs | LSDCVS_X1's schematic without the fold, eight devices, the slowest case for CP-SAT's full model |
