@@ -161,7 +161,7 @@ Found while building
      - The plan's spacing fault drops the L to H well gap and expects drc to fail. With the gap gone the solver places LSDCVS_X1 in 21 sites with the L band of MPI lying over the H well, so the two wells form one NWell, no spacing rule applies, and drc passes. The damage is a short from VDD to VDDH through the well.
      - medium
      - Two `[[fault]]` entries. metal2_space_dropped drops the rule that Metal2 ends of two nets in one column keep a free track between them, from the model and from the drawing stage. LSDCVS_X1 keeps its 23 sites, its routing puts the ends of Y and A on neighbouring tracks of column 19, and drc fails on M2.b, as the plan's table asks. spacing_dropped keeps the dropped L to H gap and must fail lvs ("the ports VDD and VDDH are shorted"). Two well faults that would fail drc were tried and dropped, because the solver did not finish LSDCVS_X1 in a fault build's time: the wells kept from touching but with no gap (unrouted at 21 sites after 15 minutes with the default limits, and after 20 minutes with the net-by-net checks limited to 20,000,000 steps), and the thick NMOS to H well distance (NW.d1) dropped (21-site placements offered, still unrouted after 45 minutes).
-     - Issue 3. signoff's faults check runs both entries.
+     - Issue 3. signoff's faults check runs both entries. Issue 14: on CP-SAT the spacing_dropped build draws LSDCVS_X1 in 21 sites with the L band and the H well apart but closer than NW.b, so lvs passes and drc fails (one NW.b marker at (7.835, 4.6)), and the entry now names drc, the check the plan gives the spacing fault. metal2_space_dropped still fails drc on M2.b.
    * - B8
      - A via pad on a diffusion strip is wider than the strip. Two pads of one net on neighbouring tracks of one strip leave a 0.13 um notch between them, below M1.b; neither the model nor the drawing stage forbade it. Found when the metal2_space_dropped fault's layout failed drc on M1.b as well as M2.b, at two vias of N2 on tracks 11 and 12 of column 16.
      - medium
