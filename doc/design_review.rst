@@ -231,7 +231,7 @@ A review of commit 79bcda9 ran cellgen and cellbrute on cells written apart from
 Change of template and solver
 -----------------------------
 
-Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width is decided by the placement model and then by the full model, and the template gains a VSS strap, contact strips, long gates and gates on a supply. Issue 14 moved cellgen to CP-SAT with the routing encoding unchanged. The findings RT1 and RT3, and RF1 to RF4 of the routing amendment, belong to the issues on the template and on cellgen's router and stay open here.
+Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width is decided by the placement model and then by the full model, and the template gains a VSS strap, contact strips, long gates and gates on a supply. Issue 14 moved cellgen to CP-SAT with the routing encoding unchanged. Issue 15 added the integer flow, cellgen's own router and the full hint (RF1 to RF4 below), but the router does not route every case yet, so the Boolean paths stay the default. The findings RT1 and RT3 belong to the issue on the template and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,23 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - low
      - The budget counts the fault builds. Each cellgen fault builds its own cellgen in the copy and regenerates LSDCVS_X1 alone, through tests/faults/build_cellgen.sh, which prints the build's time. `make check` prints those times after signoff's own.
      - Issue 14. CI's stage times name both fault builds (metal2_space_dropped and spacing_dropped). The swap fault of LSAOI21_X1 waits for that cell, build order step 5.
+   * - RF1
+     - One net per grid point does not keep Metal2 line ends apart: two nets' ends on neighbouring tracks of one column are 0.13 um apart against M2.b (0.21 um).
+     - high
+     - Both encodings keep the rule that Metal2 ends of two nets in one column have a free track between them, in the model and in the drawing stage.
+     - Issue 3 and 14: the fault metal2_space_dropped drops the rule and fails drc on M2.b. The unit test of a hint with two line ends on neighbouring tracks is not written yet (open).
+   * - RF2
+     - Edge use implied by flow but not the reverse leaves used edges with no flow and pieces that touch no terminal, some under M1.d and M2.d.
+     - medium
+     - In the integer flow each wire is used only where its flow runs, but for a gate stub and the VDDH pin column, and the solution keeps only metal joined to a terminal (prune, as for the Boolean paths).
+     - Issue 15: the hint of tests/cases/via_pair.sol without its Metal2 breaks the model and CP-SAT still returns a checked answer ("a hint that breaks a rule still gets a checked answer"). A unit test that a returned solution with a used edge and no flow is refused is not written yet (open).
+   * - RF3
+     - CP-SAT takes minutes to route a held placement that a maze router routes at once.
+     - high
+     - cellgen routes each offered placement with its own negotiated router and hands CP-SAT the full hint.
+     - Issue 15, open: the router routes brute_inv, brute_share, brute_hwell and wells_lh_min in one or two rounds but not LSDCVS_X1, brute_route or brute_hvchain within 60 rounds, so the integer flow is not the default.
+   * - RF4
+     - A hint of the wires alone does not help.
+     - medium
+     - The hint sets every variable: placement, wires, point owners, pin and access choices and each wire's flow.
+     - Issue 15: "a hinted held placement is answered within a few deterministic seconds" holds LSDIO_X1's 34-site placement with cellbrute's routing as the hint (tests/cases/lsdio_x1_routed.sol) and gets OPTIMAL in 3.2 deterministic seconds, where the full model alone was UNKNOWN at 500.

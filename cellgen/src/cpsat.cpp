@@ -17,11 +17,34 @@ namespace cellgen {
 
 BoolModel::BoolModel() {
   variables_ = 1;  // variable 0 is the constant false
+  domains_.push_back({0, 0});
 }
 
-Lit BoolModel::variable() {
+Lit BoolModel::variable() { return integer(0, 1); }
+
+Lit BoolModel::integer(int64_t lo, int64_t hi) {
+  if (lo > hi) throw std::logic_error("an empty domain");
   if (phase_ == Phase::Full && placement_variables_ < 0) placement_variables_ = variables_;
+  domains_.push_back({lo, hi});
   return Lit{variables_++};
+}
+
+void BoolModel::linear(const std::vector<Term>& terms, int64_t lo, int64_t hi) {
+  Constraint constraint{Kind::Linear, phase_, {}, {}, lo, hi};
+  for (const Term& term : terms) {
+    if (term.coefficient == 0 || term.term == never()) continue;
+    if (term.term.code >= 0) {
+      constraint.literals.push_back(term.term);
+      constraint.coefficients.push_back(term.coefficient);
+      continue;
+    }
+    // c * (1 - x) moves c into the bounds
+    constraint.literals.push_back(!term.term);
+    constraint.coefficients.push_back(-term.coefficient);
+    constraint.lo -= term.coefficient;
+    constraint.hi -= term.coefficient;
+  }
+  constraints_.push_back(constraint);
 }
 
 void BoolModel::clause(std::vector<Lit> literals) {
@@ -48,13 +71,18 @@ Lit BoolModel::any_of(const std::vector<Lit>& literals) {
   if (literals.empty()) return never();
   if (literals.size() == 1) return literals[0];
   Lit name = variable();
+  define_any(name, literals);
+  return name;
+}
+
+void BoolModel::define_any(Lit name, const std::vector<Lit>& literals) {
   std::vector<Lit> wide = {!name};
   for (Lit literal : literals) {
     wide.push_back(literal);
     clause({!literal, name});
   }
   clause(wide);
-  return name;
+  definitions_.push_back({name, false, literals});
 }
 
 Lit BoolModel::both(Lit a, Lit b) {
@@ -62,7 +90,21 @@ Lit BoolModel::both(Lit a, Lit b) {
   Lit name = variable();
   clause({!name, a});
   clause({!name, b});
+  definitions_.push_back({name, true, {a, b}});
   return name;
+}
+
+void BoolModel::evaluate(std::vector<int64_t>& values) const {
+  auto holds = [&](Lit literal) { return (values[literal.var()] == 1) == (literal.code >= 0); };
+  for (const Definition& definition : definitions_) {
+    bool any = false, all = true;
+    for (Lit literal : definition.literals) {
+      any = any || holds(literal);
+      all = all && holds(literal);
+    }
+    bool value = definition.conjunction ? all : any;
+    values[definition.name.var()] = (value == (definition.name.code >= 0)) ? 1 : 0;
+  }
 }
 
 int BoolModel::variables(Phase phase) const {
@@ -121,7 +163,7 @@ std::string BoolModel::proto(Phase phase, const Extra& extra) const {
   std::string out;
   for (int index = 0; index < count; ++index) {
     std::string variable;
-    field(variable, 2, packed(std::vector<int64_t>{0, index == 0 ? 0 : 1}));
+    field(variable, 2, packed(std::vector<int64_t>{domains_[index].first, domains_[index].second}));
     field(out, 2, variable);
   }
 
@@ -131,9 +173,19 @@ std::string BoolModel::proto(Phase phase, const Extra& extra) const {
   for (const Constraint& constraint : constraints_) {
     if (phase == Phase::Placement && constraint.phase != Phase::Placement) continue;
     for (Lit literal : constraint.literals) check_range(literal);
-    int number = constraint.kind == Kind::Clause ? 3 : constraint.kind == Kind::AtMostOne ? 26 : 29;
     std::string body;
-    field(body, number, literal_list(constraint.literals));
+    if (constraint.kind == Kind::Linear) {
+      std::vector<int32_t> vars;
+      for (Lit literal : constraint.literals) vars.push_back(literal.code);
+      std::string linear;
+      field(linear, 1, packed(vars));
+      field(linear, 2, packed(constraint.coefficients));
+      field(linear, 3, packed(std::vector<int64_t>{constraint.lo, constraint.hi}));
+      field(body, 12, linear);
+    } else {
+      int number = constraint.kind == Kind::Clause ? 3 : constraint.kind == Kind::AtMostOne ? 26 : 29;
+      field(body, number, literal_list(constraint.literals));
+    }
     field(out, 3, body);
   }
   for (Lit unit : extra.units) {
@@ -178,9 +230,9 @@ std::optional<std::string> BoolModel::broken(Phase phase, const std::vector<int6
   if (static_cast<int>(values.size()) != count)
     return std::to_string(values.size()) + " values for " + std::to_string(count) + " variables";
   for (int index = 0; index < count; ++index)
-    if (values[index] != 0 && values[index] != 1)
-      return "variable " + std::to_string(index) + " is " + std::to_string(values[index]) + ", not 0 or 1";
-  if (values[0] != 0) return "the constant false variable is true";
+    if (values[index] < domains_[index].first || values[index] > domains_[index].second)
+      return "variable " + std::to_string(index) + " is " + std::to_string(values[index]) + ", outside " +
+             std::to_string(domains_[index].first) + " to " + std::to_string(domains_[index].second);
 
   auto holds = [&](Lit literal) { return (values[literal.var()] == 1) == (literal.code >= 0); };
   auto describe = [](const char* kind, size_t index, const std::vector<Lit>& literals) {
@@ -193,6 +245,15 @@ std::optional<std::string> BoolModel::broken(Phase phase, const std::vector<int6
   for (size_t index = 0; index < constraints_.size(); ++index) {
     const Constraint& constraint = constraints_[index];
     if (phase == Phase::Placement && constraint.phase != Phase::Placement) continue;
+    if (constraint.kind == Kind::Linear) {
+      int64_t sum = 0;
+      for (size_t i = 0; i < constraint.literals.size(); ++i)
+        sum += constraint.coefficients[i] * values[constraint.literals[i].var()];
+      if (sum < constraint.lo || sum > constraint.hi)
+        return "breaks linear " + describe("constraint", index, constraint.literals) + ", sum " +
+               std::to_string(sum) + " outside " + std::to_string(constraint.lo) + " to " + std::to_string(constraint.hi);
+      continue;
+    }
     int true_count = 0;
     for (Lit literal : constraint.literals) true_count += holds(literal) ? 1 : 0;
     if (constraint.kind == Kind::Clause && true_count == 0)

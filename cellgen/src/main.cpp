@@ -40,6 +40,8 @@ void write_search(std::ostream& out, const cellgen::SolveResult& search, const c
         << "  " << std::setprecision(2) << std::setw(7) << check.deterministic_seconds << "  " << std::setw(9)
         << check.wall_seconds << "  " << std::setprecision(1) << std::setw(7) << check.peak_mb << "\n";
   }
+  for (const cellgen::Check& check : search.checks)
+    if (!check.hint.empty()) out << "  hint at " << check.sites << " sites: " << check.hint << "\n";
   out << "  wiring " << search.wires_before << " edges and vias as found, " << search.wires << " after tidying ("
       << search.tidy_status << ", " << std::setprecision(2) << search.tidy_seconds << " deterministic s), "
       << search.wires_drawn << " drawn once loose wires are dropped; the tidying is a search, not a proof\n";
@@ -139,7 +141,11 @@ int main(int argc, char** argv) {
   app.add_option("--python", options.cpsat.python, "interpreter with the pinned ortools wheel")->capture_default_str();
   app.add_option("--wrapper", options.cpsat.wrapper, "the CP-SAT wrapper script")->capture_default_str();
   app.add_option("--work", work, "folder for model and answer files (default: beside the report)");
-  std::string fixed_path;
+  std::string fixed_path, hint_path, encoding = "paths";
+  app.add_option("--routing", encoding, "routing encoding: paths (a Boolean flow per sink) or flow (one integer flow per net)")
+      ->check(CLI::IsMember({"paths", "flow"}))
+      ->capture_default_str();
+  app.add_option("--hint", hint_path, "a routed solution given to CP-SAT as the hint of the full check at its width");
   app.add_option("--fix", fixed_path, "hold the placement of this solution while solving");
   app.add_option("--gds", gds_path, "layout to write")->required();
   app.add_option("--lef", lef_path, "abstract to write")->required();
@@ -179,6 +185,14 @@ int main(int argc, char** argv) {
     if (!fixed_path.empty()) {
       fixed = cellgen::read_solution(fixed_path);
       options.fixed = &fixed;
+    }
+    if (encoding == "flow") options.encoding = cellgen::RoutingEncoding::IntegerFlow;
+    cellgen::Solution hinted;
+    if (!hint_path.empty()) {
+      if (options.encoding != cellgen::RoutingEncoding::IntegerFlow)
+        throw std::runtime_error("--hint gives every routing variable of the integer flow, so it needs --routing flow");
+      hinted = cellgen::read_solution(hint_path);
+      options.hint = &hinted;
     }
     if (solution_path.empty()) {
       options.cpsat.folder = work.empty() ? report_path + ".cpsat" : work;

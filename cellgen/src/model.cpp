@@ -12,6 +12,7 @@
 #include <tuple>
 
 #include "cellgen/geometry.h"
+#include "cellgen/router.h"
 
 namespace cellgen {
 
@@ -109,10 +110,13 @@ class Builder {
   void placement();
   void routing();
   const Solution* fixed_ = nullptr;
+  RoutingEncoding encoding_ = RoutingEncoding::BooleanPaths;
   Solution read(const std::vector<int64_t>& values) const;
   std::vector<Lit> chosen(const std::vector<int64_t>& values) const;
   void prune(const std::vector<int64_t>& values, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
   std::vector<Lit> wires() const;
+  std::vector<int64_t> hint(const Solution& routing) const;
+  std::optional<Solution> routed(const std::vector<int64_t>& placement, int* rounds) const;
 
  private:
   const Subckt& cell_;
@@ -133,17 +137,21 @@ class Builder {
   std::map<Key, std::vector<Lit>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
 
-  void flow(int net);
+  // The flow's variables, kept for the hint
+  struct FlowVariables {
+    std::map<std::tuple<int, int, int>, std::pair<Lit, Lit>> carried;  // kind, column, track: forward, backward
+    std::map<Point, Lit> supplied;                                      // at the first terminal's points
+    struct Unit {
+      Node node;
+      Lit at, unit;  // the terminal is at the point, and the unit leaves there
+    };
+    std::vector<std::vector<Unit>> units;  // of each sink
+  };
+  std::map<int, FlowVariables> flows_;  // by net
 
-  // name holds exactly when one of the literals does
-  void equal_any(Lit name, const std::vector<Lit>& literals) {
-    std::vector<Lit> wide = {!name};
-    for (Lit literal : literals) {
-      wide.push_back(literal);
-      m_.clause({!literal, name});
-    }
-    m_.clause(wide);
-  }
+  void path_flow(int net);
+  void integer_flow(int net);
+
   Lit get(const std::map<Key, Lit>& variables, int net, int column, int track) const {
     auto found = variables.find({net, column, track});
     return found == variables.end() ? m_.never() : found->second;
@@ -406,7 +414,7 @@ void Builder::routing() {
       std::vector<Lit> m2_here;
       for (int net = 0; net < count; ++net) {
         Lit used2 = get(m2_used_, net, column, track);
-        equal_any(used2, {get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)});
+        m_.define_any(used2, {get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)});
         m2_here.push_back(used2);
       }
       m_.at_most_one(m2_here);
@@ -430,7 +438,7 @@ void Builder::routing() {
             m_.clause({!gate, get(m1_edge_, net, column, track), get(m1_edge_, net, column - 1, track)});
         }
         Lit used1 = get(m1_used_, net, column, track);
-        equal_any(used1, sources);
+        m_.define_any(used1, sources);
         Lit via = get(via_, net, column, track);
         m_.clause({!via, used1});
         m_.clause({!via, get(m2_used_, net, column, track)});
@@ -513,12 +521,122 @@ void Builder::routing() {
   }
 
   terminals_ = by_net;
-  for (int net = 0; net < count; ++net) flow(net);
+  for (int net = 0; net < count; ++net) {
+    if (encoding_ == RoutingEncoding::IntegerFlow) integer_flow(net);
+    else path_flow(net);
+  }
+}
+
+// One integer flow for each net: its first terminal sends one unit to every
+// other terminal (and to the VDDH pin), and flow runs only on the net's own
+// wires. A wire with no flow is refused but for a stub at a gate contact, so
+// the routing draws no stray metal.
+void Builder::integer_flow(int net) {
+  const std::vector<Terminal>& terminals = terminals_[net];
+  bool pin = net == net_of("VDDH");
+  int sinks = static_cast<int>(terminals.size()) - 1 + (pin ? 1 : 0);
+  constexpr int64_t kUnbounded = int64_t{1} << 40;
+
+  std::map<Node, std::vector<BoolModel::Term>> balance;  // inflow less outflow
+  std::map<std::tuple<int, int, int>, std::vector<Lit>> carried;  // kind, column, track: the edge's two flows
+  auto edge = [&](int kind, int column, int track, Node from, Node to, Lit use) {
+    if (use == m_.never() || sinks <= 0) return;
+    Lit forward = m_.integer(0, sinks), backward = m_.integer(0, sinks);
+    m_.linear({{forward, 1}, {backward, 1}, {use, -sinks}}, -kUnbounded, 0);
+    balance[to].push_back({forward, 1});
+    balance[from].push_back({forward, -1});
+    balance[from].push_back({backward, 1});
+    balance[to].push_back({backward, -1});
+    carried[{kind, column, track}] = {forward, backward};
+    flows_[net].carried[{kind, column, track}] = {forward, backward};
+  };
+
+  for (int column = 0; column < sites_; ++column) {
+    for (int track = 1; track < t_.tracks; ++track) {
+      if (usable(track)) {
+        if (column + 1 < sites_)
+          edge(0, column, track, {0, column, track}, {0, column + 1, track}, get(m1_edge_, net, column, track));
+        edge(2, column, track, {0, column, track}, {1, column, track}, get(via_, net, column, track));
+        if (track + 1 < t_.tracks && usable(track + 1))
+          edge(3, column, track, {0, column, track}, {0, column, track + 1}, get(strip_edge_, net, column, track));
+      }
+      if (track + 1 < t_.tracks)
+        edge(1, column, track, {1, column, track}, {1, column, track + 1}, get(m2_edge_, net, column, track));
+    }
+  }
+
+  if (sinks > 0) {
+    // source: the first terminal, wherever the placement puts it
+    std::vector<BoolModel::Term> supplied;
+    for (auto& [point, literals] : terminals[0].at) {
+      Lit here = m_.any_of(literals);
+      Lit amount = m_.integer(0, sinks);
+      m_.linear({{amount, 1}, {here, -sinks}}, -kUnbounded, 0);
+      balance[{0, point.column, point.track}].push_back({amount, 1});
+      supplied.push_back({amount, 1});
+      flows_[net].supplied[point] = amount;
+    }
+    m_.linear(supplied, sinks, sinks);
+
+    // sinks: one unit leaves at exactly one point of each other terminal
+    auto sink = [&](const std::vector<std::pair<Node, Lit>>& points) {
+      std::vector<Lit> taken;
+      flows_[net].units.emplace_back();
+      for (auto& [node, at] : points) {
+        if (at == m_.never()) continue;
+        Lit unit = m_.variable();
+        m_.clause({!unit, at});
+        balance[node].push_back({unit, -1});
+        taken.push_back(unit);
+        flows_[net].units.back().push_back({node, at, unit});
+      }
+      m_.exactly_one(taken);
+    };
+    for (size_t index = 1; index < terminals.size(); ++index) {
+      std::vector<std::pair<Node, Lit>> points;
+      for (auto& [point, literals] : terminals[index].at)
+        points.push_back({Node{0, point.column, point.track}, m_.any_of(literals)});
+      sink(points);
+    }
+    if (pin) {
+      std::vector<std::pair<Node, Lit>> points;
+      for (auto& [column, pin_literal] : vddh_pin_) points.push_back({Node{1, column, t_.tracks / 2}, pin_literal});
+      sink(points);
+    }
+
+    for (auto& [node, terms] : balance) m_.linear(terms, 0, 0);
+  }
+
+  // A Metal1 stub at a gate contact may carry no flow, since M1.d asks for it
+  // even where the flow ends on the contact.
+  auto gate_at = [&](int column, int track) {
+    auto found = gate_sources_.find({net, column, track});
+    return found == gate_sources_.end() ? std::vector<Lit>{} : found->second;
+  };
+  int kind = 0;
+  for (const auto* edges : {&m1_edge_, &m2_edge_, &via_, &strip_edge_}) {
+    for (auto& [key, use] : *edges) {
+      if (std::get<0>(key) != net) continue;
+      auto [owner, column, track] = key;
+      std::vector<BoolModel::Term> terms = {{use, 1}};
+      auto flows = carried.find({kind, column, track});
+      if (flows != carried.end())
+        for (Lit amount : flows->second) terms.push_back({amount, -1});
+      if (kind == 0) {
+        for (int end : {column, column + 1})
+          for (Lit gate : gate_at(end, track)) terms.push_back({gate, -1});
+      }
+      // the VDDH pin's own Metal2 need not carry flow beyond the point where the flow leaves
+      if (kind == 1 && pin && track >= 2 && track < t_.tracks - 2) terms.push_back({vddh_pin_.at(column), -1});
+      m_.linear(terms, -kUnbounded, 0);
+    }
+    ++kind;
+  }
 }
 
 // One path from the net's first terminal to each other terminal, as a
 // Boolean flow over directed arcs, and no wire off the paths.
-void Builder::flow(int net) {
+void Builder::path_flow(int net) {
   const std::vector<Terminal>& terminals = terminals_[net];
   bool pin = net == net_of("VDDH");
   int sinks = static_cast<int>(terminals.size()) - 1 + (pin ? 1 : 0);
@@ -843,6 +961,237 @@ void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::s
 }
 
 
+// A value for every variable of the full model from a routed solution: its
+// placement, the wires of each net's tree from its first terminal, stubs at
+// gate contacts, the VDDH pin column, one access point per pin, every defined
+// literal evaluated, and each tree edge's flow as the number of sinks beyond it.
+std::vector<int64_t> Builder::hint(const Solution& routing) const {
+  std::vector<int64_t> values(m_.variables(Phase::Full), 0);
+  auto set = [&](Lit literal, int64_t value) { values[literal.var()] = literal.code >= 0 ? value : 1 - value; };
+  auto holds = [&](Lit literal) { return value(values, literal); };
+
+  for (size_t index = 0; index < objects_.size(); ++index) {
+    const Object& object = objects_[index];
+    for (auto& [place, literal] : places_[index]) {
+      bool placed = false;
+      if (object.finger < 0) {
+        for (const PlacedTie& tie : routing.ties) placed = placed || (tie.row == place.row && tie.column == place.column);
+      } else {
+        for (const PlacedFinger& finger : routing.fingers)
+          placed = placed || (finger.id == object.id && finger.row == place.row && finger.column == place.column &&
+                              finger.drain_left == place.drain_left);
+      }
+      set(literal, placed ? 1 : 0);
+    }
+  }
+  m_.evaluate(values);
+
+  std::set<Key> m1, m2, vias;
+  for (const Metal1Run& run : routing.metal1)
+    for (int column = run.from; column < run.to; ++column) m1.insert({net_of(run.net), column, run.track});
+  for (const Metal2Run& run : routing.metal2)
+    for (int track = run.from; track < run.to; ++track) m2.insert({net_of(run.net), run.column, track});
+  for (const Via& via : routing.vias) vias.insert({net_of(via.net), via.column, via.track});
+
+  int vddh = net_of("VDDH");
+  int pin_column = -1;
+  for (int column = 0; column < sites_ && vddh >= 0 && pin_column < 0; ++column) {
+    bool whole = true;
+    for (int track = 2; track < t_.tracks - 2; ++track) whole = whole && m2.count({vddh, column, track});
+    if (whole) pin_column = column;
+  }
+  if (pin_column >= 0) set(vddh_pin_.at(pin_column), 1);
+
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
+    // the net's wires and strip steps, each with its kind and the end its flow leaves by
+    using Edge = std::tuple<int, int, int>;  // kind, column, track
+    std::map<Node, std::vector<std::pair<Node, Edge>>> next;
+    auto link = [&](int kind, int column, int track, Node from, Node to) {
+      next[from].push_back({to, Edge{kind, column, track}});
+      next[to].push_back({from, Edge{kind, column, track}});
+    };
+    for (const Key& key : m1)
+      if (std::get<0>(key) == net)
+        link(0, std::get<1>(key), std::get<2>(key), {0, std::get<1>(key), std::get<2>(key)},
+             {0, std::get<1>(key) + 1, std::get<2>(key)});
+    for (const Key& key : m2)
+      if (std::get<0>(key) == net)
+        link(1, std::get<1>(key), std::get<2>(key), {1, std::get<1>(key), std::get<2>(key)},
+             {1, std::get<1>(key), std::get<2>(key) + 1});
+    for (const Key& key : vias)
+      if (std::get<0>(key) == net)
+        link(2, std::get<1>(key), std::get<2>(key), {0, std::get<1>(key), std::get<2>(key)},
+             {1, std::get<1>(key), std::get<2>(key)});
+    for (auto& [key, edge] : strip_edge_) {
+      auto [owner, column, track] = key;
+      if (owner == net && holds(get(strip_at_, net, column, track)) && holds(get(strip_at_, net, column, track + 1)))
+        link(3, column, track, {0, column, track}, {0, column, track + 1});
+    }
+
+    // a tree from the first terminal
+    const std::vector<Terminal>& terminals = terminals_[net];
+    std::vector<Node> roots;
+    for (auto& [point, literals] : terminals[0].at)
+      if (std::any_of(literals.begin(), literals.end(), holds)) roots.push_back(Node{0, point.column, point.track});
+    if (roots.empty()) continue;
+    Node root = roots[0];
+    for (const Node& node : roots)
+      if (next.count(node)) {
+        root = node;
+        break;
+      }
+    std::map<Node, std::pair<Node, Edge>> parent;
+    std::set<Node> reached = {root};
+    std::vector<Node> queue = {root};
+    for (size_t at = 0; at < queue.size(); ++at) {
+      for (auto& [to, edge] : next[queue[at]]) {
+        if (!reached.insert(to).second) continue;
+        parent[to] = {queue[at], edge};
+        queue.push_back(to);
+      }
+    }
+
+    auto found = flows_.find(net);
+    std::map<Edge, std::pair<int64_t, int64_t>> carried;  // forward, backward
+    if (found != flows_.end()) {
+      const FlowVariables& flow = found->second;
+      auto supplied = flow.supplied.find(Point{std::get<1>(root), std::get<2>(root)});
+      if (supplied != flow.supplied.end()) set(supplied->second, static_cast<int64_t>(flow.units.size()));
+      for (const auto& points : flow.units) {
+        const FlowVariables::Unit* chosen = nullptr;
+        for (const FlowVariables::Unit& point : points)
+          if (holds(point.at) && reached.count(point.node)) {
+            chosen = &point;
+            break;
+          }
+        if (!chosen) continue;
+        set(chosen->unit, 1);
+        for (Node node = chosen->node; node != root;) {
+          auto& [up, edge] = parent.at(node);
+          Node from = std::get<0>(edge) == 0 ? Node{0, std::get<1>(edge), std::get<2>(edge)}
+                      : std::get<0>(edge) == 1 ? Node{1, std::get<1>(edge), std::get<2>(edge)}
+                                               : Node{0, std::get<1>(edge), std::get<2>(edge)};
+          (up == from ? carried[edge].first : carried[edge].second) += 1;
+          node = up;
+        }
+      }
+      for (auto& [edge, amounts] : carried) {
+        auto variables = flow.carried.find(edge);
+        if (variables == flow.carried.end()) continue;
+        set(variables->second.first, amounts.first);
+        set(variables->second.second, amounts.second);
+      }
+    }
+
+    // wires on the tree, stubs at gate contacts and the VDDH pin column
+    for (auto& [edge, amounts] : carried) {
+      auto [kind, column, track] = edge;
+      const std::map<Key, Lit>& uses = kind == 0 ? m1_edge_ : kind == 1 ? m2_edge_ : kind == 2 ? via_ : strip_edge_;
+      Lit use = get(uses, net, column, track);
+      if (use != m_.never()) set(use, 1);
+    }
+    for (const Key& key : m1) {
+      auto [owner, column, track] = key;
+      if (owner != net) continue;
+      for (int end : {column, column + 1}) {
+        auto gates = gate_sources_.find({net, end, track});
+        if (gates != gate_sources_.end() && std::any_of(gates->second.begin(), gates->second.end(), holds))
+          set(get(m1_edge_, net, column, track), 1);
+      }
+    }
+    if (net == vddh && pin_column >= 0)
+      for (int track = 2; track < t_.tracks - 2; ++track) set(get(m2_edge_, net, pin_column, track), 1);
+  }
+  m_.evaluate(values);
+
+  // one access point for each pin
+  for (auto& [net, points] : access_) {
+    for (auto& [point, literal] : points) {
+      bool own = holds(get(strip_at_, net, point.column, point.track));
+      auto gates = gate_sources_.find({net, point.column, point.track});
+      if (gates != gate_sources_.end()) own = own || std::any_of(gates->second.begin(), gates->second.end(), holds);
+      for (int side : {point.column - 1, point.column + 1}) {
+        bool terminal = holds(get(strip_at_, net, side, point.track));
+        auto side_gates = gate_sources_.find({net, side, point.track});
+        if (side_gates != gate_sources_.end())
+          terminal = terminal || std::any_of(side_gates->second.begin(), side_gates->second.end(), holds);
+        own = own || (terminal && holds(get(m1_edge_, net, std::min(side, point.column), point.track)));
+      }
+      bool clear = true;
+      for (int other = 0; other < static_cast<int>(nets_.size()); ++other)
+        for (int near = point.track - 1; near <= point.track + 1; ++near)
+          if (other != net && holds(get(m2_used_, other, point.column, near))) clear = false;
+      if (own && clear) {
+        set(literal, 1);
+        break;
+      }
+    }
+  }
+  m_.evaluate(values);
+  return values;
+}
+
+// The placement of a placement model answer, routed by cellgen's own router
+// on the model's grid, as a solution to hint the full model with.
+std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, int* rounds) const {
+  std::vector<int64_t> values(m_.variables(Phase::Full), 0);
+  std::copy(placement.begin(), placement.end(), values.begin());
+  m_.evaluate(values);
+  auto holds = [&](Lit literal) { return value(values, literal); };
+  auto any = [&](const std::vector<Lit>& literals) { return std::any_of(literals.begin(), literals.end(), holds); };
+
+  RouteGrid grid;
+  grid.sites = sites_;
+  grid.tracks = t_.tracks;
+  for (int track = 0; track <= t_.tracks; ++track) grid.usable.push_back(usable(track));
+  grid.nets = nets_;
+  grid.vddh = net_of("VDDH");
+  grid.gates.resize(nets_.size());
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
+    std::vector<std::vector<RouteGrid::Point>> terminals;
+    for (const Terminal& terminal : terminals_[net]) {
+      std::vector<RouteGrid::Point> points;
+      for (auto& [point, literals] : terminal.at)
+        if (any(literals)) {
+          points.push_back({point.column, point.track});
+          grid.owner[{point.column, point.track}] = net;
+        }
+      terminals.push_back(points);
+    }
+    grid.terminals.push_back(terminals);
+  }
+  for (auto& [key, literals] : gate_sources_)
+    if (any(literals)) grid.gates[std::get<0>(key)].insert({std::get<1>(key), std::get<2>(key)});
+  for (auto& [point, literals] : obstacles_)
+    if (any(literals)) grid.blocked.insert({point.column, point.track});
+  for (auto& [point, literal] : strip_any_)
+    if (holds(literal)) grid.strips.insert({point.column, point.track});
+  for (const std::string& port : cell_.ports)
+    if (port != "VDD" && port != "VSS" && port != "VDDH" && net_of(port) >= 0) grid.pins.push_back(net_of(port));
+
+  std::optional<RouteResult> result = route(grid);
+  if (!result) return std::nullopt;
+  if (rounds) *rounds = result->rounds;
+
+  // the placement as read back; its pin check may refuse a placement with no wires yet
+  Solution solution;
+  try {
+    solution = read(values);
+  } catch (const std::runtime_error&) {
+    return std::nullopt;
+  }
+  solution.metal1.clear();
+  solution.metal2.clear();
+  solution.vias.clear();
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
+    const RoutedNet& wires = result->nets[net];
+    for (auto [column, track] : wires.metal1) solution.metal1.push_back(Metal1Run{nets_[net], track, column, column + 1, 0});
+    for (auto [column, track] : wires.metal2) solution.metal2.push_back(Metal2Run{nets_[net], column, track, track + 1, 0});
+    for (auto [column, track] : wires.vias) solution.vias.push_back(Via{nets_[net], column, track, 0});
+  }
+  return solution;
+}
+
 // SEARCH
 int lower_bound(const std::vector<Finger>& fingers) {
   int nmos = 0, pmos = 0;
@@ -874,6 +1223,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     BoolModel model;
     Builder builder(cell, fingers, tmpl, objects, probe, sites, model);
     builder.fixed_ = options.fixed;
+    builder.encoding_ = options.encoding;
     Check placed, routed;
     placed.sites = routed.sites = sites;
     placed.model = "placement";
@@ -926,8 +1276,28 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
 
     builder.routing();
     bool accepted = false;
+    std::vector<int64_t> hinted;
+    BoolModel::Extra full_extra;
+    std::optional<Solution> own_routing;
+    if (options.encoding == RoutingEncoding::IntegerFlow && !options.hint) {
+      int rounds = 0;
+      own_routing = builder.routed(offered.values, &rounds);
+      std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: "
+                << (own_routing ? "routed in " + std::to_string(rounds) + " rounds" : std::string("no routing")) << "\n";
+      if (!own_routing) routed.hint = "none, the router found no routing of the offered placement";
+    }
+    const Solution* hint_source = options.hint && options.hint->sites == sites ? options.hint
+                                  : own_routing                                ? &*own_routing
+                                                                               : nullptr;
+    if (hint_source) {
+      hinted = builder.hint(*hint_source);
+      full_extra.hint = &hinted;
+      std::optional<std::string> broken = model.broken(Phase::Full, hinted);
+      routed.hint = broken ? *broken : "valid";
+      std::clog << "cellgen: " << cell.name << " " << sites << " sites, hint: " << routed.hint << "\n";
+    }
     while (true) {
-      CpSatAnswer answer = run(routed, Phase::Full, {});
+      CpSatAnswer answer = run(routed, Phase::Full, full_extra);
       if (!answer.solved()) break;
 
       // The drawing stage judges the whole placement; a refused one is cut.

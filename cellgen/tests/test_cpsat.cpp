@@ -88,9 +88,9 @@ TEST_CASE("values that break a constraint are found", "[cpsat]") {
   CHECK_THAT(*model.broken(Phase::Full, {0, 0, 0, 1}), ContainsSubstring("breaks clause"));
   CHECK_THAT(*model.broken(Phase::Full, {0, 1, 1, 0}), ContainsSubstring("breaks at-most-one"));
   CHECK_THAT(*model.broken(Phase::Full, {0, 1, 0, 0}), ContainsSubstring("breaks exactly-one"));
-  CHECK_THAT(*model.broken(Phase::Full, {1, 0, 1, 0}), ContainsSubstring("constant false"));
+  CHECK_THAT(*model.broken(Phase::Full, {1, 0, 1, 0}), ContainsSubstring("variable 0 is 1, outside 0 to 0"));
   CHECK_THAT(*model.broken(Phase::Full, {0, 0, 1}), ContainsSubstring("3 values for 4 variables"));
-  CHECK_THAT(*model.broken(Phase::Full, {0, 0, 2, 0}), ContainsSubstring("not 0 or 1"));
+  CHECK_THAT(*model.broken(Phase::Full, {0, 0, 2, 0}), ContainsSubstring("outside 0 to 1"));
   CHECK_THAT(*model.broken(Phase::Full, {0, 0, 1, 0}, {c}), ContainsSubstring("held literal"));
 }
 
@@ -161,4 +161,22 @@ TEST_CASE("an answer whose values break the model is refused by the solver", "[c
   options.cpsat.wrapper = source("tests/cases/cpsat/wrapper_zeros.py");
   CHECK_THROWS_WITH(solve(cell, fold(cell, tmpl), tmpl, options),
                     ContainsSubstring("CP-SAT's answer to the placement check at 5 sites breaks"));
+}
+
+TEST_CASE("integer variables and linear constraints are solved and checked", "[cpsat]") {
+  BoolModel model;
+  Lit x = model.integer(0, 3), y = model.integer(0, 3), b = model.variable();
+  model.linear({{x, 1}, {y, 1}}, 4, 4);
+  model.linear({{x, 1}, {b, -3}}, -10, 0);  // x only where b
+  model.linear({{!b, 2}, {y, 1}}, 0, 2);     // 2 (1 - b) + y <= 2
+  CpSatAnswer answer = solve_model(model, "linear");
+  REQUIRE(answer.solved());
+  CHECK_FALSE(model.broken(Phase::Full, answer.values));
+  CHECK(answer.values[x.var()] + answer.values[y.var()] == 4);
+  CHECK(answer.values[b.var()] == 1);
+
+  CHECK_FALSE(model.broken(Phase::Full, {0, 2, 2, 1}));
+  CHECK_THAT(*model.broken(Phase::Full, {0, 3, 2, 1}), ContainsSubstring("sum 5 outside 4 to 4"));
+  CHECK_THAT(*model.broken(Phase::Full, {0, 2, 2, 0}), ContainsSubstring("breaks linear"));
+  CHECK_THAT(*model.broken(Phase::Full, {0, 4, 0, 1}), ContainsSubstring("variable 1 is 4, outside 0 to 3"));
 }

@@ -153,3 +153,40 @@ TEST_CASE("a held placement comes back as it was written", "[model]") {
     CHECK(found);
   }
 }
+
+// HINTS
+TEST_CASE("a hinted held placement is answered within a few deterministic seconds", "[model]") {
+  // LSDIO_X1's 34-site placement, whose routing the full model alone leaves UNKNOWN after 500 deterministic s
+  Subckt cell = read_cdl(source("cells/LSDIO_X1.cdl"));
+  Solution placed = read_solution(source("cells/LSDIO_X1.place"));
+  Solution routed = read_solution(source("tests/cases/lsdio_x1_routed.sol"));
+  std::vector<Finger> fingers = fold(cell, kit_template(), placed.folds);
+  SolveOptions options;
+  options.encoding = RoutingEncoding::IntegerFlow;
+  options.fixed = &placed;
+  options.hint = &routed;
+  options.min_sites = options.max_sites = 34;
+  options.cpsat.limit = 10.0;
+  SolveResult result = solve(cell, fingers, kit_template(), options);
+  CHECK(result.solution.sites == 34);
+  const Check& full = result.checks.back();
+  CHECK(full.model == "full");
+  CHECK(full.hint == "valid");
+  CHECK(full.status == "OPTIMAL");
+  CHECK(full.deterministic_seconds < 10.0);
+}
+
+TEST_CASE("a hint that breaks a rule still gets a checked answer", "[model]") {
+  // via_pair.sol without Y's Metal2 leaves Y's two strips unjoined in the hint
+  Solution broken = read_solution(source("tests/cases/via_pair.sol"));
+  broken.metal2.clear();
+  SolveOptions options;
+  options.encoding = RoutingEncoding::IntegerFlow;
+  options.hint = &broken;
+  SolveResult result = solve_case("tests/cases/brute_inv.cdl", options);
+  CHECK(result.solution.sites == 5);
+  const Check& full = result.checks.back();
+  CHECK(full.model == "full");
+  CHECK(full.status == "OPTIMAL");
+  CHECK_THAT(full.hint, ContainsSubstring("breaks"));
+}

@@ -27,6 +27,7 @@ class BoolModel {
   BoolModel();
 
   Lit variable();
+  Lit integer(int64_t lo, int64_t hi);  // an integer variable, as the positive literal of its index
   Lit never() const { return Lit{0}; }  // variable 0, fixed to 0
   Lit always() const { return !never(); }
 
@@ -34,11 +35,23 @@ class BoolModel {
   void clause(std::vector<Lit> literals);  // at least one holds
   void at_most_one(const std::vector<Lit>& literals);
   void exactly_one(const std::vector<Lit>& literals);
+  // lo <= sum of coefficient * term <= hi, where a negated literal counts as 1 - x
+  struct Term {
+    Lit term;
+    int64_t coefficient;
+  };
+  void linear(const std::vector<Term>& terms, int64_t lo, int64_t hi);
 
   // a new literal equal to the disjunction, or the one literal itself
   Lit any_of(const std::vector<Lit>& literals);
+  // name holds exactly when one of the literals does
+  void define_any(Lit name, const std::vector<Lit>& literals);
   // a literal that implies both, for use in clauses where it stands positive
   Lit both(Lit a, Lit b);
+
+  // Sets every literal made by any_of, define_any and both from the values of
+  // the literals it was made from, in the order they were made.
+  void evaluate(std::vector<int64_t>& values) const;
 
   int variables(Phase phase) const;
   int constraints(Phase phase) const;
@@ -58,13 +71,22 @@ class BoolModel {
                                     const std::vector<Lit>& units = {}) const;
 
  private:
-  enum class Kind { Clause, AtMostOne, ExactlyOne };
+  enum class Kind { Clause, AtMostOne, ExactlyOne, Linear };
   struct Constraint {
     Kind kind;
     Phase phase;
-    std::vector<Lit> literals;
+    std::vector<Lit> literals;  // for Linear, positive variable references
+    std::vector<int64_t> coefficients = {};
+    int64_t lo = 0, hi = 0;
   };
   std::vector<Constraint> constraints_;
+  struct Definition {
+    Lit name;
+    bool conjunction;
+    std::vector<Lit> literals;
+  };
+  std::vector<Definition> definitions_;
+  std::vector<std::pair<int64_t, int64_t>> domains_;  // by variable
   int variables_ = 0;
   int placement_variables_ = -1;  // fixed when the first full-phase variable is made
   Phase phase_ = Phase::Placement;

@@ -13,13 +13,20 @@
 
 namespace cellgen {
 
+// How each net's routing is written: a Boolean flow per sink over every arc,
+// or one integer flow per net over edge-use Booleans, which cellgen's own
+// router can hint in full.
+enum class RoutingEncoding { BooleanPaths, IntegerFlow };
+
 struct SolveOptions {
+  RoutingEncoding encoding = RoutingEncoding::BooleanPaths;
   CpSatOptions cpsat;
   double tidy_limit = 2.0;  // deterministic seconds for shortening the wiring once the width is proven
   int max_sites = 48;
   int min_sites = 0;  // narrower widths are not tried, so nothing is proven (measurements)
   int max_refused = 200;  // solutions the drawing stage may refuse at one width
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
+  const Solution* hint = nullptr;   // a routed solution hinting the full check at its width (integer flow only)
 };
 
 // The checks of one model at one width, as the report lists them.
@@ -34,6 +41,7 @@ struct Check {
   double deterministic_seconds = 0.0;  // summed over the runs
   double wall_seconds = 0.0;
   double peak_mb = 0.0;
+  std::string hint;  // for a hinted check: "valid", or the first constraint the hint breaks
 };
 
 struct SolveResult {

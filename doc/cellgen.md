@@ -18,6 +18,8 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | `--max-sites N`, `--min-sites N` | widest and narrowest cell tried; a run with `--min-sites` above the lower bound proves nothing and its report says so |
 | `--python FILE`, `--wrapper FILE` | the interpreter with the pinned ortools wheel (build/venv/bin/python) and the wrapper (cellgen/cpsat/solve.py) |
 | `--work DIR` | folder for the model and answer files, REPORT.cpsat by default |
+| `--routing paths\|flow` | the routing encoding, `paths` by default (see below) |
+| `--hint FILE` | with `--routing flow`, a routed solution that sets every variable of the full check at its width as CP-SAT's hint |
 | `--fix FILE` | hold the placement of a solution file while solving; the report then says `proof none` and `held FILE`, because smaller widths are refuted for that placement alone |
 | `--solution-out FILE` | write the solver's placement and routing |
 
@@ -78,6 +80,19 @@ The routing model adds, for every net but VSS and VDD:
 - one column whose Metal2 carries VDDH from track 2 to track 16, the cell's VDDH pin;
 - for every signal pin, one point on its strip or gate contact, or one wire pitch from it, with no other net's Metal2 on it or on the tracks above and below, so that a router can reach it (cellbrute accepts any point of the pin's Metal1, so this rule is the stricter of the two);
 - one path from each net's first terminal to each other terminal (and to the VDDH pin), as a Boolean flow over directed arcs, and no wire that lies on no path, except a stub at a gate contact.
+
+With `--routing flow` the last rule is written as one integer flow for each net instead. The first terminal sends one unit to every other terminal and to the VDDH pin, each wire carries flow in either direction up to the number of sinks only where it is used, flow is conserved at every grid point, and a wire is used only where flow runs, except a stub at a gate contact and the VDDH pin column beyond the point where the flow leaves it. Before the full check cellgen routes the offered placement with its own negotiated router (cellgen/src/router.cpp, written apart from cellbrute's) and hands CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. `--hint FILE` gives the same from a routed solution file.
+
+The encodings were compared once on this machine (20 December 2026, one worker, seed 7):
+
+| case | paths | flow, no hint | flow, full hint |
+|---|---|---|---|
+| LSDCVS_X1, 23 sites | OPTIMAL, 33.8 deterministic s (40 s) | UNKNOWN at 300 deterministic s (2,275 s) | the router finds no routing of the offered placement |
+| brute_dcvs, 23 sites | OPTIMAL, 164 deterministic s (144 s) | UNKNOWN at 300 deterministic s (2,015 s) | the router finds no routing |
+| brute_hvchain, 10 and 11 sites | INFEASIBLE 2.7, OPTIMAL 2.2 deterministic s | INFEASIBLE 0.8, OPTIMAL 1.0 deterministic s | no routing at 11 sites |
+| LSDIO_X1, 34-site placement held | UNKNOWN at 500 deterministic s (375 s) | stopped unanswered after about 20 minutes | OPTIMAL, 3.2 deterministic s (8 s), hinted with cellbrute's routing of that placement |
+
+So the integer flow decides only with a full hint, and cellgen's router does not yet route LSDCVS_X1, brute_route or brute_hvchain, although it routes brute_inv, brute_share, brute_hwell and wells_lh_min in one or two rounds. `paths` stays the default until the router routes every case.
 
 ### Proof
 
