@@ -63,9 +63,6 @@ cells: cellgen
 # Devices folded beyond what their rows need, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
 
-# A library cell's wiring is shortened for longer than a test case's, since its parasitics are extracted.
-CELL_TIDY := --tidy-limit 20
-
 # The solver does not finish LSDIO_X1 (design review B11), so its placement is
 # routed by cellbrute and drawn by cellgen, with no claim to the least width.
 build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells/LSDIO_X1.cdl cells/LSDIO_X1.place $(CELLGEN) $(CELLBRUTE)
@@ -76,7 +73,7 @@ build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells
 
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution
-	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) $(CELL_TIDY) --solution-out build/solution/$*.sol \
+	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) --solution-out build/solution/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
 # LIBERTY

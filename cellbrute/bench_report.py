@@ -55,6 +55,27 @@ def brute_figures(path):
         raise ReportError(f"{path}: no readable sites or seconds") from None
 
 
+def earlier_seconds(path):
+    """cellgen's seconds by cell from an earlier benchmark's table, such as the z3 one."""
+    rows = [line for line in Path(path).read_text().splitlines() if line.startswith("| ") and not line.startswith("| cell ")]
+    header = next((line for line in Path(path).read_text().splitlines() if line.startswith("| cell ")), None)
+    if header is None or not rows:
+        raise ReportError(f"{path}: no benchmark table")
+    names = [word.strip() for word in header.strip("|").split("|")]
+    if "cellgen s" not in names:
+        raise ReportError(f"{path}: no 'cellgen s' column")
+    seconds = {}
+    for row in rows:
+        words = [word.strip() for word in row.strip("|").split("|")]
+        if len(words) != len(names):
+            raise ReportError(f"{path}: row '{row}' has {len(words)} fields, not {len(names)}")
+        try:
+            seconds[words[0]] = float(words[names.index("cellgen s")])
+        except ValueError:
+            raise ReportError(f"{path}: row '{row}' has no number of seconds") from None
+    return seconds
+
+
 def table(folder):
     rows = []
     for brute in sorted((Path(folder) / "cellbrute").glob("*.txt")):
@@ -72,11 +93,14 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--out", required=True)
     parser.add_argument("--skip", nargs="*", default=[], help="cases left out, each listed in the report")
+    parser.add_argument("--earlier", help="an earlier benchmark whose cellgen seconds are shown beside")
+    parser.add_argument("--earlier-run", default="", help="words that name the earlier run")
     parser.add_argument("folder", nargs="?", default="build/widths")
     args = parser.parse_args()
 
     try:
         rows = [row for row in table(args.folder) if row[0] not in args.skip]
+        earlier = earlier_seconds(args.earlier) if args.earlier else None
     except (OSError, ReportError) as error:
         sys.exit(f"bench_report: {error}")
     text = [
@@ -87,12 +111,19 @@ def main():
         "and the wiring pass left out, and the peak memory of the solver process. The ratio is cellbrute's time "
         "over cellgen's wall time.",
         "",
-        "| cell | sites | cellgen deterministic s | cellgen s | peak MB | cellbrute s | ratio |",
-        "|---|---|---|---|---|---|---|",
+    ]
+    if earlier is not None:
+        text += ["", f"The column z3 s is cellgen's time on the same case in {args.earlier_run}, where it solved with z3.", ""]
+    text += [
+        "| cell | sites | cellgen deterministic s | cellgen s | peak MB | cellbrute s | ratio |"
+        + (" z3 s |" if earlier is not None else ""),
+        "|---|---|---|---|---|---|---|" + ("---|" if earlier is not None else ""),
     ]
     for name, sites, deterministic, gen_seconds, peak, brute_seconds, ratio in rows:
-        text.append(f"| {name} | {sites} | {deterministic:.2f} | {gen_seconds:.2f} | {peak:.0f} | {brute_seconds:.2f} "
-                    f"| {ratio:.3g} |")
+        line = f"| {name} | {sites} | {deterministic:.2f} | {gen_seconds:.2f} | {peak:.0f} | {brute_seconds:.2f} | {ratio:.3g} |"
+        if earlier is not None:
+            line += f" {earlier[name]:.2f} |" if name in earlier else " not run |"
+        text.append(line)
     if args.skip:
         text += ["", "Left out, because the two tools disagree on the width: " + ", ".join(args.skip) + "."]
     Path(args.out).write_text("\n".join(text) + "\n")

@@ -161,7 +161,7 @@ Found while building
      - The plan's spacing fault drops the L to H well gap and expects drc to fail. With the gap gone the solver places LSDCVS_X1 in 21 sites with the L band of MPI lying over the H well, so the two wells form one NWell, no spacing rule applies, and drc passes. The damage is a short from VDD to VDDH through the well.
      - medium
      - Two `[[fault]]` entries. metal2_space_dropped drops the rule that Metal2 ends of two nets in one column keep a free track between them, from the model and from the drawing stage. LSDCVS_X1 keeps its 23 sites, its routing puts the ends of Y and A on neighbouring tracks of column 19, and drc fails on M2.b, as the plan's table asks. spacing_dropped keeps the dropped L to H gap and must fail lvs ("the ports VDD and VDDH are shorted"). Two well faults that would fail drc were tried and dropped, because the solver did not finish LSDCVS_X1 in a fault build's time: the wells kept from touching but with no gap (unrouted at 21 sites after 15 minutes with the default limits, and after 20 minutes with the net-by-net checks limited to 20,000,000 steps), and the thick NMOS to H well distance (NW.d1) dropped (21-site placements offered, still unrouted after 45 minutes).
-     - Issue 3. signoff's faults check runs both entries. Issue 14: on CP-SAT the spacing_dropped build draws LSDCVS_X1 in 21 sites with the L band and the H well apart but closer than NW.b, so lvs passes and drc fails (one NW.b marker at (7.835, 4.6)), and the entry now names drc, the check the plan gives the spacing fault. metal2_space_dropped still fails drc on M2.b.
+     - Issue 3. signoff's faults check runs both entries. Issue 14: on CP-SAT with the paths encoding the spacing_dropped build drew LSDCVS_X1 in 21 sites with the L band and the H well apart but closer than NW.b, so lvs passed and drc failed, and the entry named drc. Issue 15: with the integer flow and the router the build lays the L band over the H well again and lvs fails (VDD and VDDH shorted), so the entry names lvs again; metal2_space_dropped is no longer caught (RF1).
    * - B8
      - A via pad on a diffusion strip is wider than the strip. Two pads of one net on neighbouring tracks of one strip leave a 0.13 um notch between them, below M1.b; neither the model nor the drawing stage forbade it. Found when the metal2_space_dropped fault's layout failed drc on M1.b as well as M2.b, at two vias of N2 on tracks 11 and 12 of column 16.
      - medium
@@ -231,7 +231,7 @@ A review of commit 79bcda9 ran cellgen and cellbrute on cells written apart from
 Change of template and solver
 -----------------------------
 
-Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width is decided by the placement model and then by the full model, and the template gains a VSS strap, contact strips, long gates and gates on a supply. Issue 14 moved cellgen to CP-SAT with the routing encoding unchanged. Issue 15 added the integer flow, cellgen's own router and the full hint (RF1 to RF4 below), but the router does not route every case yet, so the Boolean paths stay the default. The findings RT1 and RT3 belong to the issue on the template and stay open here.
+Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width is decided by the placement model and then by the full model, and the template gains a VSS strap, contact strips, long gates and gates on a supply. Issue 14 moved cellgen to CP-SAT with the routing encoding unchanged. Issue 15 added the integer flow, cellgen's own router and the full hint (RF1 to RF4 below) and made them the default. The findings RT1 and RT3 belong to the issue on the template and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - One net per grid point does not keep Metal2 line ends apart: two nets' ends on neighbouring tracks of one column are 0.13 um apart against M2.b (0.21 um).
      - high
      - Both encodings keep the rule that Metal2 ends of two nets in one column have a free track between them, in the model and in the drawing stage.
-     - Issue 3 and 14: the fault metal2_space_dropped drops the rule and fails drc on M2.b. The unit test of a hint with two line ends on neighbouring tracks is not written yet (open).
+     - Issues 3 and 14: the fault metal2_space_dropped dropped the rule and failed drc on M2.b. Issue 15, open: with the integer flow and the router the fault's LSDCVS_X1 keeps its Metal2 ends apart even without the rule, so the fault is a listed miss, and the unit test of a hint with two line ends on neighbouring tracks is not written yet.
    * - RF2
      - Edge use implied by flow but not the reverse leaves used edges with no flow and pieces that touch no terminal, some under M1.d and M2.d.
      - medium
@@ -266,7 +266,7 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - CP-SAT takes minutes to route a held placement that a maze router routes at once.
      - high
      - cellgen routes each offered placement with its own negotiated router and hands CP-SAT the full hint.
-     - Issue 15, open: the router routes brute_inv, brute_share, brute_hwell and wells_lh_min in one or two rounds but not LSDCVS_X1, brute_route or brute_hvchain within 60 rounds, so the integer flow is not the default.
+     - Issue 15. The router tries placements of the placement model until one routes: the first for brute_inv, brute_share, brute_hwell, brute_hvstack and wells_lh_min, the second for LSDCVS_X1 and LSDIO_X1 at 33 sites, the fourth for brute_route, the tenth for brute_hvchain and the 48th for brute_dcvs. LSDCVS_X1's full check then takes 4.4 deterministic seconds against 33.8 on the paths and brute_dcvs 4.7 against 164 (doc/cellgen.md, doc/width_benchmark.md).
    * - RF4
      - A hint of the wires alone does not help.
      - medium

@@ -32,6 +32,29 @@ class CellgenFigures(unittest.TestCase):
             bench_report.cellgen_figures(CASES / "no_such_report.txt")
 
 
+class EarlierFigures(unittest.TestCase):
+    def test_reads_cellgen_seconds(self):
+        seconds = bench_report.earlier_seconds(CASES / "width_benchmark_z3.md")
+        self.assertEqual(seconds["brute_hvchain"], 133.45)
+        self.assertEqual(seconds["LSDCVS_X1"], 75.49)
+
+    def test_garbled_table_fails(self):
+        import tempfile
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "garbled.md"
+            path.write_text("| cell | sites | cellgen s |\n|---|---|---|\n| LSDCVS_X1 | 23 | fast |\n")
+            with self.assertRaises(bench_report.ReportError):
+                bench_report.earlier_seconds(path)
+            path.write_text("no table here\n")
+            with self.assertRaises(bench_report.ReportError):
+                bench_report.earlier_seconds(path)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            bench_report.earlier_seconds(CASES / "no_such_benchmark.md")
+
+
 class BruteFigures(unittest.TestCase):
     def test_reads_sites_and_seconds(self):
         self.assertEqual(bench_report.brute_figures(CASES / "brute_ok.txt"), (5, 8.0))

@@ -194,6 +194,12 @@ std::string BoolModel::proto(Phase phase, const Extra& extra) const {
     field(body, 3, literal_list({unit}));
     field(out, 3, body);
   }
+  for (const std::vector<Lit>& clause : extra.clauses) {
+    for (Lit literal : clause) check_range(literal);
+    std::string body;
+    field(body, 3, literal_list(clause));
+    field(out, 3, body);
+  }
 
   if (!extra.minimise.empty()) {
     std::vector<int32_t> vars;

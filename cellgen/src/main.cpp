@@ -32,11 +32,12 @@ void write_search(std::ostream& out, const cellgen::SolveResult& search, const c
   out << "  CP-SAT through " << options.cpsat.wrapper << ", one worker, seed " << options.cpsat.seed << ", limit "
       << options.cpsat.limit << " deterministic s per check\n";
   out << "  lower bound " << search.lower_bound << " sites\n";
-  out << "  sites  model      status         runs  refused  booleans  constraints    det_s     wall_s  peak_MB\n";
+  out << "  sites  model      status         runs  refused  offers  variables  constraints    det_s     wall_s  peak_MB\n";
   for (const cellgen::Check& check : search.checks) {
     out << "  " << std::left << std::setw(6) << check.sites << " " << std::setw(10) << check.model << " "
         << std::setw(13) << check.status << " " << std::right << std::setw(5) << check.runs << "  " << std::setw(7)
-        << check.refused << "  " << std::setw(8) << check.booleans << "  " << std::setw(11) << check.constraints
+        << check.refused << "  " << std::setw(6) << check.offers << "  " << std::setw(9) << check.variables << "  "
+        << std::setw(11) << check.constraints
         << "  " << std::setprecision(2) << std::setw(7) << check.deterministic_seconds << "  " << std::setw(9)
         << check.wall_seconds << "  " << std::setprecision(1) << std::setw(7) << check.peak_mb << "\n";
   }
@@ -141,8 +142,8 @@ int main(int argc, char** argv) {
   app.add_option("--python", options.cpsat.python, "interpreter with the pinned ortools wheel")->capture_default_str();
   app.add_option("--wrapper", options.cpsat.wrapper, "the CP-SAT wrapper script")->capture_default_str();
   app.add_option("--work", work, "folder for model and answer files (default: beside the report)");
-  std::string fixed_path, hint_path, encoding = "paths";
-  app.add_option("--routing", encoding, "routing encoding: paths (a Boolean flow per sink) or flow (one integer flow per net)")
+  std::string fixed_path, hint_path, encoding = "flow";
+  app.add_option("--routing", encoding, "routing encoding: flow (one integer flow per net) or paths (a Boolean flow per sink)")
       ->check(CLI::IsMember({"paths", "flow"}))
       ->capture_default_str();
   app.add_option("--hint", hint_path, "a routed solution given to CP-SAT as the hint of the full check at its width");
@@ -186,7 +187,7 @@ int main(int argc, char** argv) {
       fixed = cellgen::read_solution(fixed_path);
       options.fixed = &fixed;
     }
-    if (encoding == "flow") options.encoding = cellgen::RoutingEncoding::IntegerFlow;
+    if (encoding == "paths") options.encoding = cellgen::RoutingEncoding::BooleanPaths;
     cellgen::Solution hinted;
     if (!hint_path.empty()) {
       if (options.encoding != cellgen::RoutingEncoding::IntegerFlow)

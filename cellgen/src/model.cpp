@@ -110,7 +110,7 @@ class Builder {
   void placement();
   void routing();
   const Solution* fixed_ = nullptr;
-  RoutingEncoding encoding_ = RoutingEncoding::BooleanPaths;
+  RoutingEncoding encoding_ = RoutingEncoding::IntegerFlow;
   Solution read(const std::vector<int64_t>& values) const;
   std::vector<Lit> chosen(const std::vector<int64_t>& values) const;
   void prune(const std::vector<int64_t>& values, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
@@ -1241,10 +1241,10 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     // any other answer fails the run.
     std::vector<Lit> blocked;  // placements the drawing stage refused, as clauses
     auto run = [&](Check& check, Phase phase, const BoolModel::Extra& extra) {
-      check.booleans = model.variables(phase);
+      check.variables = model.variables(phase);
       check.constraints = model.constraints(phase) + static_cast<int>(extra.units.size());
       ++check.runs;
-      CpSatAnswer answer = run_cpsat(model.proto(phase, extra), check.booleans,
+      CpSatAnswer answer = run_cpsat(model.proto(phase, extra), check.variables,
                                      sites_name(cell, sites, check.model.c_str(), check.runs), options.cpsat);
       check.status = answer.status;
       check.deterministic_seconds += answer.deterministic_seconds;
@@ -1278,13 +1278,33 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     bool accepted = false;
     std::vector<int64_t> hinted;
     BoolModel::Extra full_extra;
+    // The router tries placements of the placement model until one routes. These extra
+    // placement runs only look for a hint and exclude nothing.
     std::optional<Solution> own_routing;
     if (options.encoding == RoutingEncoding::IntegerFlow && !options.hint) {
-      int rounds = 0;
-      own_routing = builder.routed(offered.values, &rounds);
-      std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: "
-                << (own_routing ? "routed in " + std::to_string(rounds) + " rounds" : std::string("no routing")) << "\n";
-      if (!own_routing) routed.hint = "none, the router found no routing of the offered placement";
+      BoolModel::Extra others;
+      std::vector<int64_t> placement = offered.values;
+      for (int offer = 1; offer <= options.router_offers && !own_routing; ++offer) {
+        routed.offers = offer;
+        int rounds = 0;
+        own_routing = builder.routed(placement, &rounds);
+        if (own_routing) {
+          std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: placement " << offer
+                    << " routed in " << rounds << " rounds\n";
+          break;
+        }
+        std::vector<Lit> cut;
+        for (Lit literal : builder.chosen(placement)) cut.push_back(!literal);
+        others.clauses.push_back(cut);
+        CpSatAnswer next = run_cpsat(model.proto(Phase::Placement, others), model.variables(Phase::Placement),
+                                     sites_name(cell, sites, "offer", offer + 1), options.cpsat);
+        if (!next.solved() || model.broken(Phase::Placement, next.values, {})) break;
+        placement = next.values;
+      }
+      if (!own_routing) {
+        routed.hint = "none, the router routed none of " + std::to_string(routed.offers) + " placements";
+        std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: " << routed.hint << "\n";
+      }
     }
     const Solution* hint_source = options.hint && options.hint->sites == sites ? options.hint
                                   : own_routing                                ? &*own_routing

@@ -61,6 +61,7 @@ class BoolModel {
   // hint gives CP-SAT a starting value for every variable.
   struct Extra {
     std::vector<Lit> units;
+    std::vector<std::vector<Lit>> clauses;  // added to this proto alone
     std::vector<Lit> minimise;
     const std::vector<int64_t>* hint = nullptr;
   };

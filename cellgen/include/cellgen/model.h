@@ -19,7 +19,7 @@ namespace cellgen {
 enum class RoutingEncoding { BooleanPaths, IntegerFlow };
 
 struct SolveOptions {
-  RoutingEncoding encoding = RoutingEncoding::BooleanPaths;
+  RoutingEncoding encoding = RoutingEncoding::IntegerFlow;
   CpSatOptions cpsat;
   double tidy_limit = 2.0;  // deterministic seconds for shortening the wiring once the width is proven
   int max_sites = 48;
@@ -27,6 +27,7 @@ struct SolveOptions {
   int max_refused = 200;  // solutions the drawing stage may refuse at one width
   const Solution* fixed = nullptr;  // placement held at every width (tests and studies)
   const Solution* hint = nullptr;   // a routed solution hinting the full check at its width (integer flow only)
+  int router_offers = 200;          // placements offered to the router for a hint at one width (integer flow)
 };
 
 // The checks of one model at one width, as the report lists them.
@@ -36,12 +37,13 @@ struct Check {
   std::string status;  // CP-SAT's answer to the last run, or "excluded" where an object fits nowhere
   int runs = 0;
   int refused = 0;     // solutions the drawing stage refused
-  int booleans = 0;
+  int variables = 0;
   int constraints = 0;
   double deterministic_seconds = 0.0;  // summed over the runs
   double wall_seconds = 0.0;
   double peak_mb = 0.0;
   std::string hint;  // for a hinted check: "valid", or the first constraint the hint breaks
+  int offers = 0;    // placements the router tried for the hint
 };
 
 struct SolveResult {

@@ -18,7 +18,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | `--max-sites N`, `--min-sites N` | widest and narrowest cell tried; a run with `--min-sites` above the lower bound proves nothing and its report says so |
 | `--python FILE`, `--wrapper FILE` | the interpreter with the pinned ortools wheel (build/venv/bin/python) and the wrapper (cellgen/cpsat/solve.py) |
 | `--work DIR` | folder for the model and answer files, REPORT.cpsat by default |
-| `--routing paths\|flow` | the routing encoding, `paths` by default (see below) |
+| `--routing flow\|paths` | the routing encoding, `flow` by default (see below) |
 | `--hint FILE` | with `--routing flow`, a routed solution that sets every variable of the full check at its width as CP-SAT's hint |
 | `--fix FILE` | hold the placement of a solution file while solving; the report then says `proof none` and `held FILE`, because smaller widths are refuted for that placement alone |
 | `--solution-out FILE` | write the solver's placement and routing |
@@ -79,20 +79,23 @@ The routing model adds, for every net but VSS and VDD:
 - a Metal1 wire at every gate contact (M1.d);
 - one column whose Metal2 carries VDDH from track 2 to track 16, the cell's VDDH pin;
 - for every signal pin, one point on its strip or gate contact, or one wire pitch from it, with no other net's Metal2 on it or on the tracks above and below, so that a router can reach it (cellbrute accepts any point of the pin's Metal1, so this rule is the stricter of the two);
-- one path from each net's first terminal to each other terminal (and to the VDDH pin), as a Boolean flow over directed arcs, and no wire that lies on no path, except a stub at a gate contact.
+- one integer flow for each net, in which the first terminal sends one unit to every other terminal and to the VDDH pin. Each wire carries flow in either direction, up to the number of sinks, only where it is used, flow is conserved at every grid point, and a wire is used only where flow runs, except a stub at a gate contact and the VDDH pin column beyond the point where the flow leaves it.
 
-With `--routing flow` the last rule is written as one integer flow for each net instead. The first terminal sends one unit to every other terminal and to the VDDH pin, each wire carries flow in either direction up to the number of sinks only where it is used, flow is conserved at every grid point, and a wire is used only where flow runs, except a stub at a gate contact and the VDDH pin column beyond the point where the flow leaves it. Before the full check cellgen routes the offered placement with its own negotiated router (cellgen/src/router.cpp, written apart from cellbrute's) and hands CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. `--hint FILE` gives the same from a routed solution file.
+`--routing paths` writes the last rule as the earlier encoding instead: one path from the first terminal to each other terminal as a Boolean flow over directed arcs, with no wire off the paths.
+
+Before the full check cellgen routes the offered placement with its own negotiated router (cellgen/src/router.cpp, written apart from cellbrute's). Every net is routed as a tree of shortest paths, and shared points, Metal2 ends on neighbouring tracks, clashing via pads, missing gate stubs and blocked pin access points grow dearer from round to round, for at most 60 rounds. When a placement does not route, the placement model is asked for another one, up to 200, and these extra runs only look for a hint and exclude nothing. The first routing found gives CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. CP-SAT checks the hint like any other assignment, so a wrong hint costs time and never a wrong answer. `--hint FILE` gives the same from a routed solution file.
 
 The encodings were compared once on this machine (20 December 2026, one worker, seed 7):
 
-| case | paths | flow, no hint | flow, full hint |
+| case | paths | flow, no hint | flow, with the router's hint |
 |---|---|---|---|
-| LSDCVS_X1, 23 sites | OPTIMAL, 33.8 deterministic s (40 s) | UNKNOWN at 300 deterministic s (2,275 s) | the router finds no routing of the offered placement |
-| brute_dcvs, 23 sites | OPTIMAL, 164 deterministic s (144 s) | UNKNOWN at 300 deterministic s (2,015 s) | the router finds no routing |
-| brute_hvchain, 10 and 11 sites | INFEASIBLE 2.7, OPTIMAL 2.2 deterministic s | INFEASIBLE 0.8, OPTIMAL 1.0 deterministic s | no routing at 11 sites |
-| LSDIO_X1, 34-site placement held | UNKNOWN at 500 deterministic s (375 s) | stopped unanswered after about 20 minutes | OPTIMAL, 3.2 deterministic s (8 s), hinted with cellbrute's routing of that placement |
+| LSDCVS_X1, 23 sites | OPTIMAL, 33.8 deterministic s (40 s) | UNKNOWN at 300 deterministic s (2,275 s) | second placement routed, OPTIMAL in 4.4 deterministic s (9 s) |
+| brute_dcvs, 23 sites | OPTIMAL, 164 deterministic s (144 s) | UNKNOWN at 300 deterministic s (2,015 s) | 48th placement routed, OPTIMAL in 4.7 deterministic s (11 s) |
+| brute_hvchain, 10 and 11 sites | INFEASIBLE 2.7, OPTIMAL 2.2 deterministic s | INFEASIBLE 0.8, OPTIMAL 1.0 deterministic s | INFEASIBLE 0.8, OPTIMAL 0.7 deterministic s |
+| LSDIO_X1, 33 sites | UNKNOWN at 501 deterministic s (479 s) | not run | second placement routed in 50 rounds, OPTIMAL in 6.3 deterministic s (22 s) |
+| LSDIO_X1, 34-site placement held | UNKNOWN at 500 deterministic s (375 s) | stopped unanswered after about 20 minutes | OPTIMAL in 3.2 deterministic s (8 s), hinted with cellbrute's routing of that placement |
 
-So the integer flow decides only with a full hint, and cellgen's router does not yet route LSDCVS_X1, brute_route or brute_hvchain, although it routes brute_inv, brute_share, brute_hwell and wells_lh_min in one or two rounds. `paths` stays the default until the router routes every case.
+The integer flow decides only with a full hint, so it is the default together with the router, which routed a placement of every case of `make widths`.
 
 ### Proof
 
@@ -103,15 +106,15 @@ Widths are tried from a lower bound upward, and each width is decided by at most
 
 Any other answer (UNKNOWN at the limit, MODEL_INVALID, a wrapper that exits non-zero, an answer file that cannot be read) stops the run with no layout written. A placement that the drawing stage refuses is cut from the full model, which is then solved again, because a few of the drawing stage's rules, such as merged wells and oxide, are not pairwise. A run with `--fix` or `--min-sites` proves nothing, and its report says `proof none`.
 
-cellgen writes each model as a binary CpModelProto under the `--work` folder. Exactly-one choices are exactly-one constraints, the routing's at-most-one rules are at-most-one constraints, and the rest are clauses. The wrapper cellgen/cpsat/solve.py reads the file with the pinned ortools wheel (9.15.6755, installed in build/venv by `.ci/run`), solves it with one worker, seed 7 and a limit in CP-SAT's deterministic seconds, never in wall time, and writes the status, the times, its peak memory and the values to an answer file. The report lists, for every width and check, the status, the runs, the refused placements, the model's Booleans and constraints, CP-SAT's deterministic and wall seconds and the wrapper's peak memory.
+cellgen writes each model as a binary CpModelProto under the `--work` folder. Exactly-one choices are exactly-one constraints, the routing's at-most-one rules are at-most-one constraints, the flows are integer variables with linear constraints, and the rest are clauses. The wrapper cellgen/cpsat/solve.py reads the file with the pinned ortools wheel (9.15.6755, installed in build/venv by `.ci/run`), solves it with one worker, seed 7 and a limit in CP-SAT's deterministic seconds, never in wall time, and writes the status, the times, its peak memory and the values to an answer file. The report lists, for every width and check, the status, the runs, the refused placements, the model's variables and constraints, CP-SAT's deterministic and wall seconds and the wrapper's peak memory.
 
-The limit of 300 deterministic seconds comes from the slowest check of `make widths`, brute_dcvs at 23 sites, which took 164 deterministic seconds in 144 s on one core of this 8-core x86_64 machine (December 2026). Over the checks measured the wall time per deterministic second lay between 0.61 and 1.27, so a check at the limit takes about six to seven minutes on one core of a 2-core machine of the same speed. The wiring pass below minimises wire counts and ran up to 11.5 wall seconds per deterministic second, so it has a limit of its own, 2 deterministic seconds for the cases of `make widths` and 20 for the library cells of `make cells`, whose parasitics are extracted.
+The limit of 300 deterministic seconds was set in issue 14 from the slowest check of `make widths` on the paths encoding, brute_dcvs at 23 sites, which took 164 deterministic seconds in 144 s on one core of this 8-core x86_64 machine (December 2026). Over the checks measured the wall time per deterministic second lay between 0.61 and 1.27 with the paths encoding, and up to 6.7 and 7.6 on the unhinted integer flow (brute_dcvs and LSDCVS_X1), so a check at the limit takes six to seven minutes on one core of a 2-core machine of the same speed when hinted or on the paths, and up to 40 minutes when the router finds no hint. The wiring pass below minimises wire counts and ran up to 11.5 wall seconds per deterministic second, so it has a limit of its own, 2 deterministic seconds.
 
 A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, CP-SAT is asked once more for the routing with the fewest wires, with the placement held and the found routing as its hint. This pass is not part of the proof, and any answer but a checked solution keeps the routing as found.
 
 ### Cells the solver does not finish
 
-The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). With CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites it offers a placement in 7 deterministic seconds, but the full model was UNKNOWN at 501 deterministic seconds (479 s), and so was the routing of the 34-site placement of cells/LSDIO_X1.place held with `--fix` (500 deterministic seconds, 375 s). These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half, and a net with terminals on both sides of one needs the other half to be free in those columns. The template's contact strips and cellgen's own router with a full hint to CP-SAT are the planned fixes (the issues after issue 14).
+The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). On CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites the router routes the second placement offered, and the full model is OPTIMAL in 6.3 deterministic seconds, so a 33-site layout exists, but it is not proven least while 30 to 32 are undecided. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half. The template's contact strips are the planned fix.
 
 `cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
 
