@@ -100,7 +100,7 @@ struct CpSatOptions {
   std::string wrapper = IVLIFT_SOURCE_DIR "/cellgen/cpsat/solve.py";
   std::string folder;  // for model and answer files; a folder of the process under the system's temporary one if empty
   unsigned seed = 7;
-  double limit = 300.0;  // deterministic seconds for one check
+  double limit = 60.0;  // deterministic seconds for one check
 };
 
 struct CpSatAnswer {

@@ -12,7 +12,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | option | meaning |
 |---|---|
 | `--fold DEVICE=N` | fold a device into at least N fingers before solving |
-| `--limit SECONDS` | CP-SAT limit of each check in deterministic seconds, 300 by default |
+| `--limit SECONDS` | CP-SAT limit of each check in deterministic seconds, 60 by default |
 | `--tidy-limit SECONDS` | CP-SAT limit of the wiring pass after the proof, 2 by default |
 | `--seed N` | CP-SAT random seed, 7 by default |
 | `--max-sites N`, `--min-sites N` | widest and narrowest cell tried; a run with `--min-sites` above the lower bound proves nothing and its report says so |
@@ -108,7 +108,7 @@ Any other answer (UNKNOWN at the limit, MODEL_INVALID, a wrapper that exits non-
 
 cellgen writes each model as a binary CpModelProto under the `--work` folder. Exactly-one choices are exactly-one constraints, the routing's at-most-one rules are at-most-one constraints, the flows are integer variables with linear constraints, and the rest are clauses. The wrapper cellgen/cpsat/solve.py reads the file with the pinned ortools wheel (9.15.6755, installed in build/venv by `.ci/run`), solves it with one worker, seed 7 and a limit in CP-SAT's deterministic seconds, never in wall time, and writes the status, the times, its peak memory and the values to an answer file. The report lists, for every width and check, the status, the runs, the refused placements, the model's variables and constraints, CP-SAT's deterministic and wall seconds and the wrapper's peak memory.
 
-The limit of 300 deterministic seconds was set in issue 14 from the slowest check of `make widths` on the paths encoding, brute_dcvs at 23 sites, which took 164 deterministic seconds in 144 s on one core of this 8-core x86_64 machine (December 2026). Over the checks measured the wall time per deterministic second lay between 0.61 and 1.27 with the paths encoding, and up to 6.7 and 7.6 on the unhinted integer flow (brute_dcvs and LSDCVS_X1), so a check at the limit takes six to seven minutes on one core of a 2-core machine of the same speed when hinted or on the paths, and up to 40 minutes when the router finds no hint. The wiring pass below minimises wire counts and ran up to 11.5 wall seconds per deterministic second, so it has a limit of its own, 2 deterministic seconds.
+The limit is 60 deterministic seconds. The largest models of `make widths`, LSDCVS_X1 and brute_dcvs, took up to 7.6 wall seconds per deterministic second on the integer flow without a hint, against 0.61 to 1.27 on the paths encoding and 2.1 to 3.4 for hinted checks, all on one core of this 8-core x86_64 machine (December 2026). At the limit an unhinted check therefore stops within about eight minutes on one core of a 2-core machine of the same speed, and every check of `make widths` needs less than 7 deterministic seconds with the router's hint. The measurements of LSDIO_X1 above were run with `--limit 500`. The wiring pass below minimises wire counts and ran up to 11.5 wall seconds per deterministic second, so it has a limit of its own, 2 deterministic seconds.
 
 A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, CP-SAT is asked once more for the routing with the fewest wires, with the placement held and the found routing as its hint. This pass is not part of the proof, and any answer but a checked solution keeps the routing as found.
 
