@@ -187,8 +187,8 @@ void Router::route_net(int net) {
   for (const Point& point : terminals[0]) tree.insert({kMetal1, point.first, point.second});
   std::vector<bool> joined(terminals.size(), false);
   joined[0] = true;
-  for (size_t round = 1; round < terminals.size(); ++round) {
-    std::set<Node> targets;
+  for (size_t added = 1; added < terminals.size(); ++added) {
+    // a terminal that shares a point with the tree is joined already
     std::map<Node, size_t> terminal_of;
     for (size_t index = 1; index < terminals.size(); ++index) {
       if (joined[index]) continue;
@@ -198,11 +198,10 @@ void Router::route_net(int net) {
           joined[index] = true;
           break;
         }
-        targets.insert(node);
         terminal_of[node] = index;
       }
     }
-    targets.clear();
+    std::set<Node> targets;
     for (auto& [node, index] : terminal_of)
       if (!joined[index]) targets.insert(node);
     if (targets.empty()) break;
