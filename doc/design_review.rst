@@ -256,12 +256,12 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - One net per grid point does not keep Metal2 line ends apart: two nets' ends on neighbouring tracks of one column are 0.13 um apart against M2.b (0.21 um).
      - high
      - Both encodings keep the rule that Metal2 ends of two nets in one column have a free track between them, in the model and in the drawing stage.
-     - Issues 3 and 14: the fault metal2_space_dropped dropped the rule and failed drc on M2.b. Issue 15, open: with the integer flow and the router the fault's LSDCVS_X1 keeps its Metal2 ends apart even without the rule, so the fault is a listed miss, and the unit test of a hint with two line ends on neighbouring tracks is not written yet.
+     - Issues 3 and 14: the fault metal2_space_dropped dropped the rule and failed drc on M2.b. Issue 15: the unit test "Metal2 line ends of two nets on neighbouring tracks are refused by the model" hints brute_inv with A's Metal2 just above the end of Y's run, which breaks a clause, while the same piece one track higher breaks only the flow. With the integer flow and the router the fault's LSDCVS_X1 keeps its Metal2 ends apart even without the rule, so the fault is a listed miss (open).
    * - RF2
      - Edge use implied by flow but not the reverse leaves used edges with no flow and pieces that touch no terminal, some under M1.d and M2.d.
      - medium
      - In the integer flow each wire is used only where its flow runs, but for a gate stub and the VDDH pin column, and the solution keeps only metal joined to a terminal (prune, as for the Boolean paths).
-     - Issue 15: the hint of tests/cases/via_pair.sol without its Metal2 breaks the model and CP-SAT still returns a checked answer ("a hint that breaks a rule still gets a checked answer"). A unit test that a returned solution with a used edge and no flow is refused is not written yet (open).
+     - Issue 15: "a used wire with no flow is refused by the model" hints brute_inv with a loose Metal1 wire of Y, and "a written inverter routing is a valid hint and a loop in it is not" refuses via_pair.sol's second via of Y, which closes a loop through the strip. The hint of via_pair.sol without its Metal2 breaks the model and CP-SAT still returns a checked answer ("a hint that breaks a rule still gets a checked answer"). A detached loop with circulating flow is dropped when a solution is read, because prune keeps only pieces that hold a terminal; that part has no unit test of its own.
    * - RF3
      - CP-SAT takes minutes to route a held placement that a maze router routes at once.
      - high

@@ -962,8 +962,8 @@ void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::s
 
 
 // A value for every variable of the full model from a routed solution: its
-// placement, the wires of each net's tree from its first terminal, stubs at
-// gate contacts, the VDDH pin column, one access point per pin, every defined
+// placement, its wires, the strip steps of each net's tree from its first
+// terminal, the VDDH pin column, one access point per pin, every defined
 // literal evaluated, and each tree edge's flow as the number of sinks beyond it.
 std::vector<int64_t> Builder::hint(const Solution& routing) const {
   std::vector<int64_t> values(m_.variables(Phase::Full), 0);
@@ -1083,21 +1083,16 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
       }
     }
 
-    // wires on the tree, stubs at gate contacts and the VDDH pin column
+    // every wire as written, so that the model judges stray metal too, and the strip steps the tree takes
+    for (const auto* written : {&m1, &m2, &vias}) {
+      const std::map<Key, Lit>& uses = written == &m1 ? m1_edge_ : written == &m2 ? m2_edge_ : via_;
+      for (const Key& key : *written)
+        if (std::get<0>(key) == net && get(uses, net, std::get<1>(key), std::get<2>(key)) != m_.never())
+          set(get(uses, net, std::get<1>(key), std::get<2>(key)), 1);
+    }
     for (auto& [edge, amounts] : carried) {
       auto [kind, column, track] = edge;
-      const std::map<Key, Lit>& uses = kind == 0 ? m1_edge_ : kind == 1 ? m2_edge_ : kind == 2 ? via_ : strip_edge_;
-      Lit use = get(uses, net, column, track);
-      if (use != m_.never()) set(use, 1);
-    }
-    for (const Key& key : m1) {
-      auto [owner, column, track] = key;
-      if (owner != net) continue;
-      for (int end : {column, column + 1}) {
-        auto gates = gate_sources_.find({net, end, track});
-        if (gates != gate_sources_.end() && std::any_of(gates->second.begin(), gates->second.end(), holds))
-          set(get(m1_edge_, net, column, track), 1);
-      }
+      if (kind == 3) set(get(strip_edge_, net, column, track), 1);
     }
     if (net == vddh && pin_column >= 0)
       for (int track = 2; track < t_.tracks - 2; ++track) set(get(m2_edge_, net, pin_column, track), 1);

@@ -1,6 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cstdlib>
 #include <stdexcept>
 #include <string>
@@ -189,4 +190,51 @@ TEST_CASE("a hint that breaks a rule still gets a checked answer", "[model]") {
   CHECK(full.model == "full");
   CHECK(full.status == "OPTIMAL");
   CHECK_THAT(full.hint, ContainsSubstring("breaks"));
+}
+
+// Both rules are written before the flow, so a hint that breaks one of them is
+// reported as a broken clause, and stray metal as a broken linear constraint.
+namespace {
+
+// via_pair.sol without its second via of Y, which closes a loop through the strip
+Solution inverter_routing() {
+  Solution routing = read_solution(source("tests/cases/via_pair.sol"));
+  routing.vias.erase(std::remove_if(routing.vias.begin(), routing.vias.end(),
+                                    [](const Via& via) { return via.column == 3 && via.track == 3; }),
+                     routing.vias.end());
+  return routing;
+}
+
+std::string hint_at_five(Solution hinted) {
+  SolveOptions options;
+  options.encoding = RoutingEncoding::IntegerFlow;
+  options.hint = &hinted;
+  SolveResult result = solve_case("tests/cases/brute_inv.cdl", options);
+  return result.checks.back().hint;
+}
+
+}  // namespace
+
+TEST_CASE("a written inverter routing is a valid hint and a loop in it is not", "[model]") {
+  CHECK(hint_at_five(inverter_routing()) == "valid");
+  CHECK_THAT(hint_at_five(read_solution(source("tests/cases/via_pair.sol"))), ContainsSubstring("breaks linear"));
+}
+
+TEST_CASE("Metal2 line ends of two nets on neighbouring tracks are refused by the model", "[model]") {
+  // A's Metal2 on tracks 7 and 8 of column 3, just above the end of Y's run from track 2 to 6
+  Solution adjacent = inverter_routing();
+  adjacent.metal2.push_back(Metal2Run{"A", 3, 7, 8, 0});
+  CHECK_THAT(hint_at_five(adjacent), ContainsSubstring("breaks clause"));
+
+  // one free track higher, the same loose piece breaks only the flow
+  Solution apart = inverter_routing();
+  apart.metal2.push_back(Metal2Run{"A", 3, 8, 9, 0});
+  CHECK_THAT(hint_at_five(apart), ContainsSubstring("breaks linear"));
+}
+
+TEST_CASE("a used wire with no flow is refused by the model", "[model]") {
+  // a loose Metal1 wire of Y on track 12, away from every other net
+  Solution stray = inverter_routing();
+  stray.metal1.push_back(Metal1Run{"Y", 12, 0, 1, 0});
+  CHECK_THAT(hint_at_five(stray), ContainsSubstring("breaks linear"));
 }
