@@ -111,6 +111,7 @@ class Builder {
   void routing();
   const Solution* fixed_ = nullptr;
   RoutingEncoding encoding_ = RoutingEncoding::IntegerFlow;
+  Solution placed(const std::vector<int64_t>& values) const;
   Solution read(const std::vector<int64_t>& values) const;
   std::vector<Lit> chosen(const std::vector<int64_t>& values) const;
   void prune(const std::vector<int64_t>& values, std::set<Key>& m1, std::set<Key>& m2, std::set<Key>& vias) const;
@@ -742,7 +743,8 @@ void Builder::path_flow(int net) {
 
 // READING A MODEL
 
-Solution Builder::read(const std::vector<int64_t>& model) const {
+// The placement part of an answer: fingers, tie, wells and pins.
+Solution Builder::placed(const std::vector<int64_t>& model) const {
   Solution solution;
   solution.cell = cell_.name;
   solution.sites = sites_;
@@ -768,7 +770,11 @@ Solution Builder::read(const std::vector<int64_t>& model) const {
   solution.wells = wells;
   for (const std::string& port : cell_.ports)
     if (port != "VDD" && port != "VSS" && port != "VDDH") solution.pins.push_back(port);
+  return solution;
+}
 
+Solution Builder::read(const std::vector<int64_t>& model) const {
+  Solution solution = placed(model);
   std::set<Key> m1, m2, vias;
   for (auto& [key, literal] : m1_edge_)
     if (value(model, literal)) m1.insert(key);
@@ -1168,16 +1174,7 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   if (!result) return std::nullopt;
   if (rounds) *rounds = result->rounds;
 
-  // the placement as read back; its pin check may refuse a placement with no wires yet
-  Solution solution;
-  try {
-    solution = read(values);
-  } catch (const std::runtime_error&) {
-    return std::nullopt;
-  }
-  solution.metal1.clear();
-  solution.metal2.clear();
-  solution.vias.clear();
+  Solution solution = placed(values);
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     const RoutedNet& wires = result->nets[net];
     for (auto [column, track] : wires.metal1) solution.metal1.push_back(Metal1Run{nets_[net], track, column, column + 1, 0});
@@ -1234,7 +1231,6 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     // Each check runs CP-SAT once. INFEASIBLE excludes the width, OPTIMAL or
     // FEASIBLE counts once the values are checked against the model, and
     // any other answer fails the run.
-    std::vector<Lit> blocked;  // placements the drawing stage refused, as clauses
     auto run = [&](Check& check, Phase phase, const BoolModel::Extra& extra) {
       check.variables = model.variables(phase);
       check.constraints = model.constraints(phase) + static_cast<int>(extra.units.size());
@@ -1276,7 +1272,8 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     // The router tries placements of the placement model until one routes. These extra
     // placement runs only look for a hint and exclude nothing.
     std::optional<Solution> own_routing;
-    if (options.encoding == RoutingEncoding::IntegerFlow && !options.hint) {
+    bool hint_file = options.hint && options.hint->sites == sites;
+    if (options.encoding == RoutingEncoding::IntegerFlow && !hint_file) {
       BoolModel::Extra others;
       std::vector<int64_t> placement = offered.values;
       for (int offer = 1; offer <= options.router_offers && !own_routing; ++offer) {
@@ -1301,9 +1298,7 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
         std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: " << routed.hint << "\n";
       }
     }
-    const Solution* hint_source = options.hint && options.hint->sites == sites ? options.hint
-                                  : own_routing                                ? &*own_routing
-                                                                               : nullptr;
+    const Solution* hint_source = hint_file ? options.hint : own_routing ? &*own_routing : nullptr;
     if (hint_source) {
       hinted = builder.hint(*hint_source);
       full_extra.hint = &hinted;
@@ -1352,11 +1347,15 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       result.tidy_status = shorter.status;
       result.tidy_seconds = shorter.deterministic_seconds;
       if (shorter.solved() && !model.broken(Phase::Full, shorter.values, tidy.units)) {
-        Solution candidate = builder.read(shorter.values);
-        draw(cell, fingers, candidate, tmpl);
-        result.solution = candidate;
-        result.wires = count_true(shorter.values, wires);
-        result.wires_drawn = drawn_wires(candidate);
+        try {
+          Solution candidate = builder.read(shorter.values);
+          draw(cell, fingers, candidate, tmpl);
+          result.solution = candidate;
+          result.wires = count_true(shorter.values, wires);
+          result.wires_drawn = drawn_wires(candidate);
+        } catch (const std::runtime_error& error) {
+          result.tidy_status += ", refused by the drawing stage: " + std::string(error.what());
+        }
       }
       break;
     }

@@ -99,11 +99,15 @@ std::vector<Statement> statements(const std::string& text, const std::string& or
     if (first == std::string::npos || line[first] == '*') continue;
 
     if (line[first] == '+') {
-      if (list.empty())
+      // a *.PININFO line may stand between a statement and its continuation
+      auto continued = std::find_if(list.rbegin(), list.rend(), [](const Statement& statement) {
+        return !is_pininfo(statement.text, 0);
+      });
+      if (continued == list.rend())
         throw std::runtime_error(origin + ":" + std::to_string(number) +
                                  ": continuation line with nothing to continue: " + line);
-      list.back().text += " " + line.substr(first + 1);
-      split(line.substr(first + 1), number, list.back().words);
+      continued->text += " " + line.substr(first + 1);
+      split(line.substr(first + 1), number, continued->words);
     } else {
       list.push_back({number, line.substr(first), {}});
       split(line.substr(first), number, list.back().words);

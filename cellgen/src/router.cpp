@@ -313,7 +313,7 @@ std::optional<RouteResult> Router::run(int rounds) {
     }
     bool complete = std::none_of(unjoined_.begin(), unjoined_.end(), [](bool open) { return open; });
     int found = conflicts(true);
-    if (found == 0 && complete) return RouteResult{routed_, pin_column_, round};
+    if (found == 0 && complete) return RouteResult{routed_, round};
     present_ *= 1.5;
   }
   return std::nullopt;

@@ -108,3 +108,10 @@ TEST_CASE("an empty file is named as empty", "[cdl]") {
   CHECK_THROWS_WITH(read_cdl(test_case("empty.cdl")), ContainsSubstring("empty.cdl: the file is empty"));
   CHECK_THROWS_WITH(parse_cdl("\n  \n", "blank.cdl"), ContainsSubstring("blank.cdl: the file is empty"));
 }
+
+TEST_CASE("a continuation after *.PININFO continues the line before it", "[cdl]") {
+  Subckt cell = parse_cdl(".SUBCKT INV A Y\n*.PININFO A:I Y:O VDD:B VSS:B\n+ VDD VSS\n"
+                          "MN Y A VSS VSS sg13_lv_nmos w=0.5u l=130n\n.ENDS\n",
+                          "continued.cdl");
+  CHECK(cell.ports == std::vector<std::string>{"A", "Y", "VDD", "VSS"});
+}

@@ -36,7 +36,6 @@ struct RoutedNet {
 
 struct RouteResult {
   std::vector<RoutedNet> nets;
-  int pin_column = -1;
   int rounds = 0;
 };
 
