@@ -1,40 +1,13 @@
 #include "cellgen/fold.h"
 
 #include <algorithm>
-#include <iomanip>
-#include <sstream>
 #include <stdexcept>
 
 namespace cellgen {
 
-namespace {
-
-std::string um_text(Nm length) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(3) << length.um();
-  return text.str();
-}
-
-// Long gates and gates on a supply are not in the template yet. Both tools
-// fold every schematic here, so they refuse such a device with the same words.
-void refuse_undrawable(const Device& device, const Template& tmpl) {
-  if (device.l > tmpl.widest_gate())
-    throw std::runtime_error("device " + device.name + ": l=" + um_text(device.l) +
-                             "u is longer than one gate column allows (" + um_text(tmpl.widest_gate()) +
-                             "u); long gates are not drawn yet");
-  for (const char* supply : {"VSS", "VDD", "VDDH"}) {
-    if (device.gate == supply)
-      throw std::runtime_error("device " + device.name + ": gate on the supply net " + supply +
-                               "; gates on a supply are not drawn yet");
-  }
-}
-
-}  // namespace
-
 std::vector<Finger> fold(const Subckt& cell, const Template& tmpl, const std::map<std::string, int>& at_least) {
   std::vector<Finger> fingers;
   for (const Device& device : cell.devices) {
-    refuse_undrawable(device, tmpl);
     const RowSpan& span = tmpl.span(device.is_thick(), device.is_pmos());
     Nm widest = span.hi - span.lo;
     if (device.is_thick()) {

@@ -88,7 +88,8 @@ struct Diffusion {
   std::string net;
   Row row = Row::N0;
   int column = 0;
-  std::set<int> contacts;  // tracks
+  std::set<int> contacts;  // tracks a contact may take
+  std::set<int> required;  // rail-side tracks of a supply strip, one per finger
   std::vector<Rect> activ;
   bool tie = false;
   bool thick = false;
@@ -99,7 +100,8 @@ struct Diffusion {
 
 struct Gate {
   std::string net;
-  int column = 0;
+  int column = 0;  // of the contact
+  int first = 0, columns = 1;  // gate columns under the poly
   bool upper = false;
   int track = 0;
   Nm length;
@@ -136,10 +138,17 @@ class Drawer {
   std::vector<std::string> nets_of_object_;
   UnionFind links_;
   std::map<GridPoint, std::pair<std::string, std::vector<int>>> metal1_, metal2_;
-  std::map<std::string, int> rail_object_;
+  std::map<int, int> rail_object_;  // by track
   std::vector<Rect> hv_ties_;
   std::vector<std::pair<int, int>> terminals_;  // object, line
   std::map<int, bool> m1_object_is_wire_;
+  struct PolyLine {
+    bool upper = false;
+    std::string net;
+    int line = 0;
+    Rect box;  // poly and contact pad, bounded
+  };
+  std::vector<PolyLine> poly_;
 
   Nm x(int column) const { return t_.column_x(column); }
   Nm y(int track) const { return t_.track_y(track); }
@@ -180,9 +189,11 @@ class Drawer {
   void draw_gates();
   void draw_rails();
   void draw_wells();
+  void draw_strap();
   void draw_routes();
   void check_connections();
   void draw_pins();
+  bool is_strap(const Shape& shape) const;
 };
 
 int first_tie_track(const Template& t) {
@@ -242,12 +253,14 @@ void Drawer::place_fingers() {
     const Finger& finger = *found->second;
     if (finger.pmos != row_is_pmos(place.row))
       fail(solution_, place.line, "finger " + place.id + " is in a row of the other polarity");
-    if (place.column < 0 || place.column + 2 >= solution_.sites)
+    int gates = t_.gate_columns(finger.l);
+    int right_column = place.column + gates + 1;
+    if (place.column < 0 || right_column >= solution_.sites)
       fail(solution_, place.line, "finger " + place.id + " lies outside the cell");
 
     // PMOS sit in their own well's columns, NMOS in the outer rows of any column but H
     if (!solution_.wells.empty()) {
-      for (int column = place.column; column <= place.column + 2; ++column) {
+      for (int column = place.column; column <= right_column; ++column) {
         char kind = solution_.wells[column];
         bool legal = finger.pmos ? kind == (finger.thick ? 'H' : 'L') : (finger.thick ? kind != 'H' : kind == 'L');
         if (!legal)
@@ -256,12 +269,10 @@ void Drawer::place_fingers() {
       }
     }
 
-    if (finger.l > t_.widest_gate()) fail(solution_, place.line, "finger " + place.id + " is longer than one gate pitch allows");
-
     bool upper = row_is_upper(place.row);
     const RowSpan& span = t_.span(finger.thick, finger.pmos);
     Rect span_y = finger_span(t_, span, finger.w, upper, contact_reach(), solution_, place.line);
-    Rect activ{x(place.column) - contact_reach(), span_y.y0, x(place.column + 2) + contact_reach(), span_y.y1};
+    Rect activ{x(place.column) - contact_reach(), span_y.y0, x(right_column) + contact_reach(), span_y.y1};
     // a copy abutted on either side must still be Act.b away
     if (activ.x0 < t_.activ_space / 2 || width_ - activ.x1 < t_.activ_space / 2)
       fail(solution_, place.line, "finger " + place.id + " lies within Act.b / 2 of the cell edge");
@@ -282,7 +293,8 @@ void Drawer::place_fingers() {
     // diffusion columns
     const std::string& left = place.drain_left ? finger.drain : finger.source;
     const std::string& right = place.drain_left ? finger.source : finger.drain;
-    for (auto [column, net] : {std::pair<int, std::string>{place.column, left}, {place.column + 2, right}}) {
+    Strip eligible = finger_strip(t_, finger, place.row);
+    for (auto [column, net] : {std::pair<int, std::string>{place.column, left}, {right_column, right}}) {
       Diffusion& diffusion = diffusions_[{static_cast<int>(place.row), column}];
       if (!diffusion.net.empty() && diffusion.net != net)
         fail(solution_, place.line, "column " + std::to_string(column) + " of row " + row_name(place.row) +
@@ -294,16 +306,19 @@ void Drawer::place_fingers() {
       diffusion.thick = finger.thick;
       diffusion.activ.push_back(Rect{x(column) - contact_reach(), activ.y0, x(column) + contact_reach(), activ.y1});
       add_contacts(diffusion, activ);
+      if (strip_starts_at_rail(finger, net)) diffusion.required.insert(rail_side_track(eligible, place.row));
     }
 
-    // gate column
+    // gate columns, with the contact on one of them
     int gate_track = upper ? t_.mirror_track(span.gate_track) : span.gate_track;
-    auto key = std::make_pair(upper, place.column + 1);
+    int contact_column = place.column + gate_contact_offset(gates);
+    auto key = std::make_pair(upper, contact_column);
     auto existing = gates_.find(key);
     Nm poly_lo = activ.y0 - t_.gate_endcap, poly_hi = activ.y1 + t_.gate_endcap;
     if (existing != gates_.end()) {
       Gate& gate = existing->second;
-      if (gate.net != finger.gate || gate.thick || finger.thick || gate.track != gate_track || gate.length != finger.l)
+      if (gate.net != finger.gate || gate.thick || finger.thick || gate.track != gate_track || gate.length != finger.l ||
+          gate.first != place.column + 1 || gate.columns != gates)
         fail(solution_, place.line, "gate column " + std::to_string(place.column + 1) +
                                         " is shared by gates that cannot share one poly line");
       gate.lo = min(gate.lo, poly_lo);
@@ -311,7 +326,9 @@ void Drawer::place_fingers() {
     } else {
       Gate gate;
       gate.net = finger.gate;
-      gate.column = place.column + 1;
+      gate.column = contact_column;
+      gate.first = place.column + 1;
+      gate.columns = gates;
       gate.upper = upper;
       gate.track = gate_track;
       gate.length = finger.l;
@@ -322,7 +339,7 @@ void Drawer::place_fingers() {
       gates_[key] = gate;
     }
     if (!finger.thick) {
-      Nm gx = x(place.column + 1);
+      Nm gx = (x(place.column) + x(right_column)) / 2;
       lv_gates_.push_back(Rect{gx - finger.l / 2, activ.y0, gx + finger.l / 2, activ.y1});
     }
   }
@@ -333,11 +350,16 @@ void Drawer::place_fingers() {
 
   // In one row, neighbours share a diffusion column or leave a free column
   // between them; one column apart their diffusions break Act.b.
+  std::map<std::string, int> right_of;
+  for (const PlacedFinger& place : solution_.fingers) {
+    auto found = by_id.find(place.id);
+    right_of[place.id] = place.column + t_.gate_columns(found->second->l) + 1;
+  }
   for (const PlacedFinger& a : solution_.fingers) {
     for (const PlacedFinger& b : solution_.fingers) {
       if (&a == &b || a.row != b.row || b.column < a.column) continue;
-      int apart = b.column - a.column;
-      if (apart < 2 || apart == 3)
+      int apart = b.column - right_of[a.id];
+      if (apart < 0 || apart == 1)
         fail(solution_, b.line, "fingers " + a.id + " and " + b.id + " overlap or break Act.b in row " +
                                     row_name(a.row));
     }
@@ -385,30 +407,76 @@ void Drawer::place_ties() {
 
 void Drawer::draw_diffusions() {
   Nm half = t_.cont / 2;
+  // A diffusion with one contact track may lengthen its Metal1 one track away
+  // from the gate, to meet M1.d without a wire.
+  auto rail_of = [&](const Diffusion& diffusion) {
+    bool pmos = row_is_pmos(diffusion.row);
+    if (!pmos && diffusion.net == "VSS") return row_is_upper(diffusion.row) ? t_.tracks : 0;
+    if (pmos && diffusion.net == "VDD") return t_.tracks / 2;
+    return -1;
+  };
+  auto lengthened = [&](const Diffusion& diffusion) {
+    if (diffusion.contacts.size() != 1 || diffusion.tie || rail_of(diffusion) >= 0) return -1;
+    bool gate_below = t_.span(diffusion.thick, row_is_pmos(diffusion.row)).gate_below;
+    int track = *diffusion.contacts.begin() + (gate_below != row_is_upper(diffusion.row) ? 1 : -1);
+    return t_.blocked[track] ? -1 : track;
+  };
   for (auto& [key, diffusion] : diffusions_) {
     if (diffusion.contacts.empty()) fail(solution_, diffusion.line, "a diffusion column has no contact");
-    bool upper = row_is_upper(diffusion.row);
     diffusion.first = *diffusion.contacts.begin();
     diffusion.last = *diffusion.contacts.rbegin();
-
-    // Metal1 strips span two tracks at least, for M1.d.
-    if (diffusion.first == diffusion.last) {
-      bool gate_below = t_.span(diffusion.thick, row_is_pmos(diffusion.row)).gate_below;
-      bool grow_up = gate_below != upper;
-      if (grow_up) ++diffusion.last;
-      else --diffusion.first;
+    int away = lengthened(diffusion);
+    if (away >= 0) {
+      diffusion.first = std::min(diffusion.first, away);
+      diffusion.last = std::max(diffusion.last, away);
     }
+  }
 
-    for (int track : diffusion.contacts) add(kCont, Rect{x(diffusion.column) - half, y(track) - half,
-                                                         x(diffusion.column) + half, y(track) + half});
+  // chosen strips
+  std::set<std::pair<int, int>> chosen;
+  for (const StripRun& run : solution_.strips) {
+    Diffusion* found = nullptr;
+    for (auto& [key, diffusion] : diffusions_) {
+      if (diffusion.column == run.column && (diffusion.contacts.count(run.first) || diffusion.contacts.count(run.last)))
+        found = &diffusion;
+    }
+    if (!found)
+      fail(solution_, run.line, "strip of " + run.net + " has no contact track of a diffusion in column " +
+                                    std::to_string(run.column));
+    if (found->tie) fail(solution_, run.line, "a well tie keeps its own contacts");
+    if (found->net != run.net)
+      fail(solution_, run.line, "the strip names " + run.net + ", its diffusion is " + found->net);
+    if (!chosen.insert({static_cast<int>(found->row), found->column}).second)
+      fail(solution_, run.line, "a second strip for one diffusion");
+    int away = lengthened(*found);
+    for (int track = run.first; track <= run.last; ++track) {
+      if (!found->contacts.count(track) && track != away)
+        fail(solution_, run.line, "the strip of " + run.net + " reaches track " + std::to_string(track) +
+                                      ", outside its diffusion's contacts");
+    }
+    found->first = run.first;
+    found->last = run.last;
+    found->line = run.line;
+  }
+
+  for (auto& [key, diffusion] : diffusions_) {
+    bool upper = row_is_upper(diffusion.row);
+    for (int track : diffusion.required) {
+      if (track < diffusion.first || track > diffusion.last)
+        fail(solution_, diffusion.line, "the strip of " + diffusion.net + " in column " +
+                                            std::to_string(diffusion.column) + " leaves out track " +
+                                            std::to_string(track) + ", its rail-side end");
+    }
+    for (int track = diffusion.first; track <= diffusion.last; ++track) {
+      if (diffusion.contacts.count(track))
+        add(kCont, Rect{x(diffusion.column) - half, y(track) - half, x(diffusion.column) + half, y(track) + half});
+    }
 
     // source strips run into their own rail
     Nm strip_lo = y(diffusion.first) - half - t_.m1_endcap;
     Nm strip_hi = y(diffusion.last) + half + t_.m1_endcap;
-    int rail = -1;
-    bool pmos = row_is_pmos(diffusion.row);
-    if (!pmos && diffusion.net == "VSS") rail = upper ? t_.tracks : 0;
-    if (pmos && diffusion.net == "VDD") rail = t_.tracks / 2;
+    int rail = rail_of(diffusion);
+    if (rail >= 0 && diffusion.required.empty()) fail(solution_, diffusion.line, "a supply diffusion with no rail side");
     diffusion.object = object(diffusion.net);
     for (int track = diffusion.first; track <= diffusion.last; ++track) {
       if (t_.blocked[track]) fail(solution_, diffusion.line, "a diffusion strip reaches a blocked track");
@@ -421,10 +489,11 @@ void Drawer::draw_diffusions() {
         claim(metal1_, "Metal1", diffusion.column, track, diffusion.net, diffusion.object, diffusion.line);
       if (step > 0) strip_hi = y(rail);
       else strip_lo = y(rail);
-      links_.join(diffusion.object, rail_object_.at(diffusion.net));
+      links_.join(diffusion.object, rail_object_.at(rail));
     }
     add(kMetal1, Rect{x(diffusion.column) - half, strip_lo, x(diffusion.column) + half, strip_hi}, diffusion.net);
-    m1_object_is_wire_[diffusion.object] = true;
+    // one contact alone is below M1.d, so a wire or its rail must join it
+    m1_object_is_wire_[diffusion.object] = diffusion.last > diffusion.first || rail >= 0;
     if (!diffusion.tie) terminals_.push_back({diffusion.object, diffusion.line});
   }
 }
@@ -434,10 +503,13 @@ void Drawer::draw_gates() {
   for (auto& [key, gate] : gates_) {
     Nm gx = x(gate.column);
     Nm gy = y(gate.track);
+    Nm centre = (x(gate.first - 1) + x(gate.first + gate.columns)) / 2;
     Nm pad = half + t_.cont_in_poly;
     Nm lo = min(gate.lo, gy - pad), hi = max(gate.hi, gy + pad);
-    add(kPoly, Rect{gx - gate.length / 2, lo, gx + gate.length / 2, hi}, gate.net);
-    if (gate.length < pad * 2) add(kPoly, Rect{gx - pad, gy - pad, gx + pad, gy + pad}, gate.net);
+    Rect poly{centre - gate.length / 2, lo, centre + gate.length / 2, hi};
+    add(kPoly, poly, gate.net);
+    if (gx - pad < poly.x0 || gx + pad > poly.x1) add(kPoly, Rect{gx - pad, gy - pad, gx + pad, gy + pad}, gate.net);
+    poly_.push_back({gate.upper, gate.net, gate.line, bound(poly, Rect{gx - pad, gy - pad, gx + pad, gy + pad})});
     add(kCont, Rect{gx - half, gy - half, gx + half, gy + half});
     add(kMetal1, Rect{gx - half - t_.m1_endcap, gy - half, gx + half + t_.m1_endcap, gy + half}, gate.net);
     if (t_.blocked[gate.track]) fail(solution_, gate.line, "a gate contact lands on a blocked track");
@@ -445,6 +517,17 @@ void Drawer::draw_gates() {
     claim(metal1_, "Metal1", gate.column, gate.track, gate.net, gate.object, gate.line);
     m1_object_is_wire_[gate.object] = false;
     terminals_.push_back({gate.object, gate.line});
+  }
+
+  // A long gate's poly spans several columns, so it can reach another gate's.
+  for (size_t a = 0; a < poly_.size(); ++a) {
+    for (size_t b = a + 1; b < poly_.size(); ++b) {
+      const PolyLine &one = poly_[a], &two = poly_[b];
+      if (one.upper != two.upper) continue;
+      bool touching = overlaps(one.box, two.box);
+      if ((touching && one.net != two.net) || (!touching && gap(one.box, two.box) < t_.poly_space))
+        fail(solution_, two.line, "gate poly of " + two.net + " comes within Gat.b of the poly of " + one.net);
+    }
   }
 }
 
@@ -459,9 +542,13 @@ void Drawer::draw_rails() {
   for (RailDef rail : {RailDef{0, "VSS"}, RailDef{t_.tracks / 2, "VDD"}, RailDef{t_.tracks, "VSS"}}) {
     Nm ry = y(rail.track);
     add(kMetal1, Rect{Nm(0), ry - half_rail, width_, ry + half_rail}, rail.net);
-    if (!rail_object_.count(rail.net)) rail_object_[rail.net] = object(rail.net);
+    // The VSS rails are separate shapes until the strap joins them.
+    int owner = object(rail.net);
+    rail_object_[rail.track] = owner;
+    m1_object_is_wire_[owner] = true;
+    terminals_.push_back({owner, 0});
     for (int column = 0; column < solution_.sites; ++column)
-      claim(metal1_, "Metal1", column, rail.track, rail.net, rail_object_[rail.net], 0);
+      claim(metal1_, "Metal1", column, rail.track, rail.net, owner, 0);
   }
 
   // substrate ties under both VSS rails
@@ -600,6 +687,21 @@ void Drawer::draw_wells() {
   out_.notes.push_back(note.str());
 }
 
+void Drawer::draw_strap() {
+  if (solution_.strap < 0) fail(solution_, 0, "no VSS strap: the two VSS rails need a Metal2 strap in one column");
+  int column = solution_.strap, line = solution_.strap_line;
+  int owner = object("VSS");
+  for (int track = 1; track < t_.tracks; ++track) claim(metal2_, "Metal2 of the VSS strap", column, track, "VSS", owner, line);
+  for (int rail : {0, t_.tracks}) links_.join(owner, rail_object_.at(rail));
+
+  // Metal2 from edge to edge, with a Via1 in the inner half of each rail
+  Nm half_via = t_.via / 2;
+  Nm vx = x(column);
+  add(kMetal2, Rect{vx - t_.m2_width / 2, Nm(0), vx + t_.m2_width / 2, t_.cell_height}, "VSS");
+  for (Nm vy : {t_.strap_via_y, t_.mirror_y(t_.strap_via_y)})
+    add(kVia1, Rect{vx - half_via, vy - half_via, vx + half_via, vy + half_via});
+}
+
 void Drawer::draw_routes() {
   Nm half_via = t_.via / 2;
 
@@ -727,6 +829,10 @@ void Drawer::check_connections() {
   }
 }
 
+bool Drawer::is_strap(const Shape& shape) const {
+  return shape.layer == kMetal2 && shape.net == "VSS" && shape.box.y0 == Nm(0) && shape.box.y1 == t_.cell_height;
+}
+
 void Drawer::draw_pins() {
   std::map<std::string, std::string> direction;
   for (const Finger& finger : fingers_) {
@@ -763,6 +869,12 @@ void Drawer::draw_pins() {
         pin.ports.push_back(LefRect{"Metal1", rail});
         add(kMetal1Pin, rail, port);
         out_.layout.labels.push_back(Label{kMetal1Text, Point{width_ / 2, y(track)}, port});
+      }
+      for (const Shape& shape : metal) {
+        if (port == "VSS" && is_strap(shape)) {
+          pin.ports.push_back(LefRect{"Metal2", shape.box});
+          add(kMetal2Pin, shape.box, port);
+        }
       }
     } else if (port == "VDDH") {
       pin.direction = "INOUT";
@@ -803,7 +915,7 @@ void Drawer::draw_pins() {
     if (!m1 && !m2) continue;
     bool rail = m1 && (shape.net == "VSS" || shape.net == "VDD") && shape.box.x0 == Nm(0) && shape.box.x1 == width_;
     bool pin = m1 ? ports.count(shape.net) && shape.net != "VSS" && shape.net != "VDD" && shape.net != "VDDH"
-                  : shape.net == "VDDH";
+                  : shape.net == "VDDH" || is_strap(shape);
     if (rail || pin) continue;
     macro.obstructions.push_back(LefRect{m1 ? "Metal1" : "Metal2", shape.box});
   }
@@ -827,6 +939,7 @@ void Drawer::run_placement() {
 
 Drawing Drawer::run() {
   run_placement();
+  draw_strap();
   draw_routes();
   check_connections();
   draw_pins();
@@ -864,13 +977,22 @@ Strip finger_strip(const Template& tmpl, const Finger& finger, Row row) {
       strip.last = track;
     }
   }
-  if (strip.first == strip.last) {
-    bool grow_up = span.gate_below != upper;
-    if (grow_up) ++strip.last;
-    else --strip.first;
-  }
   return strip;
 }
+
+int rail_side_track(const Strip& eligible, Row row) {
+  bool toward_lower = row == Row::N0 || row == Row::P1;
+  return toward_lower ? eligible.first : eligible.last;
+}
+
+bool strip_starts_at_rail(const Finger& finger, const std::string& net) {
+  if (finger.pmos) return net == "VDD" || (finger.thick && net == "VDDH");
+  return net == "VSS";
+}
+
+int gate_contact_offset(int gate_columns) { return 1 + (gate_columns - 1) / 2; }
+
+int finger_columns(const Template& tmpl, const Finger& finger) { return tmpl.gate_columns(finger.l) + 2; }
 
 Strip tie_strip(const Template& tmpl, Row row) {
   int first = first_tie_track(tmpl);

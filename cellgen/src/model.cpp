@@ -1382,10 +1382,13 @@ std::string solution_text(const Solution& solution, const std::string& header) {
     out << "finger " << finger.id << " " << row_name(finger.row) << " " << finger.column << " "
         << (finger.drain_left ? "drain" : "source") << "\n";
   for (const PlacedTie& tie : solution.ties) out << "tie " << tie.net << " " << row_name(tie.row) << " " << tie.column << "\n";
+  if (solution.strap >= 0) out << "strap " << solution.strap << "\n";
   out << "\n";
   for (const Metal1Run& run : solution.metal1) out << "m1 " << run.net << " " << run.track << " " << run.from << " " << run.to << "\n";
   for (const Metal2Run& run : solution.metal2) out << "m2 " << run.net << " " << run.column << " " << run.from << " " << run.to << "\n";
   for (const Via& via : solution.vias) out << "via " << via.net << " " << via.column << " " << via.track << "\n";
+  for (const StripRun& run : solution.strips)
+    out << "strip " << run.net << " " << run.column << " " << run.first << " " << run.last << "\n";
   return out.str();
 }
 

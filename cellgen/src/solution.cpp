@@ -110,6 +110,16 @@ Solution parse_solution(const std::string& text, const std::string& origin) {
       if (run.from > run.to) std::swap(run.from, run.to);
       if (run.from == run.to) reader.fail("a Metal2 run spans at least one pitch");
       solution.metal2.push_back(run);
+    } else if (key == "strip") {
+      want(5);
+      StripRun run{words[1], reader.integer(words[2]), reader.integer(words[3]), reader.integer(words[4]), reader.number};
+      if (run.first > run.last) reader.fail("a strip runs from its first track up to its last");
+      solution.strips.push_back(run);
+    } else if (key == "strap") {
+      want(2);
+      if (solution.strap >= 0) reader.fail("the cell has one VSS strap");
+      solution.strap = reader.integer(words[1]);
+      solution.strap_line = reader.number;
     } else if (key == "via") {
       want(4);
       solution.vias.push_back(Via{words[1], reader.integer(words[2]), reader.integer(words[3]), reader.number});

@@ -30,6 +30,12 @@ const RowSpan& Template::span(bool thick, bool pmos) const {
   return pmos ? lv_p : lv_n;
 }
 
+int Template::gate_columns(Nm length) const {
+  int columns = 1;
+  while (longest_gate(columns) < length) ++columns;
+  return columns;
+}
+
 namespace {
 
 void require(bool condition, const std::string& what) {
@@ -78,6 +84,12 @@ Template Template::build(const RuleTable& rules) {
   Nm area_end = from_um((m2_area / t.m2_width.um() - t.track_pitch.um()) / 2.0);
   t.m2_end = snap_up(max(t.via / 2 + t.via_m2_side, area_end) + t.grid, t.grid);
 
+  // The strap's Via1 sits in the inner half of each VSS rail, inside the cell, so
+  // that the strap's Metal2 can stop at the cell edge and merge with a flipped
+  // neighbour's strap in the same column.
+  t.strap_via_y = snap_down(t.rail_width / 2 - t.via_m1_side - t.via / 2, t.grid);
+  require(t.strap_via_y - t.via / 2 >= t.via_m2_side, "a strap via on the VSS rail leaves Metal2 no enclosure inside the cell");
+
   // Tracks beside a rail would break M1.e against the wide rail.
   Nm wide_space = rules.um("M1.e");
   t.blocked.assign(t.tracks + 1, false);
@@ -118,6 +130,7 @@ Template Template::build(const RuleTable& rules) {
   t.tgo_merge = rules.um("TGO.e");
   t.tgo_width = rules.um("TGO.f");
   t.gate_endcap = rules.um("Gat.c");
+  t.poly_space = rules.um("Gat.b");
   t.activ_space = rules.um("Act.b");
   t.hv_length_min_n = rules.um("Gat.a3");
   t.hv_length_min_p = rules.um("Gat.a4");

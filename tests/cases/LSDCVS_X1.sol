@@ -25,6 +25,7 @@ finger MNO N0 6 source
 finger MPO P1 12 drain
 
 tie VDDH P1 16
+strap 0
 
 # A
 m1 A 2 3 5

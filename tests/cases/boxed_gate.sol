@@ -9,3 +9,4 @@ finger MP2.1 P0 3 source
 finger MN1 N0 2 drain
 finger MN2 N0 4 drain
 finger MP1 P1 1 source
+strap 0

@@ -10,3 +10,4 @@ finger MN1 N1 2 drain
 finger MN2 N1 4 source
 finger MN3 N0 4 source
 finger MN4 N0 2 drain
+strap 0

@@ -8,6 +8,7 @@ pins A Y
 tie VDDH P0 6
 finger MN N0 14 source
 finger MP P0 8 source
+strap 0
 
 # A
 m1 A 2 15 16

@@ -27,6 +27,7 @@ finger MP6.1 P1 8 drain
 finger MP7 P1 14 source
 finger MP8 P1 16 source
 finger MN3 N0 23 drain
+strap 0
 
 # A
 m1 A 2 14 16

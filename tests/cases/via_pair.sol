@@ -7,6 +7,7 @@ pins A Y
 
 finger MN N0 1 source
 finger MP P0 1 source
+strap 0
 
 m1 A 4 1 2
 m2 Y 3 2 6

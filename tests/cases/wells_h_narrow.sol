@@ -8,6 +8,7 @@ pins A B X Y
 finger MPL P0 1 source
 finger MPH P0 10 source
 tie VDDH P1 10
+strap 0
 
 m1 A 4 1 2
 m1 B 2 10 11

@@ -7,6 +7,7 @@ pins A B X Y
 finger MPL P0 1 source
 finger MPH P0 9 source
 tie VDDH P1 13
+strap 0
 
 m1 A 4 1 2
 m1 B 2 9 10

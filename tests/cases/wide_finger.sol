@@ -8,6 +8,7 @@ pins A Y
 finger MN1 N1 14 source
 finger MP1 P0 6 drain
 tie VDDH P1 10
+strap 0
 
 m1 A 2 7 16
 m1 A 16 15 16

@@ -31,12 +31,21 @@ Drawing draw(const Subckt& cell, const std::vector<Finger>& fingers, const Solut
 void check_placement(const Subckt& cell, const std::vector<Finger>& fingers, const Solution& solution,
                      const Template& tmpl, bool partial = false);
 
-// Metal1 tracks that one finger's diffusion strip covers in a row, as draw()
-// lays them: every contact track, grown to two tracks where only one fits.
+// Metal1 tracks where one finger's diffusion can take a contact in a row. A
+// strip is a run of them. VSS, VDD and a thick PMOS's VDDH start at the end
+// nearest the row's rail, and every finger's rail-side track in a shared
+// supply diffusion is contacted.
 struct Strip {
   int first = 0, last = 0;
 };
 Strip finger_strip(const Template& tmpl, const Finger& finger, Row row);
+int rail_side_track(const Strip& eligible, Row row);
+bool strip_starts_at_rail(const Finger& finger, const std::string& net);
+
+// A finger takes its left diffusion column, its gate columns and its right
+// diffusion column; the gate contact is on the gate column at this offset.
+int gate_contact_offset(int gate_columns);
+int finger_columns(const Template& tmpl, const Finger& finger);
 int gate_track(const Template& tmpl, const Finger& finger, Row row);
 Strip tie_strip(const Template& tmpl, Row row);
 

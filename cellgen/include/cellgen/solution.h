@@ -37,6 +37,13 @@ struct Metal2Run {  // vertical, on one column
   int line = 0;
 };
 
+struct StripRun {  // contacts of one diffusion column, on tracks first to last
+  std::string net;
+  int column = 0;
+  int first = 0, last = 0;
+  int line = 0;
+};
+
 struct Via {
   std::string net;
   int column = 0, track = 0;
@@ -52,6 +59,9 @@ struct Solution {
   std::vector<Metal1Run> metal1;
   std::vector<Metal2Run> metal2;
   std::vector<Via> vias;
+  std::vector<StripRun> strips;  // a diffusion with none is contacted on every track it can take
+  int strap = -1;                // column of the VSS strap
+  int strap_line = 0;
   std::vector<std::string> pins;  // signal nets shown as pins
   std::map<std::string, int> folds;  // fingers asked for by device
   std::string origin;

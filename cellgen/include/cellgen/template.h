@@ -85,12 +85,18 @@ class Template {
   Nm tgo_activ, tgo_gate, tgo_space_activ, tgo_space_gate, tgo_merge, tgo_width;
   Nm tgo_lo;
   Nm gate_endcap;         // Gat.c
+  Nm poly_space;          // Gat.b
   Nm activ_space;         // Act.b
   Nm hv_length_min_n, hv_length_min_p;
   Nm grid;
 
-  // longest gate that fits between two diffusion contacts one site apart
-  Nm widest_gate() const { return (site - cont / 2 - cont_to_gate) * 2; }
+  // VSS STRAP
+  Nm strap_via_y;  // Via1 centre on the lower VSS rail, mirrored on the upper one
+
+  // LONG GATES
+  // A finger's gate takes the columns between its two diffusion columns.
+  int gate_columns(Nm length) const;
+  Nm longest_gate(int columns) const { return site * (columns + 1) - (cont / 2 + cont_to_gate) * 2; }
 };
 
 }  // namespace cellgen
