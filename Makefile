@@ -89,8 +89,10 @@ build/lib/ivlift_%.lib: char/ivlift_char/*.py lef/*.lef cells/*.cdl signoff/ivli
 # Drawn from tests/cases and judged by signoff's drawn checks alone, then the
 # abutment stand-in: the kit deck on two stacked WELLS_LH_MIN, clean with their
 # VDDH pins strapped and showing the well errors without the strap.
+GEOMETRY_CASES := WELLS_LH_MIN BRUTE_INV WIDE_FINGER CROSS_FINGER LONG_LOAD HV_BESIDE
+
 cases: cellgen
-	@$(call timed,cases,$(MAKE) --no-print-directory build/cases/WELLS_LH_MIN.gds build/cases/BRUTE_INV.gds build/cases/WIDE_FINGER.gds \
+	@$(call timed,cases,$(MAKE) --no-print-directory $(GEOMETRY_CASES:%=build/cases/%.gds) \
 		&& signoff run signoff/cases.toml --only drc$(comma)lvs$(comma)abutment \
 		&& $(KLAYOUT_PYTHON) drc/abut_pair.py build/cases/WELLS_LH_MIN.gds build/abut/strapped \
 		&& $(KLAYOUT_PYTHON) drc/abut_pair.py build/cases/WELLS_LH_MIN.gds build/abut/unstrapped --no-strap --expect NW.b1$(comma)NBL.c$(comma)NBL.d)
@@ -112,6 +114,21 @@ build/cases/WIDE_FINGER.gds: tests/cases/wide_finger.cdl tests/cases/wide_finger
 	mkdir -p build/cases
 	$(CELLGEN) --cdl tests/cases/wide_finger.cdl --solution tests/cases/wide_finger.sol \
 		--gds $@ --lef build/cases/WIDE_FINGER.lef --report build/cases/WIDE_FINGER.txt
+
+build/cases/CROSS_FINGER.gds: tests/cases/cross_finger.cdl tests/cases/cross_finger.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/cross_finger.cdl --solution tests/cases/cross_finger.sol \
+		--gds $@ --lef build/cases/CROSS_FINGER.lef --report build/cases/CROSS_FINGER.txt
+
+build/cases/LONG_LOAD.gds: tests/cases/long_load.cdl tests/cases/long_load.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/long_load.cdl --solution tests/cases/long_load.sol \
+		--gds $@ --lef build/cases/LONG_LOAD.lef --report build/cases/LONG_LOAD.txt
+
+build/cases/HV_BESIDE.gds: tests/cases/hv_beside.cdl tests/cases/hv_beside.sol $(CELLGEN)
+	mkdir -p build/cases
+	$(CELLGEN) --cdl tests/cases/hv_beside.cdl --solution tests/cases/hv_beside.sol \
+		--gds $@ --lef build/cases/HV_BESIDE.lef --report build/cases/HV_BESIDE.txt
 
 # Only a developer runs these, after a change to a cell, and commits the result.
 lef-update: cells

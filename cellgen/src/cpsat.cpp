@@ -94,6 +94,16 @@ Lit BoolModel::both(Lit a, Lit b) {
   return name;
 }
 
+Lit BoolModel::all_of(Lit a, Lit b) {
+  if (a == never() || b == never()) return never();
+  Lit name = variable();
+  clause({!name, a});
+  clause({!name, b});
+  clause({!a, !b, name});
+  definitions_.push_back({name, true, {a, b}});
+  return name;
+}
+
 void BoolModel::evaluate(std::vector<int64_t>& values) const {
   auto holds = [&](Lit literal) { return (values[literal.var()] == 1) == (literal.code >= 0); };
   for (const Definition& definition : definitions_) {

@@ -694,10 +694,13 @@ void Drawer::draw_strap() {
   for (int track = 1; track < t_.tracks; ++track) claim(metal2_, "Metal2 of the VSS strap", column, track, "VSS", owner, line);
   for (int rail : {0, t_.tracks}) links_.join(owner, rail_object_.at(rail));
 
-  // Metal2 from edge to edge, with a Via1 in the inner half of each rail
+  // Metal2 from edge to edge, and a Via1 over each rail on a Metal1 pad
   Nm half_via = t_.via / 2;
   Nm vx = x(column);
+  Nm pad = half_via + t_.via_m1_endcap;
   add(kMetal2, Rect{vx - t_.m2_width / 2, Nm(0), vx + t_.m2_width / 2, t_.cell_height}, "VSS");
+  add(kMetal1, Rect{vx - pad, Nm(0), vx + pad, t_.strap_pad_top}, "VSS");
+  add(kMetal1, Rect{vx - pad, t_.mirror_y(t_.strap_pad_top), vx + pad, t_.cell_height}, "VSS");
   for (Nm vy : {t_.strap_via_y, t_.mirror_y(t_.strap_via_y)})
     add(kVia1, Rect{vx - half_via, vy - half_via, vx + half_via, vy + half_via});
 }
@@ -830,7 +833,10 @@ void Drawer::check_connections() {
 }
 
 bool Drawer::is_strap(const Shape& shape) const {
-  return shape.layer == kMetal2 && shape.net == "VSS" && shape.box.y0 == Nm(0) && shape.box.y1 == t_.cell_height;
+  if (shape.net != "VSS") return false;
+  if (shape.layer == kMetal2) return shape.box.y0 == Nm(0) && shape.box.y1 == t_.cell_height;
+  return shape.layer == kMetal1 && ((shape.box.y0 == Nm(0) && shape.box.y1 == t_.strap_pad_top) ||
+                                    (shape.box.y0 == t_.mirror_y(t_.strap_pad_top) && shape.box.y1 == t_.cell_height));
 }
 
 void Drawer::draw_pins() {
@@ -872,8 +878,9 @@ void Drawer::draw_pins() {
       }
       for (const Shape& shape : metal) {
         if (port == "VSS" && is_strap(shape)) {
-          pin.ports.push_back(LefRect{"Metal2", shape.box});
-          add(kMetal2Pin, shape.box, port);
+          bool m2 = shape.layer == kMetal2;
+          pin.ports.push_back(LefRect{m2 ? "Metal2" : "Metal1", shape.box});
+          add(m2 ? kMetal2Pin : kMetal1Pin, shape.box, port);
         }
       }
     } else if (port == "VDDH") {
@@ -913,7 +920,8 @@ void Drawer::draw_pins() {
   for (const Shape& shape : metal) {
     bool m1 = shape.layer == kMetal1, m2 = shape.layer == kMetal2;
     if (!m1 && !m2) continue;
-    bool rail = m1 && (shape.net == "VSS" || shape.net == "VDD") && shape.box.x0 == Nm(0) && shape.box.x1 == width_;
+    bool rail = (m1 && (shape.net == "VSS" || shape.net == "VDD") && shape.box.x0 == Nm(0) && shape.box.x1 == width_) ||
+                is_strap(shape);
     bool pin = m1 ? ports.count(shape.net) && shape.net != "VSS" && shape.net != "VDD" && shape.net != "VDDH"
                   : shape.net == "VDDH" || is_strap(shape);
     if (rail || pin) continue;

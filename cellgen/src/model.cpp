@@ -20,9 +20,10 @@ namespace {
 
 constexpr int kProbeWidth = 64;
 constexpr int kProbeBase = 30;
-constexpr int kReach = 14;  // columns beyond which two objects never meet a rule
+constexpr int kReach = 14;  // columns beyond which two one-gate objects never meet a rule
 
 bool is_rail_net(const std::string& net) { return net == "VSS" || net == "VDD"; }
+bool rail_tied(const Finger& finger, const std::string& net) { return finger.pmos ? net == "VDD" : net == "VSS"; }
 
 // A finger, or the VDDH tie (finger -1).
 struct Object {
@@ -137,11 +138,39 @@ class Builder {
   std::map<int, std::vector<std::pair<Point, Lit>>> access_;  // by net
   std::map<Key, std::vector<Lit>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
+  std::map<int, Lit> strap_;                      // VSS strap, by column
+
+  // CONTACT STRIPS
+  struct Side {  // a finger's diffusion as one placement puts it in a slot
+    Lit placed;
+    std::string net;
+    Strip eligible;
+    int required = -1;  // rail-side track of a supply strip
+    int away = -1;      // track a lone contact's Metal1 may lengthen to
+    bool rail = false;  // runs to its rail
+  };
+  struct Slot {  // one diffusion column of one row
+    Row row = Row::N0;
+    int column = 0;
+    std::vector<Side> sides;
+    Lit present;
+    std::map<int, Lit> contact;  // by track
+    Lit lengthen;                // the lone contact's Metal1 reaches its away track
+    std::map<int, Lit> point;    // the strip's Metal1, by track
+    std::map<std::string, Lit> net;
+  };
+  std::map<std::pair<int, int>, Slot> slots_;  // by row and column
+  std::map<std::string, std::map<Point, std::vector<Lit>>> side_points_;  // by terminal name
+  std::map<std::string, std::map<Point, std::vector<Lit>>> rail_points_;  // by rail net
+  void strips();
+  void strip_wires();
+  void default_strips(std::vector<int64_t>& values) const;
 
   // The flow's variables, kept for the hint
   struct FlowVariables {
     std::map<std::tuple<int, int, int>, std::pair<Lit, Lit>> carried;  // kind, column, track: forward, backward
     std::map<Point, Lit> supplied;                                      // at the first terminal's points
+    std::map<Point, Lit> strap_supplied;                                // VSS, on Metal2 of the strap
     struct Unit {
       Node node;
       Lit at, unit;  // the terminal is at the point, and the unit leaves there
@@ -183,7 +212,7 @@ void Builder::placement() {
   for (size_t index = 0; index < objects_.size(); ++index) {
     const Object& object = objects_[index];
     bool finger = object.finger >= 0;
-    int last = finger ? sites_ - 3 : sites_ - 1;
+    int last = finger ? sites_ - finger_columns(t_, fingers_[object.finger]) : sites_ - 1;
     std::vector<Lit> literals;
     for (Row row : rows_of(object)) {
       for (int column = 0; column <= last; ++column) {
@@ -214,14 +243,20 @@ void Builder::placement() {
   }
 
   // Pairs. Orientation matters only where two fingers may share a diffusion.
+  auto columns_of = [&](size_t index) {
+    return objects_[index].finger < 0 ? 1 : finger_columns(t_, fingers_[objects_[index].finger]);
+  };
   for (size_t a = 0; a < objects_.size(); ++a) {
     for (size_t b = a + 1; b < objects_.size(); ++b) {
+      int reach = kReach + std::max(columns_of(a), columns_of(b)) - 3;
       for (auto& [key_a, list_a] : by_place[a]) {
         for (auto& [key_b, list_b] : by_place[b]) {
           int distance = std::get<1>(key_b) - std::get<1>(key_a);
-          if (std::abs(distance) > kReach) continue;
+          if (std::abs(distance) > reach) continue;
           bool same_row = std::get<0>(key_a) == std::get<0>(key_b);
-          bool sharing = same_row && std::abs(distance) == 2 && objects_[a].finger >= 0 && objects_[b].finger >= 0;
+          bool fingers = objects_[a].finger >= 0 && objects_[b].finger >= 0;
+          bool sharing = same_row && fingers &&
+                         (distance == columns_of(a) - 1 || -distance == columns_of(b) - 1);
           if (!sharing) {
             if (probe_.pair(static_cast<int>(a), list_a[0].first, static_cast<int>(b), list_b[0].first)) continue;
             m_.clause({!at[a][key_a], !at[b][key_b]});
@@ -266,7 +301,7 @@ void Builder::well_region() {
   for (size_t index = 0; index < objects_.size(); ++index) {
     if (!thick_pmos(objects_[index])) continue;
     any_h = true;
-    int span = objects_[index].finger < 0 ? 1 : 3;
+    int span = objects_[index].finger < 0 ? 1 : finger_columns(t_, fingers_[objects_[index].finger]);
     for (auto& [place, literal] : places_[index])
       for (int column = place.column; column < place.column + span; ++column) covering[column].push_back(literal);
   }
@@ -296,63 +331,222 @@ void Builder::well_region() {
   }
 }
 
+// CONTACT STRIPS
+// Each diffusion column of a row chooses a run of contact tracks. A lone
+// contact meets M1.d by lengthening its Metal1 one track away from the gate
+// or by a wire that touches it, and a supply strip holds its fingers'
+// rail-side tracks.
+void Builder::strips() {
+  for (size_t index = 0; index < objects_.size(); ++index) {
+    const Object& object = objects_[index];
+    if (object.finger < 0) continue;
+    const Finger& finger = fingers_[object.finger];
+    int columns = finger_columns(t_, finger);
+    for (auto& [place, literal] : places_[index]) {
+      Strip eligible = finger_strip(t_, finger, place.row);
+      bool upper = row_is_upper(place.row);
+      bool gate_below = t_.span(finger.thick, finger.pmos).gate_below;
+      for (bool drain : {true, false}) {
+        Side side;
+        side.placed = literal;
+        side.net = drain ? finger.drain : finger.source;
+        side.eligible = eligible;
+        side.rail = rail_tied(finger, side.net);
+        if (strip_starts_at_rail(finger, side.net)) side.required = rail_side_track(eligible, place.row);
+        if (eligible.first == eligible.last && !side.rail) {
+          int away = eligible.first + (gate_below != upper ? 1 : -1);
+          if (usable(away)) side.away = away;
+        }
+        int column = drain == place.drain_left ? place.column : place.column + columns - 1;
+        Slot& slot = slots_[{static_cast<int>(place.row), column}];
+        slot.row = place.row;
+        slot.column = column;
+        slot.sides.push_back(side);
+      }
+    }
+  }
+
+  for (auto& [key, slot] : slots_) {
+    std::vector<Lit> all;
+    std::map<int, std::vector<Lit>> covering;
+    std::map<std::string, std::vector<Lit>> by_net;
+    std::vector<Lit> lengthening;
+    std::map<int, std::vector<Lit>> away_at;
+    for (const Side& side : slot.sides) {
+      all.push_back(side.placed);
+      by_net[side.net].push_back(side.placed);
+      for (int track = side.eligible.first; track <= side.eligible.last; ++track) covering[track].push_back(side.placed);
+      if (side.away >= 0) {
+        lengthening.push_back(side.placed);
+        away_at[side.away].push_back(side.placed);
+      }
+    }
+    slot.present = m_.any_of(all);
+    for (auto& [net, literals] : by_net) slot.net[net] = m_.any_of(literals);
+
+    // a contiguous run of contacts, at least one
+    std::vector<Lit> any_contact = {!slot.present};
+    for (auto& [track, literals] : covering) {
+      Lit contact = m_.variable();
+      std::vector<Lit> clause = {!contact};
+      clause.insert(clause.end(), literals.begin(), literals.end());
+      m_.clause(clause);
+      slot.contact[track] = contact;
+      any_contact.push_back(contact);
+    }
+    m_.clause(any_contact);
+    for (auto low = slot.contact.begin(); low != slot.contact.end(); ++low)
+      for (auto middle = std::next(low); middle != slot.contact.end(); ++middle)
+        for (auto high = std::next(middle); high != slot.contact.end(); ++high)
+          m_.clause({!low->second, !high->second, middle->second});
+    for (const Side& side : slot.sides)
+      if (side.required >= 0) m_.clause({!side.placed, slot.contact.at(side.required)});
+
+    // lengthening, where every finger in the slot allows it
+    slot.lengthen = m_.never();
+    if (!lengthening.empty()) {
+      slot.lengthen = m_.variable();
+      std::vector<Lit> clause = {!slot.lengthen};
+      clause.insert(clause.end(), lengthening.begin(), lengthening.end());
+      m_.clause(clause);
+      for (const Side& side : slot.sides)
+        if (side.away < 0) m_.clause({!slot.lengthen, !side.placed});
+    }
+    for (auto& [track, contact] : slot.contact) slot.point[track] = contact;
+    for (auto& [track, literals] : away_at) {
+      Lit reach = m_.all_of(slot.lengthen, m_.any_of(literals));
+      auto found = slot.point.find(track);
+      slot.point[track] = found == slot.point.end() ? reach : m_.any_of({found->second, reach});
+    }
+  }
+
+  // the points of each finger side, and of each rail
+  for (size_t index = 0; index < objects_.size(); ++index) {
+    const Object& object = objects_[index];
+    if (object.finger < 0) continue;
+    const Finger& finger = fingers_[object.finger];
+    int columns = finger_columns(t_, finger);
+    std::map<std::tuple<bool, int, int>, std::vector<Lit>> side_at;  // drain, row, column
+    for (auto& [place, literal] : places_[index]) {
+      for (bool drain : {true, false}) {
+        int column = drain == place.drain_left ? place.column : place.column + columns - 1;
+        side_at[{drain, static_cast<int>(place.row), column}].push_back(literal);
+      }
+    }
+    for (auto& [where, literals] : side_at) {
+      auto [drain, row, column] = where;
+      const std::string& net = drain ? finger.drain : finger.source;
+      if (rail_tied(finger, net)) continue;
+      Lit here = m_.any_of(literals);
+      const Slot& slot = slots_.at({row, column});
+      auto& points = side_points_[finger.id + (drain ? ".d" : ".s")];
+      for (auto& [track, point] : slot.point) points[{column, track}].push_back(m_.all_of(here, point));
+    }
+  }
+  for (auto& [key, slot] : slots_) {
+    for (auto& [net, present] : slot.net) {
+      bool rail = std::any_of(slot.sides.begin(), slot.sides.end(),
+                              [&](const Side& side) { return side.net == net && side.rail; });
+      if (!rail) continue;
+      for (auto& [track, point] : slot.point) rail_points_[net][{slot.column, track}].push_back(m_.all_of(present, point));
+      // the run from the rail-side track to the rail
+      for (const Side& side : slot.sides) {
+        if (!side.rail || side.net != net) continue;
+        int rail = row_is_pmos(slot.row) ? t_.tracks / 2 : (row_is_upper(slot.row) ? t_.tracks : 0);
+        int step = rail > side.required ? 1 : -1;
+        for (int track = side.required + step; track != rail; track += step)
+          if (usable(track)) rail_points_[net][{slot.column, track}].push_back(side.placed);
+      }
+    }
+  }
+}
+
+// A lone contact that is not lengthened needs a wire of its net beside it.
+void Builder::strip_wires() {
+  for (auto& [key, slot] : slots_) {
+    for (auto& [net_name, present] : slot.net) {
+      int net = net_of(net_name);
+      bool rail = std::any_of(slot.sides.begin(), slot.sides.end(),
+                              [&](const Side& side) { return side.net == net_name && side.rail; });
+      if (rail) continue;
+      if (net < 0) throw std::runtime_error("net " + net_name + " has a strip but is not routed");
+      for (auto& [track, contact] : slot.contact) {
+        std::vector<Lit> clause = {!contact, !present, slot.lengthen, get(m1_edge_, net, slot.column, track),
+                                   get(m1_edge_, net, slot.column - 1, track)};
+        for (int next : {track - 1, track + 1}) {
+          auto found = slot.contact.find(next);
+          if (found != slot.contact.end()) clause.push_back(found->second);
+        }
+        m_.clause(clause);
+      }
+    }
+  }
+}
+
+// The drawing stage's strips where a solution names none: every contact
+// track of the slot's fingers, lengthened where all of them allow it.
+void Builder::default_strips(std::vector<int64_t>& values) const {
+  auto set = [&](Lit literal, int64_t value) { values[literal.var()] = literal.code >= 0 ? value : 1 - value; };
+  auto holds = [&](Lit literal) { return value(values, literal); };
+  for (auto& [key, slot] : slots_) {
+    std::set<int> tracks;
+    bool lengthen = true, any = false;
+    for (const Side& side : slot.sides) {
+      if (!holds(side.placed)) continue;
+      any = true;
+      for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
+      lengthen = lengthen && side.away >= 0;
+    }
+    for (auto& [track, contact] : slot.contact) set(contact, any && tracks.count(track) ? 1 : 0);
+    if (slot.lengthen != m_.never()) set(slot.lengthen, any && lengthen ? 1 : 0);
+  }
+}
+
 // ROUTING
 std::vector<std::vector<Terminal>> Builder::terminals() {
   std::map<std::string, std::vector<Terminal>> by_net;
-  auto add_strip = [&](Terminal& terminal, int column, Strip strip, Lit literal) {
-    for (int track = strip.first; track <= strip.last; ++track) terminal.at[{column, track}].push_back(literal);
-  };
 
   for (size_t index = 0; index < objects_.size(); ++index) {
     const Object& object = objects_[index];
     if (object.finger < 0) {
       Terminal tie{"tie", {}};
-      for (auto& [place, literal] : places_[index]) add_strip(tie, place.column, tie_strip(t_, place.row), literal);
+      for (auto& [place, literal] : places_[index]) {
+        Strip strip = tie_strip(t_, place.row);
+        for (int track = strip.first; track <= strip.last; ++track) tie.at[{place.column, track}].push_back(literal);
+      }
       by_net["VDDH"].push_back(tie);
       continue;
     }
     const Finger& finger = fingers_[object.finger];
-    Terminal drain{finger.id + ".d", {}}, source{finger.id + ".s", {}}, gate{finger.id + ".g", {}};
-    for (auto& [place, literal] : places_[index]) {
-      Strip strip = finger_strip(t_, finger, place.row);
-      int drain_column = place.drain_left ? place.column : place.column + 2;
-      int source_column = place.drain_left ? place.column + 2 : place.column;
-      add_strip(drain, drain_column, strip, literal);
-      add_strip(source, source_column, strip, literal);
-      gate.at[{place.column + 1, gate_track(t_, finger, place.row)}].push_back(literal);
+    int offset = gate_contact_offset(t_.gate_columns(finger.l));
+    for (bool drain : {true, false}) {
+      const std::string& net = drain ? finger.drain : finger.source;
+      std::string name = finger.id + (drain ? ".d" : ".s");
+      if (rail_tied(finger, net)) continue;
+      if (is_rail_net(net)) throw std::runtime_error(finger.id + ": " + net + " on a diffusion that has no rail of that net");
+      by_net[net].push_back(Terminal{name, side_points_[name]});
     }
-    for (const Terminal* side : {&drain, &source}) {
-      const std::string& net = side == &drain ? finger.drain : finger.source;
-      if (!is_rail_net(net)) {
-        by_net[net].push_back(*side);
-        continue;
-      }
-      bool own_rail = finger.pmos ? net == "VDD" : net == "VSS";
-      if (!own_rail) throw std::runtime_error(finger.id + ": " + net + " on a diffusion that has no rail of that net");
-    }
+    Terminal gate{finger.id + ".g", {}};
+    for (auto& [place, literal] : places_[index])
+      gate.at[{place.column + offset, gate_track(t_, finger, place.row)}].push_back(literal);
     by_net[finger.gate].push_back(gate);
   }
 
-  // rail diffusions and their runs to the rail are obstacles
-  for (size_t index = 0; index < objects_.size(); ++index) {
-    const Object& object = objects_[index];
-    if (object.finger < 0) continue;
-    const Finger& finger = fingers_[object.finger];
-    for (auto& [place, literal] : places_[index]) {
-      Strip strip = finger_strip(t_, finger, place.row);
-      for (bool drain_side : {true, false}) {
-        const std::string& net = drain_side ? finger.drain : finger.source;
-        int column = drain_side == place.drain_left ? place.column : place.column + 2;
-        for (int track = strip.first; track <= strip.last; ++track) {
-          if (is_rail_net(net)) obstacles_[{column, track}].push_back(literal);
-        }
-        if (!is_rail_net(net)) continue;
-        int rail = finger.pmos ? t_.tracks / 2 : (row_is_upper(place.row) ? t_.tracks : 0);
-        int step = rail > strip.last ? 1 : -1;
-        for (int track = step > 0 ? strip.last + 1 : strip.first - 1; track != rail; track += step)
-          if (usable(track)) obstacles_[{column, track}].push_back(literal);
-      }
+  // A rail net is routed only where a gate sits on it, from its rail: the
+  // strips and runs that reach the rail. Otherwise they are obstacles.
+  for (auto& [net, points] : rail_points_) {
+    auto routed = by_net.find(net);
+    if (routed == by_net.end()) {
+      for (auto& [point, literals] : points)
+        obstacles_[point].insert(obstacles_[point].end(), literals.begin(), literals.end());
+      continue;
     }
+    routed->second.insert(routed->second.begin(), Terminal{"rail", points});
+  }
+  for (const char* rail : {"VSS", "VDD"}) {
+    auto routed = by_net.find(rail);
+    if (routed != by_net.end() && routed->second.front().name != "rail")
+      routed->second.insert(routed->second.begin(), Terminal{"rail", {}});
   }
 
   for (auto& [net, list] : by_net) nets_.push_back(net);
@@ -363,6 +557,7 @@ std::vector<std::vector<Terminal>> Builder::terminals() {
 
 void Builder::routing() {
   m_.set_phase(Phase::Full);
+  strips();
   std::vector<std::vector<Terminal>> by_net = terminals();
   int count = static_cast<int>(nets_.size());
 
@@ -409,6 +604,20 @@ void Builder::routing() {
     }
   }
 
+  strip_wires();
+
+  // VSS strap: Metal2 over a whole column, which no other net may use
+  int vss = net_of("VSS");
+  std::vector<Lit> straps;
+  for (int column = 0; column < sites_; ++column) {
+    Lit strap = m_.variable();
+    strap_.emplace(column, strap);
+    straps.push_back(strap);
+    if (vss >= 0)
+      for (int track = 1; track + 1 < t_.tracks; ++track) m_.clause({!strap, get(m2_edge_, vss, column, track)});
+  }
+  m_.exactly_one(straps);
+
   // NODES
   for (int column = 0; column < sites_; ++column) {
     for (int track = 1; track < t_.tracks; ++track) {
@@ -418,6 +627,7 @@ void Builder::routing() {
         m_.define_any(used2, {get(m2_edge_, net, column, track), get(m2_edge_, net, column, track - 1)});
         m2_here.push_back(used2);
       }
+      if (vss < 0) m2_here.push_back(strap_.at(column));
       m_.at_most_one(m2_here);
 
       // Metal2 ends of two nets need a free track between them
@@ -514,6 +724,7 @@ void Builder::routing() {
           if (other == net) continue;
           for (int near = track - 1; near <= track + 1; ++near) m_.clause({!point, !get(m2_used_, other, column, near)});
         }
+        if (vss < 0) m_.clause({!point, !strap_.at(column)});
         access.push_back(point);
         access_[net].push_back({Point{column, track}, point});
       }
@@ -577,6 +788,18 @@ void Builder::integer_flow(int net) {
       supplied.push_back({amount, 1});
       flows_[net].supplied[point] = amount;
     }
+    // the rail also feeds VSS at every point of its strap
+    if (net == net_of("VSS")) {
+      for (auto& [column, strap] : strap_) {
+        for (int track = 1; track < t_.tracks; ++track) {
+          Lit amount = m_.integer(0, sinks);
+          m_.linear({{amount, 1}, {strap, -sinks}}, -kUnbounded, 0);
+          balance[{1, column, track}].push_back({amount, 1});
+          supplied.push_back({amount, 1});
+          flows_[net].strap_supplied[{column, track}] = amount;
+        }
+      }
+    }
     m_.linear(supplied, sinks, sinks);
 
     // sinks: one unit leaves at exactly one point of each other terminal
@@ -627,8 +850,9 @@ void Builder::integer_flow(int net) {
         for (int end : {column, column + 1})
           for (Lit gate : gate_at(end, track)) terms.push_back({gate, -1});
       }
-      // the VDDH pin's own Metal2 need not carry flow beyond the point where the flow leaves
+      // the VDDH pin's own Metal2 need not carry flow beyond the point where the flow leaves, nor the strap
       if (kind == 1 && pin && track >= 2 && track < t_.tracks - 2) terms.push_back({vddh_pin_.at(column), -1});
+      if (kind == 1 && net == net_of("VSS")) terms.push_back({strap_.at(column), -1});
       m_.linear(terms, -kUnbounded, 0);
     }
     ++kind;
@@ -686,6 +910,9 @@ void Builder::path_flow(int net) {
     // source and sink
     Node source{2, 0, 0}, target{3, 0, 0};
     for (auto& [point, at] : root_at) arc(-1, 0, 0, source, {0, point.column, point.track}, at);
+    if (net == net_of("VSS"))
+      for (auto& [column, strap] : strap_)
+        for (int track = 1; track < t_.tracks; ++track) arc(-1, 0, 0, source, {1, column, track}, strap);
     if (sink < static_cast<int>(terminals.size())) {
       for (auto& [point, literals] : terminals[sink].at)
         arc(-1, 0, 0, {0, point.column, point.track}, target, m_.any_of(literals));
@@ -735,6 +962,7 @@ void Builder::path_flow(int net) {
         for (int end : {column, column + 1})
           for (Lit gate : gate_at(end, track)) clause.push_back(gate);
       }
+      if (kind == 1 && net == net_of("VSS")) clause.push_back(strap_.at(column));
       m_.clause(clause);
     }
     ++kind;
@@ -760,7 +988,7 @@ Solution Builder::placed(const std::vector<int64_t>& model) const {
       } else {
         solution.fingers.push_back(PlacedFinger{object.id, place.row, place.column, place.drain_left, 0});
         const Finger& finger = fingers_[object.finger];
-        for (int column = place.column; column < place.column + 3; ++column) {
+        for (int column = place.column; column < place.column + finger_columns(t_, finger); ++column) {
           if (finger.pmos && finger.thick) wells[column] = 'H';
           else if (!finger.thick && wells[column] == 'G') wells[column] = 'L';
         }
@@ -775,6 +1003,20 @@ Solution Builder::placed(const std::vector<int64_t>& model) const {
 
 Solution Builder::read(const std::vector<int64_t>& model) const {
   Solution solution = placed(model);
+  for (auto& [column, strap] : strap_)
+    if (value(model, strap)) solution.strap = column;
+  for (auto& [key, slot] : slots_) {
+    if (!value(model, slot.present)) continue;
+    StripRun run{"", slot.column, -1, -1, 0};
+    for (auto& [net, present] : slot.net)
+      if (value(model, present)) run.net = net;
+    for (auto& [track, point] : slot.point) {
+      if (!value(model, point)) continue;
+      if (run.first < 0) run.first = track;
+      run.last = track;
+    }
+    solution.strips.push_back(run);
+  }
   std::set<Key> m1, m2, vias;
   for (auto& [key, literal] : m1_edge_)
     if (value(model, literal)) m1.insert(key);
@@ -805,7 +1047,7 @@ Solution Builder::read(const std::vector<int64_t>& model) const {
         if (gates != gate_sources_.end())
           for (Lit gate : gates->second) own = own || value(model, gate);
         if (!own) continue;
-        bool clear = true;
+        bool clear = column != solution.strap;
         for (int other = 0; other < static_cast<int>(nets_.size()); ++other)
           for (int near = track - 1; near <= track + 1; ++near)
             if (other != net && (m2.count({other, column, near}) || m2.count({other, column, near - 1}))) clear = false;
@@ -829,8 +1071,9 @@ Solution Builder::read(const std::vector<int64_t>& model) const {
     }
     for (int column = 0; column < sites_; ++column) {
       int start = -1;
+      bool strap = column == solution.strap && nets_[net] == "VSS";  // drawn by the strap statement
       for (int track = 1; track <= t_.tracks; ++track) {
-        bool on = track < t_.tracks && m2.count({net, column, track});
+        bool on = track < t_.tracks && m2.count({net, column, track}) && !strap;
         if (on && start < 0) start = track;
         if (!on && start >= 0) {
           solution.metal2.push_back(Metal2Run{nets_[net], column, start, track, 0});
@@ -897,6 +1140,10 @@ void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::s
       for (auto& [column, pin] : vddh_pin_)
         if (value(model, pin))
           for (int track = 2; track <= t_.tracks - 2; ++track) kept.insert(Node{1, column, track});
+    if (net == net_of("VSS"))
+      for (auto& [column, strap] : strap_)
+        if (value(model, strap))
+          for (int track = 1; track < t_.tracks; ++track) kept.insert(Node{1, column, track});
     auto access = access_.find(net);
     if (access != access_.end())
       for (auto& [point, literal] : access->second)
@@ -992,6 +1239,21 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
   }
   m_.evaluate(values);
 
+  // strips as written, the drawing stage's own where none is, and the strap
+  default_strips(values);
+  for (const StripRun& run : routing.strips) {
+    for (auto& [key, slot] : slots_) {
+      if (slot.column != run.column || !holds(slot.present)) continue;
+      if (!slot.contact.count(run.first) && !slot.contact.count(run.last)) continue;
+      bool beyond = false;
+      for (auto& [track, contact] : slot.contact) set(contact, track >= run.first && track <= run.last ? 1 : 0);
+      for (int track = run.first; track <= run.last; ++track) beyond = beyond || !slot.contact.count(track);
+      if (slot.lengthen != m_.never()) set(slot.lengthen, beyond ? 1 : 0);
+    }
+  }
+  if (routing.strap >= 0 && strap_.count(routing.strap)) set(strap_.at(routing.strap), 1);
+  m_.evaluate(values);
+
   std::set<Key> m1, m2, vias;
   for (const Metal1Run& run : routing.metal1)
     for (int column = run.from; column < run.to; ++column) m1.insert({net_of(run.net), column, run.track});
@@ -1034,21 +1296,17 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
         link(3, column, track, {0, column, track}, {0, column, track + 1});
     }
 
-    // a tree from the first terminal
+    // a forest from the first terminal's points, all of one piece already
     const std::vector<Terminal>& terminals = terminals_[net];
     std::vector<Node> roots;
     for (auto& [point, literals] : terminals[0].at)
       if (std::any_of(literals.begin(), literals.end(), holds)) roots.push_back(Node{0, point.column, point.track});
+    if (nets_[net] == "VSS" && routing.strap >= 0)
+      for (int track = 1; track < t_.tracks; ++track) roots.push_back(Node{1, routing.strap, track});
     if (roots.empty()) continue;
-    Node root = roots[0];
-    for (const Node& node : roots)
-      if (next.count(node)) {
-        root = node;
-        break;
-      }
     std::map<Node, std::pair<Node, Edge>> parent;
-    std::set<Node> reached = {root};
-    std::vector<Node> queue = {root};
+    std::set<Node> reached(roots.begin(), roots.end());
+    std::vector<Node> queue = roots;
     for (size_t at = 0; at < queue.size(); ++at) {
       for (auto& [to, edge] : next[queue[at]]) {
         if (!reached.insert(to).second) continue;
@@ -1061,8 +1319,7 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
     std::map<Edge, std::pair<int64_t, int64_t>> carried;  // forward, backward
     if (found != flows_.end()) {
       const FlowVariables& flow = found->second;
-      auto supplied = flow.supplied.find(Point{std::get<1>(root), std::get<2>(root)});
-      if (supplied != flow.supplied.end()) set(supplied->second, static_cast<int64_t>(flow.units.size()));
+      std::map<Node, int64_t> fed;
       for (const auto& points : flow.units) {
         const FlowVariables::Unit* chosen = nullptr;
         for (const FlowVariables::Unit& point : points)
@@ -1072,7 +1329,8 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
           }
         if (!chosen) continue;
         set(chosen->unit, 1);
-        for (Node node = chosen->node; node != root;) {
+        Node node = chosen->node;
+        while (parent.count(node)) {
           auto& [up, edge] = parent.at(node);
           Node from = std::get<0>(edge) == 0 ? Node{0, std::get<1>(edge), std::get<2>(edge)}
                       : std::get<0>(edge) == 1 ? Node{1, std::get<1>(edge), std::get<2>(edge)}
@@ -1080,6 +1338,12 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
           (up == from ? carried[edge].first : carried[edge].second) += 1;
           node = up;
         }
+        ++fed[node];
+      }
+      for (auto& [root, units] : fed) {
+        const std::map<Point, Lit>& supplied = std::get<0>(root) == 0 ? flow.supplied : flow.strap_supplied;
+        auto amount = supplied.find(Point{std::get<1>(root), std::get<2>(root)});
+        if (amount != supplied.end()) set(amount->second, units);
       }
       for (auto& [edge, amounts] : carried) {
         auto variables = flow.carried.find(edge);
@@ -1102,6 +1366,8 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
     }
     if (net == vddh && pin_column >= 0)
       for (int track = 2; track < t_.tracks - 2; ++track) set(get(m2_edge_, net, pin_column, track), 1);
+    if (nets_[net] == "VSS" && routing.strap >= 0)
+      for (int track = 1; track + 1 < t_.tracks; ++track) set(get(m2_edge_, net, routing.strap, track), 1);
   }
   m_.evaluate(values);
 
@@ -1138,6 +1404,8 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   std::vector<int64_t> values(m_.variables(Phase::Full), 0);
   std::copy(placement.begin(), placement.end(), values.begin());
   m_.evaluate(values);
+  default_strips(values);
+  m_.evaluate(values);
   auto holds = [&](Lit literal) { return value(values, literal); };
   auto any = [&](const std::vector<Lit>& literals) { return std::any_of(literals.begin(), literals.end(), holds); };
 
@@ -1170,11 +1438,18 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   for (const std::string& port : cell_.ports)
     if (port != "VDD" && port != "VSS" && port != "VDDH" && net_of(port) >= 0) grid.pins.push_back(net_of(port));
 
-  std::optional<RouteResult> result = route(grid);
+  // The strap goes in an edge column, where no diffusion is, and the router keeps off it.
+  std::optional<RouteResult> result;
+  for (int strap : {0, sites_ - 1}) {
+    grid.strap = strap;
+    result = route(grid);
+    if (result) break;
+  }
   if (!result) return std::nullopt;
   if (rounds) *rounds = result->rounds;
 
   Solution solution = placed(values);
+  solution.strap = grid.strap;
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     const RoutedNet& wires = result->nets[net];
     for (auto [column, track] : wires.metal1) solution.metal1.push_back(Metal1Run{nets_[net], track, column, column + 1, 0});
@@ -1279,7 +1554,14 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       for (int offer = 1; offer <= options.router_offers && !own_routing; ++offer) {
         routed.offers = offer;
         int rounds = 0;
-        own_routing = builder.routed(placement, &rounds);
+        // a placement the drawing stage refuses as a whole is not routed
+        bool whole = true;
+        try {
+          check_placement(cell, fingers, builder.placed(placement), tmpl);
+        } catch (const std::runtime_error&) {
+          whole = false;
+        }
+        if (whole) own_routing = builder.routed(placement, &rounds);
         if (own_routing) {
           std::clog << "cellgen: " << cell.name << " " << sites << " sites, router: placement " << offer
                     << " routed in " << rounds << " rounds\n";
@@ -1306,15 +1588,26 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
       routed.hint = broken ? *broken : "valid";
       std::clog << "cellgen: " << cell.name << " " << sites << " sites, hint: " << routed.hint << "\n";
     }
+    // A valid hint's placement is checked first with the placement held. A
+    // solution there accepts the width as well as one of the free model does.
+    bool held_first = hint_source && routed.hint == "valid";
     while (true) {
-      CpSatAnswer answer = run(routed, Phase::Full, full_extra);
+      BoolModel::Extra extra = full_extra;
+      if (held_first) extra.units = builder.chosen(hinted);
+      CpSatAnswer answer = run(routed, Phase::Full, extra);
+      if (!answer.solved() && held_first) {
+        held_first = false;
+        continue;
+      }
+      held_first = false;
       if (!answer.solved()) break;
 
       // The drawing stage judges the whole placement; a refused one is cut.
       Solution solution = builder.read(answer.values);
       try {
         check_placement(cell, fingers, solution, tmpl);
-      } catch (const std::runtime_error&) {
+      } catch (const std::runtime_error& error) {
+        std::clog << "cellgen: " << cell.name << " " << sites << " sites, drawing stage refused: " << error.what() << "\n";
         if (++routed.refused > options.max_refused)
           throw SolveError(cell.name + ": more than " + std::to_string(options.max_refused) +
                                " placements refused by the drawing stage at " + std::to_string(sites) + " sites",

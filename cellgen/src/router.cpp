@@ -66,6 +66,7 @@ class Router {
       if (owned != g_.owner.end() && owned->second != net) return kForbidden;
       return (1.0 + history(history1_, point)) * (1.0 + present_ * others(m1_, point, net));
     }
+    if (node.column == g_.strap) return kForbidden;
     // Metal2 of two nets needs a free track between their ends
     int pressing = 0;
     for (int near = node.track - 1; near <= node.track + 1; ++near)
@@ -292,7 +293,7 @@ int Router::conflicts(bool charge) {
     for (const auto& terminal : g_.terminals[net])
       for (const Point& point : terminal) candidates.push_back(point);
     for (const Point& point : candidates) {
-      bool clear = true;
+      bool clear = point.first != g_.strap;
       for (int near = point.second - 1; near <= point.second + 1; ++near)
         clear = clear && others(m2_, {point.first, near}, net) == 0;
       if (clear) reachable = true;

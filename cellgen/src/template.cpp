@@ -84,11 +84,13 @@ Template Template::build(const RuleTable& rules) {
   Nm area_end = from_um((m2_area / t.m2_width.um() - t.track_pitch.um()) / 2.0);
   t.m2_end = snap_up(max(t.via / 2 + t.via_m2_side, area_end) + t.grid, t.grid);
 
-  // The strap's Via1 sits in the inner half of each VSS rail, inside the cell, so
-  // that the strap's Metal2 can stop at the cell edge and merge with a flipped
-  // neighbour's strap in the same column.
-  t.strap_via_y = snap_down(t.rail_width / 2 - t.via_m1_side - t.via / 2, t.grid);
-  require(t.strap_via_y - t.via / 2 >= t.via_m2_side, "a strap via on the VSS rail leaves Metal2 no enclosure inside the cell");
+  // The strap's Via1 keeps V1.b / 2 from the cell edge, so that a flipped
+  // neighbour's strap via in the same column stays V1.b away. It stands
+  // above the rail, on a Metal1 pad grown out of the rail to enclose it.
+  t.via_space = rules.um("V1.b");
+  t.strap_via_y = snap_up(t.via_space / 2 + t.via / 2, t.grid);
+  t.strap_pad_top = t.strap_via_y + t.via / 2 + t.via_m1_side;
+  require(t.strap_pad_top > t.rail_width / 2, "the strap via fits the rail; its pad is not needed");
 
   // Tracks beside a rail would break M1.e against the wide rail.
   Nm wide_space = rules.um("M1.e");
@@ -102,6 +104,13 @@ Template Template::build(const RuleTable& rules) {
       Nm gap = Nm(std::llabs(t.track_y(track).v - t.track_y(rail).v)) - t.rail_width / 2 - t.m1_width / 2;
       if (gap < wide_space) t.blocked[track] = true;
     }
+  }
+
+  for (int track = 1; track < t.tracks / 2; ++track) {
+    if (t.blocked[track]) continue;
+    require(t.track_y(track) - t.m1_width / 2 - t.strap_pad_top >= t.m1_space,
+            "the strap's Metal1 pad comes within M1.b of the first free track");
+    break;
   }
 
   // RAIL TIES

@@ -51,6 +51,15 @@ std::string replaced(std::string text, const std::string& from, const std::strin
   return text.replace(at, from.size(), to);
 }
 
+// the text without its lines that start with a statement
+std::string without(const std::string& text, const std::string& statement) {
+  std::istringstream lines(text);
+  std::string kept;
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind(statement, 0) != 0) kept += line + "\n";
+  return kept;
+}
+
 const std::string kShifter = "cells/LSDCVS_X1.cdl";
 const std::string kWells = "tests/cases/wells_lh_min.cdl";
 
@@ -208,4 +217,71 @@ TEST_CASE("folding splits wide devices into equal fingers", "[fold]") {
   std::vector<Finger> asked = fold(cell, tmpl, {{"MN1", 3}});
   CHECK(asked.size() == 3);
   CHECK(asked[0].w == from_um(1.0));
+}
+
+TEST_CASE("the VSS strap joins the two rails and is part of the VSS pin", "[geometry]") {
+  std::string crossed = slurp(source("tests/cases/cross_finger.sol"));
+  Drawing drawing = draw_text("tests/cases/cross_finger.cdl", crossed);
+  bool strap_pin = false;
+  for (const LefPin& pin : drawing.macro.pins)
+    for (const LefRect& port : pin.ports) strap_pin = strap_pin || (pin.name == "VSS" && port.layer == "Metal2");
+  CHECK(strap_pin);
+  CHECK_THROWS_WITH(draw_text("tests/cases/cross_finger.cdl", replaced(crossed, "strap 0\n", "")),
+                    ContainsSubstring("no VSS strap"));
+  CHECK_THROWS_WITH(draw_text("tests/cases/cross_finger.cdl", crossed + "m2 A 0 5 6\n"), ContainsSubstring("holds both"));
+  CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nstrap 1\nstrap 2\n", "bad.sol"), ContainsSubstring("one VSS strap"));
+}
+
+TEST_CASE("contact strips are chosen within the template's limits", "[geometry]") {
+  std::string crossed = slurp(source("tests/cases/cross_finger.sol"));
+  const std::string cdl = "tests/cases/cross_finger.cdl";
+  CHECK_NOTHROW(draw_text(cdl, crossed));
+
+  SECTION("a supply strip holds its rail-side track") {
+    CHECK_THROWS_WITH(draw_text(cdl, replaced(crossed, "strip VSS 14 15 15", "strip VSS 14 14 14")),
+                      ContainsSubstring("leaves out track 15, its rail-side end"));
+  }
+  SECTION("a lone contact on a wide diffusion is not lengthened") {
+    CHECK_THROWS_WITH(draw_text(cdl, replaced(crossed, "strip Y 16 12 12", "strip Y 16 12 12\nstrip Y 16 11 11")),
+                      ContainsSubstring("a second strip"));
+    CHECK_THROWS_WITH(draw_text(cdl, replaced(crossed, "strip VSS 14 15 15", "strip VSS 14 15 16")),
+                      ContainsSubstring("outside its diffusion's contacts"));
+  }
+  SECTION("a lone contact with no wire is below M1.d") {
+    std::string apart = replaced(crossed, "strip Y 16 12 12", "strip Y 16 13 13");
+    CHECK_THROWS_WITH(draw_text(cdl, apart), ContainsSubstring("below M1.d"));
+  }
+  SECTION("a strip names its diffusion's net") {
+    CHECK_THROWS_WITH(draw_text(cdl, replaced(crossed, "strip Y 16 12 12", "strip A 16 12 12")),
+                      ContainsSubstring("its diffusion is Y"));
+  }
+  SECTION("a garbled strip statement") {
+    CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nstrip Y 2 5 3\n", "bad.sol"), ContainsSubstring("bad.sol:3"));
+    CHECK_THROWS_WITH(parse_solution("cell X\nsites 4\nstrip Y 2 5\n", "bad.sol"), ContainsSubstring("takes 4 fields"));
+  }
+}
+
+TEST_CASE("a thick NMOS stands beside an H well at the derived distance and no closer", "[geometry]") {
+  std::string beside = slurp(source("tests/cases/hv_beside.sol"));
+  CHECK_NOTHROW(draw_text("tests/cases/hv_beside.cdl", beside));
+  std::string closer = replaced(without(beside, "strip "), "finger MN N0 2 source", "finger MN N0 3 source");
+  CHECK_THROWS_WITH(draw_text("tests/cases/hv_beside.cdl", closer), ContainsSubstring("NW.d1"));
+}
+
+TEST_CASE("a long gate takes the gate columns its length needs", "[geometry]") {
+  Template tmpl = Template::build(kit_rules());
+  CHECK(tmpl.gate_columns(from_um(0.13)) == 1);
+  CHECK(tmpl.gate_columns(tmpl.longest_gate(1)) == 1);
+  CHECK(tmpl.gate_columns(tmpl.longest_gate(1) + tmpl.grid) == 2);
+  CHECK(tmpl.gate_columns(from_um(2.0)) == 4);
+
+  std::string load = slurp(source("tests/cases/long_load.sol"));
+  Drawing drawing = draw_text("tests/cases/long_load.cdl", load);
+  bool long_poly = false;
+  for (const Shape& shape : drawing.layout.shapes)
+    long_poly = long_poly || (shape.layer == "GatPoly.drawing" && shape.box.width() == from_um(2.0));
+  CHECK(long_poly);
+  // MN's gate columns would lie under MP's poly in the lower half
+  std::string under = replaced(without(without(load, "strip "), "wells "), "finger MN N0 2 source", "finger MN N0 10 source");
+  CHECK_THROWS_WITH(draw_text("tests/cases/long_load.cdl", under), ContainsSubstring("Gat.b"));
 }

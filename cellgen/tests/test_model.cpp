@@ -61,20 +61,35 @@ TEST_CASE("routing, not placement, sets a width", "[model][!mayfail]") {
   CHECK(routing_refused);
 }
 
-TEST_CASE("a legal placement in brute_hvchain's least width has no routing", "[model]") {
-  // Placement allows 9 sites and routing does not. No Metal1 track passes both a thick
-  // finger's diffusion column and its gate column, and the tracks beside the middle rail
-  // are blocked. `make widths` proves 11.
+TEST_CASE("brute_hvchain's 9-site placement routes across its shortened strips", "[model]") {
+  // With strips from the gate track to the rail no Metal1 track crossed a thick
+  // finger, and this placement had no routing. Chosen strips leave tracks free.
   Solution written = read_solution(source("tests/cases/brute_hvchain_9.sol"));
   Subckt cell = read_cdl(source("tests/cases/brute_hvchain.cdl"));
   std::vector<Finger> fingers = fold(cell, kit_template());
-  CHECK_NOTHROW(check_placement(cell, fingers, written, kit_template()));
   SolveOptions options;
   options.fixed = &written;
   options.max_sites = 9;
-  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 9 sites"));
-  options.max_sites = 10;
-  CHECK_THROWS_WITH(solve(cell, fingers, kit_template(), options), ContainsSubstring("no solution up to 10 sites"));
+  SolveResult result = solve(cell, fingers, kit_template(), options);
+  CHECK(result.solution.sites == 9);
+  CHECK_NOTHROW(draw(cell, fingers, result.solution, kit_template()));
+  bool shortened = false;
+  for (const StripRun& run : result.solution.strips) {
+    Strip eligible = finger_strip(kit_template(), fingers[0], Row::N0);
+    shortened = shortened || run.last - run.first < eligible.last - eligible.first;
+  }
+  CHECK(shortened);
+}
+
+TEST_CASE("a long load with its gate on VSS is solved, proven and drawn", "[model]") {
+  Subckt cell = read_cdl(source("tests/cases/long_load.cdl"));
+  std::vector<Finger> fingers = fold(cell, kit_template());
+  SolveResult result = solve(cell, fingers, kit_template(), {});
+  CHECK(result.solution.sites == 20);
+  CHECK(result.solution.strap >= 0);
+  CHECK_NOTHROW(draw(cell, fingers, result.solution, kit_template()));
+  for (const Check& check : result.checks)
+    if (check.sites < 20) CHECK((check.status == "INFEASIBLE" || check.status == "excluded"));
 }
 
 // A listed miss (signoff/pending, ivlift-cellgen:boxed_gates): the placement

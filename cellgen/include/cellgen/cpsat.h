@@ -48,6 +48,8 @@ class BoolModel {
   void define_any(Lit name, const std::vector<Lit>& literals);
   // a literal that implies both, for use in clauses where it stands positive
   Lit both(Lit a, Lit b);
+  // a new literal equal to the conjunction
+  Lit all_of(Lit a, Lit b);
 
   // Sets every literal made by any_of, define_any and both from the values of
   // the literals it was made from, in the order they were made.

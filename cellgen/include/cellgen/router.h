@@ -26,6 +26,7 @@ struct RouteGrid {
   std::vector<std::set<Point>> gates;  // by net: gate contacts, which need a Metal1 stub
   std::vector<int> pins;        // nets with a signal pin, which needs an access point
   int vddh = -1;                // net with the VDDH pin column
+  int strap = -1;               // column of the VSS strap, closed to every net's Metal2
 };
 
 struct RoutedNet {

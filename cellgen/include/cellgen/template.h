@@ -91,7 +91,9 @@ class Template {
   Nm grid;
 
   // VSS STRAP
-  Nm strap_via_y;  // Via1 centre on the lower VSS rail, mirrored on the upper one
+  Nm via_space;     // V1.b
+  Nm strap_via_y;   // Via1 centre above the lower VSS rail, mirrored on the upper one
+  Nm strap_pad_top; // Metal1 pad from the rail up over that via
 
   // LONG GATES
   // A finger's gate takes the columns between its two diffusion columns.
