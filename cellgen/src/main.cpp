@@ -98,13 +98,20 @@ void write_report(const std::string& path, const cellgen::Subckt& cell, const ce
       << " um (a kit neighbour's NWell overhang + NW.b1 + NW.c1)\n";
   out << "  L NWell band from " << tmpl.nwell_band_lo.um() << " um and overhang " << tmpl.nwell_overhang.um()
       << " um past the cell edge, as drawn in the kit's sg13g2_inv_1\n";
+  out << "  VSS strap: Metal2 over the whole height of column " << solution.strap << ", Via1 centres "
+      << tmpl.strap_via_y.um() << " um inside each edge (V1.b / 2 + V1.a / 2) on a Metal1 pad up to "
+      << tmpl.strap_pad_top.um() << " um (V1.c)\n";
+  out << "  gate columns: one up to l = " << tmpl.longest_gate(1).um() << " um, each further column "
+      << tmpl.site.um() << " um more (Cnt.f from both diffusion contacts)\n";
   for (const std::string& note : drawing.notes) out << "  " << note << "\n";
 
   out << "\nDIGIBND\n";
-  out << "  SG13G2 Layout Rules, section 8.1 DigiBnd Layer, relaxes NW.c1, NW.d1, NW.e1, NW.f1 and Cnt.c\n"
-         "  only inside DigiBnd, which must enclose the complete layout of the digital components.\n"
-         "  The cells do not draw DigiBnd, because a block that places them cannot be assumed to\n"
-         "  carry the marker over them, so every separation above uses the values outside it.\n";
+  out << "  SG13G2 Layout Rules, section 8.1 DigiBnd Layer: digital designs can be marked with DigiBnd, it must\n"
+         "  be used with IHP's standard digital libraries, and it must enclose the complete layout of the digital\n"
+         "  components. Inside it NW.c1 and NW.d1 are 0.31 um, NW.e1 and NW.f1 0.24 um and Cnt.c 0.05 um\n"
+         "  (sections 8.1.1 and 8.1.2). The kit's cells carry none; the marker is drawn over a block's digital\n"
+         "  region. Our cells may therefore stand under a block's DigiBnd, but they do not draw it and keep the\n"
+         "  values outside it, because a block that places them cannot be assumed to carry the marker.\n";
 
   out << "\nRULES USED\n";
   for (const cellgen::Rule& rule : rules.used()) {
