@@ -52,17 +52,20 @@ class Refusals(unittest.TestCase):
     def test_empty_file(self):
         self.refused_by_both("empty.cdl", "tests/cases/empty.cdl: the file is empty")
 
-    # DEVICES THE TEMPLATE CANNOT DRAW
-    def test_long_gate(self):
-        self.refused_by_both("long_gate.cdl", "device MP: l=2.000u is longer than one gate column allows")
-
-    def test_gate_on_supply(self):
-        self.refused_by_both("gate_on_vss.cdl", "device MP: gate on the supply net VSS")
-
+    # LONG GATES AND GATES ON A SUPPLY
+    # Both were refused until the template drew them; a written solution with a gate on VSS now draws.
     def test_gate_on_supply_in_a_written_solution(self):
         result = self.cellgen("--cdl", "tests/cases/gate_on_vss.cdl", "--solution", "tests/cases/gate_on_vss.sol")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertTrue((self.folder / "cell.gds").exists())
+
+    def test_gate_on_supply_left_open(self):
+        cut = self.folder / "open.sol"
+        text = (CASES / "gate_on_vss.sol").read_text().replace("m1 VSS 2 9 14\n", "")
+        cut.write_text(text)
+        result = self.cellgen("--cdl", "tests/cases/gate_on_vss.cdl", "--solution", cut)
         self.assertNotEqual(result.returncode, 0, result.stdout)
-        self.assertIn("device MP: gate on the supply net VSS", result.stderr)
+        self.assertIn("below M1.d", result.stderr)
         self.assertFalse((self.folder / "cell.gds").exists())
 
     # HELD PLACEMENT
