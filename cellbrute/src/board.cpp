@@ -1,6 +1,8 @@
 #include "board.h"
 
 #include <algorithm>
+#include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -12,182 +14,178 @@ using cellgen::Row;
 
 bool is_signal(const std::string& net) { return net != "VDD" && net != "VSS" && net != "VDDH"; }
 
-int Board::net(const std::string& name) {
-  auto found = net_ids.find(name);
-  if (found != net_ids.end()) return found->second;
-  nets.push_back(name);
-  return net_ids[name] = static_cast<int>(nets.size()) - 1;
-}
+namespace {
 
-void Board::add(Object object, int strip) {
-  for (int p : object.points) {
-    if (metal1[p] != kFree && metal1[p] != object.net)
-      throw std::runtime_error("fixed Metal1 of " + nets[metal1[p]] + " and " + nets[object.net] + " meet at (" +
-                               std::to_string(column_of(p)) + ", " + std::to_string(track_of(p)) + ")");
-    metal1[p] = object.net;
-    if (is_signal(nets[object.net])) port_metal[p] = object.net;
-  }
-  if (strip >= 0) {
-    for (int track = strips[strip].first; track <= strips[strip].last; ++track)
-      strip_of[point(column_of(object.points.front()), track)] = strip;
-  }
-  if (object.gate) gate[object.points.front()] = true;
-  objects.push_back(std::move(object));
-}
+struct Diffusion {
+  std::string net;
+  Row row = Row::N0;
+  int column = 0;
+  bool thick = false;
+  std::set<int> eligible;
+  std::set<int> required;
+};
 
-Board::Board(const Problem& problem, int sites, const Placement& placement) {
+}  // namespace
+
+Grid make_grid(const Problem& problem, int sites, const Placement& placement) {
   const cellgen::Template& tmpl = problem.tmpl;
-  columns = sites;
-  tracks = tmpl.tracks + 1;
-  metal1.assign(size(), kFree);
-  strip_of.assign(size(), -1);
-  gate.assign(size(), false);
-  port_metal.assign(size(), kFree);
-  blocked = tmpl.blocked;
+  Grid grid;
+  grid.columns = sites;
+  grid.tracks = tmpl.tracks + 1;
   int middle = tmpl.tracks / 2;
+  for (int track = 0; track <= tmpl.tracks; ++track) {
+    grid.wire_track.push_back(!tmpl.blocked[track]);
+    grid.metal2_track.push_back(track >= 1 && track <= tmpl.tracks - 1);
+  }
+  grid.metal2_closed.assign(grid.points(), false);
+
+  std::map<int, std::string> fixed;  // Metal1 point of every fixed piece
+  auto add_piece = [&](const std::string& name, const std::vector<int>& points, bool lone) {
+    Piece piece;
+    piece.net = grid.net(name);
+    piece.lone = lone;
+    for (int p : points) {
+      auto [slot, fresh] = fixed.emplace(p, name);
+      if (!fresh && slot->second != name)
+        throw std::runtime_error("fixed Metal1 of " + slot->second + " and " + name + " meet at (" +
+                                 std::to_string(grid.column_of(p)) + ", " + std::to_string(grid.track_of(p)) + ")");
+      piece.nodes.push_back(p);
+    }
+    grid.pieces.push_back(piece);
+    return static_cast<int>(grid.pieces.size()) - 1;
+  };
 
   // RAILS
-  for (const char* name : {"VSS", "VDD"}) {
-    Object rail;
-    rail.net = net(name);
-    for (int track : std::string(name) == "VSS" ? std::vector<int>{0, tmpl.tracks} : std::vector<int>{middle}) {
-      for (int column = 0; column < columns; ++column) rail.points.push_back(point(column, track));
-    }
-    add(rail);
+  for (int track : {0, tmpl.tracks, middle}) {
+    std::vector<int> points;
+    for (int column = 0; column < sites; ++column) points.push_back(grid.point(column, track));
+    int piece = add_piece(track == middle ? "VDD" : "VSS", points, false);
+    if (track != middle) grid.strap_joins.push_back(piece);
   }
+  grid.strap_net = grid.net("VSS");
 
-  // DIFFUSIONS
-  struct Diffusion {
-    std::string net;
-    Row row = Row::N0;
-    int column = 0;
-    Span strip;
-  };
+  // DIFFUSIONS, GATES AND THE TIE
   std::map<std::pair<int, int>, Diffusion> diffusions;
-  std::map<std::pair<bool, int>, std::pair<std::string, int>> gates;  // net and track by half and column
+  std::map<std::pair<bool, int>, std::pair<std::string, int>> gates;  // net and track by half and contact column
   for (const auto& [index, option] : placement) {
     const Item& item = problem.items[index];
     if (item.finger < 0) {
       cellgen::Strip strip = cellgen::tie_strip(tmpl, option.row);
-      diffusions[{static_cast<int>(option.row), option.column}] =
-          Diffusion{"VDDH", option.row, option.column, Span{strip.first, strip.last}};
+      std::vector<int> points;
+      for (int track = strip.first; track <= strip.last; ++track) points.push_back(grid.point(option.column, track));
+      add_piece("VDDH", points, false);
       continue;
     }
     const cellgen::Finger& finger = problem.fingers[item.finger];
     cellgen::Strip strip = cellgen::finger_strip(tmpl, finger, option.row);
+    int gate_columns = tmpl.gate_columns(finger.l);
     const std::string& left = option.drain_left ? finger.drain : finger.source;
     const std::string& right = option.drain_left ? finger.source : finger.drain;
-    for (auto [column, name] : {std::pair<int, std::string>{option.column, left}, {option.column + 2, right}}) {
-      auto key = std::make_pair(static_cast<int>(option.row), column);
-      auto found = diffusions.find(key);
-      if (found == diffusions.end()) {
-        diffusions[key] = Diffusion{name, option.row, column, Span{strip.first, strip.last}};
-      } else {
-        found->second.strip.first = std::min(found->second.strip.first, strip.first);
-        found->second.strip.last = std::max(found->second.strip.last, strip.last);
-      }
+    for (auto [column, name] : {std::pair<int, std::string>{option.column, left}, {option.column + gate_columns + 1, right}}) {
+      Diffusion& diffusion = diffusions[{static_cast<int>(option.row), column}];
+      diffusion.net = name;
+      diffusion.row = option.row;
+      diffusion.column = column;
+      diffusion.thick = finger.thick;
+      for (int track = strip.first; track <= strip.last; ++track) diffusion.eligible.insert(track);
+      if (cellgen::strip_starts_at_rail(finger, name))
+        diffusion.required.insert(cellgen::rail_side_track(strip, option.row));
     }
-    gates[{cellgen::row_is_upper(option.row), option.column + 1}] = {finger.gate,
-                                                                     cellgen::gate_track(tmpl, finger, option.row)};
+    int contact = option.column + cellgen::gate_contact_offset(gate_columns);
+    gates[{cellgen::row_is_upper(option.row), contact}] = {finger.gate, cellgen::gate_track(tmpl, finger, option.row)};
   }
 
   for (const auto& [key, diffusion] : diffusions) {
-    Object object;
-    object.net = net(diffusion.net);
-    object.terminal = true;
-    for (int track = diffusion.strip.first; track <= diffusion.strip.last; ++track)
-      object.points.push_back(point(diffusion.column, track));
-
-    // source strips run into their rail, which joins them to it
-    int rail = -1;
-    bool pmos = cellgen::row_is_pmos(diffusion.row);
-    if (!pmos && diffusion.net == "VSS") rail = cellgen::row_is_upper(diffusion.row) ? tmpl.tracks : 0;
-    if (pmos && diffusion.net == "VDD") rail = middle;
-    if (rail >= 0) {
-      int step = rail > diffusion.strip.last ? 1 : -1;
-      int from = step > 0 ? diffusion.strip.last + 1 : diffusion.strip.first - 1;
-      for (int track = from;; track += step) {
-        object.points.push_back(point(diffusion.column, track));
-        if (track == rail) break;
-      }
+    StripChoice choice;
+    choice.net = grid.net(diffusion.net);
+    choice.column = diffusion.column;
+    choice.eligible.assign(diffusion.eligible.begin(), diffusion.eligible.end());
+    bool pmos = cellgen::row_is_pmos(diffusion.row), upper = cellgen::row_is_upper(diffusion.row);
+    if (!pmos && diffusion.net == "VSS") choice.rail = upper ? tmpl.tracks : 0;
+    if (pmos && diffusion.net == "VDD") choice.rail = middle;
+    if (!diffusion.required.empty()) {
+      choice.low = *diffusion.required.begin();
+      choice.high = *diffusion.required.rbegin();
     }
-    strips.push_back(diffusion.strip);
-    add(object, static_cast<int>(strips.size()) - 1);
+    if (choice.eligible.size() == 1 && choice.rail < 0) {
+      bool gate_below = tmpl.span(diffusion.thick, pmos).gate_below;
+      int away = choice.eligible.front() + (gate_below != upper ? 1 : -1);
+      if (!tmpl.blocked[away]) choice.away = away;
+    }
+
+    // a supply strip and its run to the rail are there whatever the choice
+    if (choice.rail >= 0) {
+      if (choice.low < 0) throw std::runtime_error("a supply diffusion with no rail side");
+      std::vector<int> points;
+      for (int track = choice.low; track <= choice.high; ++track) points.push_back(grid.point(choice.column, track));
+      int step = choice.rail > choice.high ? 1 : -1;
+      for (int track = step > 0 ? choice.high + 1 : choice.low - 1;; track += step) {
+        points.push_back(grid.point(choice.column, track));
+        if (track == choice.rail) break;
+      }
+      choice.base = add_piece(diffusion.net, points, false);
+    }
+    grid.choices.push_back(choice);
   }
 
-  // GATES
-  for (const auto& [key, gate_net] : gates) {
-    Object object;
-    object.net = net(gate_net.first);
-    object.terminal = true;
-    object.gate = true;
-    object.points.push_back(point(key.second, gate_net.second));
-    add(object);
+  for (const auto& [key, gate] : gates) {
+    add_piece(gate.first, {grid.point(key.second, gate.second)}, true);
+    if (gate.first == "VSS") grid.strap_routes = true;
   }
+
+  if (problem.needs_spine) {
+    grid.spine_net = grid.net("VDDH");
+    grid.spine_first = 2;
+    grid.spine_last = tmpl.tracks - 2;
+  }
+  for (const std::string& port : problem.cell.ports) {
+    if (is_signal(port)) grid.pins.push_back(grid.net(port));
+  }
+  return grid;
 }
 
-bool Board::via_pair_clash(int column, int a, int b) const {
-  for (auto [on, next] : {std::pair<int, int>{a, b}, {b, a}}) {
-    int strip = strip_of[point(column, on)];
-    if (strip >= 0 && (next < strips[strip].first || next > strips[strip].last)) return true;
-  }
-  return false;
-}
-
-bool Board::via_faces_strip(int p) const {
-  int column = column_of(p), track = track_of(p);
-  int strip = strip_of[p];
-  if (strip < 0) return false;
-  for (int next : {track - 1, track + 1}) {
-    if (next < 0 || next >= tracks) continue;
-    bool outside = next < strips[strip].first || next > strips[strip].last;
-    if (outside && strip_of[point(column, next)] >= 0) return true;
-  }
-  return false;
-}
-
-int Board::over_port(int p, int net) const {
-  int column = column_of(p), track = track_of(p);
-  for (int next = track - 1; next <= track + 1; ++next) {
-    if (next < 0 || next >= tracks) continue;
-    int owner = port_metal[point(column, next)];
-    if (owner != kFree && owner != net) return kOverPort;
-  }
-  return 0;
-}
-
-std::string wiring_text(const Board& board, const Wiring& wiring) {
+std::string routing_text(const Grid& grid, const Routing& routing) {
   std::ostringstream out;
-  std::vector<int> order(board.nets.size());
-  for (size_t i = 0; i < order.size(); ++i) order[i] = static_cast<int>(i);
-  std::sort(order.begin(), order.end(), [&](int a, int b) { return board.nets[a] < board.nets[b]; });
+  int points = grid.points();
+  out << "strap " << routing.strap << "\n";
+  for (size_t i = 0; i < grid.choices.size(); ++i) {
+    const StripChoice& choice = grid.choices[i];
+    Run run = routing.decided[i] >= 0 ? routing.chosen[i] : Run{choice.low, choice.high};
+    out << "strip " << grid.names[choice.net] << " " << choice.column << " " << run.first << " " << run.last << "\n";
+  }
 
+  std::vector<int> order(grid.names.size());
+  for (size_t i = 0; i < order.size(); ++i) order[i] = static_cast<int>(i);
+  std::sort(order.begin(), order.end(), [&](int a, int b) { return grid.names[a] < grid.names[b]; });
   for (int net : order) {
     std::ostringstream lines;
-    const std::string& name = board.nets[net];
-    for (int track = 0; track < board.tracks; ++track) {
-      for (int column = 0; column + 1 < board.columns; ++column) {
-        int p = board.point(column, track);
-        if (!wiring.wire_right[p] || wiring.metal1[p] != net) continue;
+    const std::string& name = grid.names[net];
+    auto metal1 = [&](int column, int track) { return routing.owner[grid.point(column, track)] == net; };
+    auto metal2 = [&](int column, int track) {
+      return grid.metal2_track[track] && column != routing.strap && routing.owner[points + grid.point(column, track)] == net;
+    };
+    for (int track = 0; track < grid.tracks; ++track) {
+      if (!grid.wire_track[track]) continue;
+      for (int column = 0; column + 1 < grid.columns; ++column) {
+        if (!metal1(column, track) || !metal1(column + 1, track)) continue;
         int end = column + 1;
-        while (end + 1 < board.columns && wiring.wire_right[board.point(end, track)]) ++end;
+        while (end + 1 < grid.columns && metal1(end + 1, track)) ++end;
         lines << "m1 " << name << " " << track << " " << column << " " << end << "\n";
-        column = end - 1;
+        column = end;
       }
     }
-    for (int column = 0; column < board.columns; ++column) {
-      for (int track = 0; track + 1 < board.tracks; ++track) {
-        int p = board.point(column, track);
-        if (!wiring.metal2_up[p] || wiring.metal2[p] != net) continue;
-        int end = track + 1;
-        while (end + 1 < board.tracks && wiring.metal2_up[board.point(column, end)]) ++end;
+    for (int column = 0; column < grid.columns; ++column) {
+      for (int track = 0; track < grid.tracks; ++track) {
+        if (!metal2(column, track)) continue;
+        int end = track;
+        while (end + 1 < grid.tracks && metal2(column, end + 1)) ++end;
         lines << "m2 " << name << " " << column << " " << track << " " << end << "\n";
-        track = end - 1;
+        track = end;
       }
     }
-    for (int p = 0; p < board.size(); ++p) {
-      if (wiring.via[p] && wiring.metal1[p] == net)
-        lines << "via " << name << " " << board.column_of(p) << " " << board.track_of(p) << "\n";
+    for (int p = 0; p < points; ++p) {
+      if (routing.via[p] && routing.owner[p] == net)
+        lines << "via " << name << " " << grid.column_of(p) << " " << grid.track_of(p) << "\n";
     }
     if (!lines.str().empty()) out << "\n# " << name << "\n" << lines.str();
   }

@@ -67,6 +67,9 @@ std::string pin_rule_failure(const Problem& problem, const cellgen::Solution& so
   for (const cellgen::Metal2Run& run : solution.metal2) {
     for (int track = run.from; track <= run.to; ++track) metal2[{run.column, track}] = run.net;
   }
+  if (solution.strap >= 0) {
+    for (int track = 1; track < tmpl.tracks; ++track) metal2[{solution.strap, track}] = "VSS";
+  }
   auto metal2_net = [&](int column, int track) {
     auto found = metal2.find({column, track});
     return found == metal2.end() ? std::string() : found->second;
@@ -89,16 +92,28 @@ std::string pin_rule_failure(const Problem& problem, const cellgen::Solution& so
   }
   std::map<std::string, const cellgen::Finger*> by_id;
   for (const cellgen::Finger& finger : problem.fingers) by_id[finger.id] = &finger;
+  // A diffusion without a strip statement is contacted on every track it can take.
+  std::map<int, std::vector<const cellgen::StripRun*>> strips_by_column;
+  for (const cellgen::StripRun& run : solution.strips) strips_by_column[run.column].push_back(&run);
   for (const cellgen::PlacedFinger& place : solution.fingers) {
     const cellgen::Finger& finger = *by_id.at(place.id);
     cellgen::Strip strip = cellgen::finger_strip(tmpl, finger, place.row);
+    int gate_columns = tmpl.gate_columns(finger.l);
     const std::string& left = place.drain_left ? finger.drain : finger.source;
     const std::string& right = place.drain_left ? finger.source : finger.drain;
-    for (int track = strip.first; track <= strip.last; ++track) {
-      metal1[left].insert({place.column, track});
-      metal1[right].insert({place.column + 2, track});
+    for (auto [column, net] : {std::pair<int, std::string>{place.column, left}, {place.column + gate_columns + 1, right}}) {
+      int first = strip.first, last = strip.last;
+      for (const cellgen::StripRun* run : strips_by_column[column]) {
+        bool ours = run->net == net && run->last >= strip.first - 1 && run->first <= strip.last + 1;
+        if (ours) {
+          first = run->first;
+          last = run->last;
+        }
+      }
+      for (int track = first; track <= last; ++track) metal1[net].insert({column, track});
     }
-    metal1[finger.gate].insert({place.column + 1, cellgen::gate_track(tmpl, finger, place.row)});
+    int contact = place.column + cellgen::gate_contact_offset(gate_columns);
+    metal1[finger.gate].insert({contact, cellgen::gate_track(tmpl, finger, place.row)});
   }
 
   std::set<std::string> listed(solution.pins.begin(), solution.pins.end());

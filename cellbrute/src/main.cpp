@@ -13,6 +13,7 @@
 #include "cellgen/rules.h"
 #include "cellgen/solution.h"
 #include "cellgen/template.h"
+#include "grid_file.h"
 #include "legal.h"
 #include "problem.h"
 #include "router.h"
@@ -21,9 +22,10 @@
 namespace {
 
 struct Options {
-  std::string cdl, cell, report, solution, check, refused, route, pdk_root;
+  std::string cdl, cell, report, solution, check, refused, route, grid, pdk_root;
   std::vector<std::string> folds;
   cellbrute::Limits limits{20'000'000, 1'000'000};
+  cellbrute::RouteLimits route_limits;
   int max_sites = 64;
   bool plain = false;
 };
@@ -35,6 +37,7 @@ struct Result {
   int lower = 0;
   int first_legal = 0;  // least width with a legal placement, 0 when none was seen
   int searching = 0;    // width under search when a limit stopped it
+  bool route_limit = false;
   std::string limit;
   cellbrute::Counts counts;
   std::string solution;
@@ -109,21 +112,22 @@ int check(const Options& options) {
 
 // ROUTE A WRITTEN PLACEMENT
 // For cells beyond the search, a placement given in a solution file is routed
-// by the maze router alone, and nothing is claimed about its width.
+// alone, and nothing is claimed about its width.
 
 int route_placement(const Options& options) {
   cellgen::Solution written = cellgen::read_solution(options.route);
   cellbrute::Problem problem = written_problem(options, written);
 
-  cellbrute::Routed routed = cellbrute::route(problem, written.sites, cellbrute::placement_of(problem, written));
+  cellbrute::Routed routed =
+      cellbrute::route(problem, written.sites, cellbrute::placement_of(problem, written), options.route_limits);
   if (!routed.done) {
-    std::cerr << "cellbrute: " << options.route << ": no routing after " << routed.attempts << " attempts ("
-              << routed.reason << ")\n";
-    return 1;
+    std::cerr << "cellbrute: " << options.route << ": no routing after " << routed.attempts << " attempts and "
+              << routed.nodes << " search nodes (" << routed.reason << ")\n";
+    return routed.limit ? 2 : 1;
   }
   write_text(options.solution, routed.text);
   std::cerr << "cellbrute: " << options.route << ": routed at " << written.sites << " sites after " << routed.attempts
-            << " attempts\n";
+            << " attempts and " << routed.nodes << " search nodes\n";
   return 0;
 }
 
@@ -142,16 +146,22 @@ Result search(const Options& options) {
   for (int sites = result.lower; sites <= options.max_sites; ++sites) {
     long long legal_before = counts.legal;
     auto leaf = [&](const cellbrute::Placement& placement) {
-      cellbrute::Routed routed = cellbrute::route(problem, sites, placement);
+      cellbrute::Routed routed = cellbrute::route(problem, sites, placement, options.route_limits);
+      counts.route_nodes += routed.nodes;
       if (routed.done) {
+        if (routed.by_search) ++counts.routed_by_search;
         result.solution = routed.text;
-        return true;
+        return cellbrute::Outcome::found;
       }
       std::cerr << "cellbrute: " << result.cell << " at " << sites << " sites: routing refused a placement after "
-                << routed.attempts << " attempts (" << routed.reason << ")\n";
-      if (counts.refused_by_routing < 100)
+                << routed.attempts << " attempts and " << routed.nodes << " search nodes (" << routed.reason << ")\n";
+      if (counts.refused_by_routing < 100 || routed.limit)
         refused << "# refused: " << routed.reason << "\n" << cellbrute::placement_text(problem, sites, placement) << "\n";
-      return false;
+      if (routed.limit) {
+        result.route_limit = true;
+        return cellbrute::Outcome::limit;
+      }
+      return cellbrute::Outcome::exhausted;
     };
     cellbrute::WidthSearch width_search(problem, sites, options.limits, counts, leaf, options.plain);
     cellbrute::Outcome outcome = width_search.run();
@@ -162,7 +172,7 @@ Result search(const Options& options) {
                                                                      : "limit hit";
     std::cerr << "cellbrute: " << result.cell << " at " << sites << " sites: " << verdict << "; so far "
               << counts.nodes << " nodes, " << counts.placements << " placements, " << counts.legal << " legal, "
-              << counts.refused_by_routing << " refused by routing\n";
+              << counts.refused_by_routing << " refused by routing, " << counts.route_nodes << " routing nodes\n";
     if (outcome == cellbrute::Outcome::found) {
       result.proven = true;
       result.sites = sites;
@@ -170,7 +180,9 @@ Result search(const Options& options) {
     }
     if (outcome == cellbrute::Outcome::limit) {
       result.searching = sites;
-      result.limit = counts.nodes > options.limits.max_nodes ? "max-nodes" : "max-placements";
+      result.limit = result.route_limit                             ? "max-route-nodes"
+                     : counts.nodes > options.limits.max_nodes ? "max-nodes"
+                                                               : "max-placements";
       break;
     }
   }
@@ -193,13 +205,15 @@ std::string report_text(const Result& result, const Options& options, double sec
   report << "placements " << counts.placements << "\n";
   report << "legal_placements " << counts.legal << "\n";
   report << "refused_by_routing " << counts.refused_by_routing << "\n";
+  report << "route_nodes " << counts.route_nodes << "\n";
+  report << "routed_by_search " << counts.routed_by_search << "\n";
   report << "first_legal_sites " << (result.first_legal ? std::to_string(result.first_legal) : "none") << "\n";
   if (result.proven) {
-    // Below the first legal width nothing can be drawn at all, so the width is
-    // exact there. Above it the heuristic router had the last word.
+    // Every placement at a smaller width was refused by the placement rules
+    // or shown unroutable by the complete search.
     bool by_routing = result.first_legal < result.sites;
     report << "set_by " << (by_routing ? "routing" : "placement") << "\n";
-    report << "width_is " << (by_routing ? "upper_bound" : "exact") << "\n";
+    report << "width_is exact\n";
   } else {
     report << "limit " << result.limit << "\n";
     report << "searching_sites " << result.searching << "\n";
@@ -215,7 +229,8 @@ int main(int argc, char** argv) {
   CLI::App app{"cellbrute: least width of an Ivlift cell by exhaustive placement and maze routing"};
   Options options;
   if (const char* root = std::getenv("PDK_ROOT")) options.pdk_root = root;
-  app.add_option("--cdl", options.cdl, "schematic")->required();
+  app.add_option("--cdl", options.cdl, "schematic");
+  app.add_option("--grid", options.grid, "route this abstract grid in every net order and completely, and print it");
   app.add_option("--cell", options.cell, "subcircuit (default the first)");
   app.add_option("--fold", options.folds, "fold a device into at least N fingers, DEVICE=N");
   app.add_option("--report", options.report, "report to write");
@@ -223,6 +238,9 @@ int main(int argc, char** argv) {
   app.add_option("--max-placements", options.limits.max_placements, "complete placements to check before giving up")
       ->capture_default_str();
   app.add_option("--max-nodes", options.limits.max_nodes, "search nodes to visit before giving up")
+      ->capture_default_str();
+  app.add_option("--max-route-nodes", options.route_limits.max_nodes,
+                 "nodes of one placement's complete routing search before giving up")
       ->capture_default_str();
   app.add_option("--max-sites", options.max_sites, "widest cell to search")->capture_default_str();
   app.add_option("--pdk-root", options.pdk_root, "PDK root (default $PDK_ROOT)");
@@ -233,6 +251,8 @@ int main(int argc, char** argv) {
   CLI11_PARSE(app, argc, argv);
 
   try {
+    if (!options.grid.empty()) return cellbrute::route_grid_file(options.grid, options.route_limits);
+    if (options.cdl.empty()) throw std::runtime_error("--cdl is required");
     if (!options.check.empty()) return check(options);
     if (!options.route.empty()) {
       if (options.solution.empty()) throw std::runtime_error("--route needs --solution");

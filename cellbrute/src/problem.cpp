@@ -1,8 +1,11 @@
 #include "problem.h"
 
 #include <algorithm>
+#include <climits>
 #include <sstream>
 #include <stdexcept>
+
+#include "cellgen/geometry.h"
 
 namespace cellbrute {
 
@@ -41,6 +44,11 @@ Problem make_problem(const cellgen::Subckt& cell, const cellgen::Template& tmpl,
   return problem;
 }
 
+int item_columns(const Problem& problem, const Item& item) {
+  if (item.finger < 0) return 1;
+  return cellgen::finger_columns(problem.tmpl, problem.fingers[item.finger]);
+}
+
 std::vector<Option> options_for(const Problem& problem, const Item& item, int sites) {
   std::vector<Option> options;
   if (item.finger < 0) {
@@ -53,7 +61,8 @@ std::vector<Option> options_for(const Problem& problem, const Item& item, int si
   const cellgen::Finger& finger = problem.fingers[item.finger];
   std::vector<Row> rows = finger.pmos ? std::vector<Row>{Row::P0, Row::P1} : std::vector<Row>{Row::N0, Row::N1};
   std::vector<bool> sides = finger.drain == finger.source ? std::vector<bool>{false} : std::vector<bool>{false, true};
-  for (int column = 0; column + 2 < sites; ++column) {
+  int span = item_columns(problem, item);
+  for (int column = 0; column + span <= sites; ++column) {
     for (Row row : rows) {
       for (bool drain_left : sides) options.push_back(Option{row, column, drain_left});
     }
@@ -62,20 +71,31 @@ std::vector<Option> options_for(const Problem& problem, const Item& item, int si
 }
 
 int lower_bound(const Problem& problem) {
-  int nmos = 0, pmos = 0;
-  for (const cellgen::Finger& finger : problem.fingers) (finger.pmos ? pmos : nmos)++;
+  // A row of fingers that share every diffusion takes the sum of their gate
+  // columns and one diffusion column each, plus one; the tie adds its column
+  // and a free one.
+  std::vector<int> nmos, pmos;
+  for (const cellgen::Finger& finger : problem.fingers)
+    (finger.pmos ? pmos : nmos).push_back(cellgen::finger_columns(problem.tmpl, finger) - 1);
 
-  // columns one row needs for k fingers sharing every diffusion, plus a tie
-  // with its free column
-  auto row_columns = [](int fingers, bool tie) {
-    int columns = fingers > 0 ? 2 * fingers + 1 : 0;
-    if (tie) columns += fingers > 0 ? 2 : 1;
-    return columns;
-  };
-  auto best_split = [&](int count, bool tie) {
-    int best = row_columns(count, tie);
-    for (int first = 0; first <= count; ++first)
-      best = std::min(best, std::max(row_columns(first, tie), row_columns(count - first, false)));
+  auto best_split = [](const std::vector<int>& steps, bool tie) {
+    int count = static_cast<int>(steps.size());
+    int best = INT_MAX;
+    for (int mask = 0; mask < (1 << count); ++mask) {
+      int first = 0, second = 0, first_count = 0;
+      for (int i = 0; i < count; ++i) {
+        if (mask >> i & 1) {
+          first += steps[i];
+          ++first_count;
+        } else {
+          second += steps[i];
+        }
+      }
+      int first_columns = first_count > 0 ? first + 1 : 0;
+      int second_columns = first_count < count ? second + 1 : 0;
+      if (tie) first_columns += first_count > 0 ? 2 : 1;
+      best = std::min(best, std::max(first_columns, second_columns));
+    }
     return best;
   };
   return std::max({3, best_split(nmos, false), best_split(pmos, problem.needs_tie)});
@@ -87,7 +107,8 @@ std::string wells_of(const Problem& problem, int sites, const Placement& placeme
     const Item& item = problem.items[index];
     if (item.finger < 0) continue;
     if (problem.fingers[item.finger].thick) continue;
-    for (int column = option.column; column <= option.column + 2; ++column) wells[column] = 'L';
+    int last = option.column + item_columns(problem, item) - 1;
+    for (int column = option.column; column <= last; ++column) wells[column] = 'L';
   }
   for (const auto& [index, option] : placement) {
     const Item& item = problem.items[index];
@@ -97,7 +118,8 @@ std::string wells_of(const Problem& problem, int sites, const Placement& placeme
     }
     const cellgen::Finger& finger = problem.fingers[item.finger];
     if (!finger.pmos || !finger.thick) continue;
-    for (int column = option.column; column <= option.column + 2; ++column) wells[column] = 'H';
+    int last = option.column + item_columns(problem, item) - 1;
+    for (int column = option.column; column <= last; ++column) wells[column] = 'H';
   }
   return wells;
 }

@@ -38,6 +38,9 @@ struct Problem {
 Problem make_problem(const cellgen::Subckt& cell, const cellgen::Template& tmpl,
                      const std::map<std::string, int>& folds);
 
+// Columns an item takes: a finger's diffusions and gate columns, or the tie's one.
+int item_columns(const Problem& problem, const Item& item);
+
 // Every position an item can take in a cell of the given width.
 std::vector<Option> options_for(const Problem& problem, const Item& item, int sites);
 

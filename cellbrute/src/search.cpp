@@ -65,7 +65,7 @@ bool WidthSearch::keeps_symmetry(int item, const Option& option) const {
   if (item != problem_.reference) return true;
   if (!lower_half(option.row)) return false;
   if (problem_.items[item].finger < 0) return 2 * option.column <= sites_ - 1;
-  int mirrored = sites_ - 3 - option.column;
+  int mirrored = sites_ - item_columns(problem_, problem_.items[item]) - option.column;
   return option.column < mirrored || (option.column == mirrored && !option.drain_left);
 }
 
@@ -84,7 +84,9 @@ bool WidthSearch::own_pair_rule(int a, const Option& first, int b, const Option&
   if (one.finger < 0 || other.finger < 0) {
     const Option& tie = one.finger < 0 ? first : second;
     const Option& finger = one.finger < 0 ? second : first;
-    return tie.column <= finger.column - 2 || tie.column >= finger.column + 4;
+    int finger_item = one.finger < 0 ? b : a;
+    int right_edge = finger.column + item_columns(problem_, problem_.items[finger_item]) - 1;
+    return tie.column <= finger.column - 2 || tie.column >= right_edge + 2;
   }
 
   bool first_left = first.column < second.column;
@@ -92,9 +94,10 @@ bool WidthSearch::own_pair_rule(int a, const Option& first, int b, const Option&
   const Option& right = first_left ? second : first;
   const cellgen::Finger& left_finger = problem_.fingers[(first_left ? one : other).finger];
   const cellgen::Finger& right_finger = problem_.fingers[(first_left ? other : one).finger];
-  int apart = right.column - left.column;
-  if (apart >= 4) return true;
-  if (apart != 2) return false;
+  int left_edge = left.column + cellgen::finger_columns(problem_.tmpl, left_finger) - 1;
+  int apart = right.column - left_edge;
+  if (apart >= 2) return true;
+  if (apart != 0) return false;
   const std::string& left_net = left.drain_left ? left_finger.source : left_finger.drain;
   const std::string& right_net = right.drain_left ? right_finger.drain : right_finger.source;
   return left_net == right_net;
@@ -225,9 +228,9 @@ Outcome WidthSearch::complete(const Placement& placement) {
   std::sort(ordered.begin(), ordered.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
   if (!accepts(ordered, false)) return Outcome::exhausted;
   ++counts_.legal;
-  if (leaf_(ordered)) return Outcome::found;
-  ++counts_.refused_by_routing;
-  return Outcome::exhausted;
+  Outcome outcome = leaf_(ordered);
+  if (outcome == Outcome::exhausted) ++counts_.refused_by_routing;
+  return outcome;
 }
 
 }  // namespace cellbrute

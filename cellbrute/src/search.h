@@ -35,13 +35,16 @@ struct Counts {
   long long placements = 0;  // complete placements given to check_placement
   long long legal = 0;       // of those, accepted
   long long refused_by_routing = 0;
+  long long route_nodes = 0;    // nodes of the complete routing searches
+  long long routed_by_search = 0;
 };
 
 enum class Outcome { found, exhausted, limit };
 
 // Gets every complete placement that check_placement accepts, items in
-// order, and returns true once one routes and draws.
-using Leaf = std::function<bool(const Placement&)>;
+// order: found once one routes and draws, limit when its routing search
+// stopped at the node limit.
+using Leaf = std::function<Outcome(const Placement&)>;
 
 // Tries every placement of one width, cutting a branch as soon as a pair or
 // a partial placement is refused.
