@@ -18,6 +18,8 @@ CASES=(
 	"brute_hvchain tests/cases/brute_hvchain.cdl"
 	"wells_lh_min tests/cases/wells_lh_min.cdl"
 	"brute_dcvs tests/cases/brute_dcvs.cdl"
+	"brute_longload tests/cases/brute_longload.cdl"
+	"brute_gatevddh tests/cases/brute_gatevddh.cdl"
 )
 
 # Library cells are solved once, by `make cells`; their report is compared, and

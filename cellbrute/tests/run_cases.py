@@ -73,6 +73,15 @@ def image(text, mirror, swap):
             if swap:
                 first, last = TRACKS - last, TRACKS - first
             words[2:5] = [str(column), str(first), str(last)]
+        elif key == "strip":
+            column, first, last = int(words[2]), int(words[3]), int(words[4])
+            if mirror:
+                column = sites - 1 - column
+            if swap:
+                first, last = TRACKS - last, TRACKS - first
+            words[2:5] = [str(column), str(first), str(last)]
+        elif key == "strap" and mirror:
+            words[1] = str(sites - 1 - int(words[1]))
         elif key == "via":
             column, track = int(words[2]), int(words[3])
             if mirror:
