@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <climits>
+#include <cstdlib>
 #include <functional>
 #include <map>
 #include <queue>
@@ -712,6 +713,7 @@ class Complete {
     return !stopped_;
   }
   bool prune(const Work& w, size_t step) const;
+  std::vector<int> columns_near(const Work& w, int net) const;
   bool net_step(const Work& w, size_t step);
   bool choose_strips(const Work& w, size_t step, const std::vector<int>& pending, size_t next);
   bool connect(const Work& w, size_t step);
@@ -722,11 +724,35 @@ class Complete {
   bool witnesses(const Work& w, size_t index);
 };
 
+// Columns nearest the net's own pieces first; the order only saves time.
+std::vector<int> Complete::columns_near(const Work& w, int net) const {
+  std::vector<int> near;
+  for (int v = 0; v < core_.points_; ++v) {
+    if (w.r.owner[v] == net && w.link[v] >= 0 && w.groups[w.link[v]].size() < static_cast<size_t>(g_.columns))
+      near.push_back(g_.column_of(v));
+  }
+  for (const StripChoice& choice : g_.choices) {
+    if (choice.net == net) near.push_back(choice.column);
+  }
+  std::vector<int> columns(g_.columns);
+  for (int column = 0; column < g_.columns; ++column) columns[column] = column;
+  auto distance = [&](int column) {
+    int best = g_.columns;
+    for (int other : near) best = std::min(best, std::abs(column - other));
+    return best;
+  };
+  std::stable_sort(columns.begin(), columns.end(), [&](int a, int b) { return distance(a) < distance(b); });
+  return columns;
+}
+
 bool Complete::prune(const Work& w, size_t step) const {
   std::vector<bool> done(g_.names.size(), false);
   for (size_t i = 0; i < step && i < order_.size(); ++i) done[order_[i]] = true;
   for (size_t i = step; i < order_.size(); ++i) {
     if (!core_.reachable(w, order_[i])) return true;
+    for (int p : core_.lone_islands(w, order_[i])) {
+      if (core_.stub_sides(w, p).empty()) return true;
+    }
   }
   if (!core_.cuts_hold(w, done)) return true;
   if (g_.strap_net != kFree && w.r.strap < 0) {
@@ -759,7 +785,7 @@ bool Complete::net_step(const Work& w, size_t step) {
 
   // the pin column and a strap that gates reach are chosen with their net
   if (net == g_.spine_net && w.r.spine < 0) {
-    for (int column = 0; column < g_.columns; ++column) {
+    for (int column : columns_near(w, net)) {
       if (!tick()) return false;
       Work next = w;
       if (!core_.place_spine(next, column) || prune(next, step)) continue;
@@ -770,7 +796,7 @@ bool Complete::net_step(const Work& w, size_t step) {
   }
   if (net == g_.strap_net && !g_.strap_routes) return net_step(w, step + 1);
   if (net == g_.strap_net && w.r.strap < 0) {
-    for (int column = 0; column < g_.columns; ++column) {
+    for (int column : columns_near(w, net)) {
       if (!tick()) return false;
       Work next = w;
       if (!core_.place_strap(next, column) || prune(next, step)) continue;
