@@ -272,3 +272,58 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - medium
      - The hint sets every variable: placement, wires, point owners, pin and access choices and each wire's flow.
      - Issue 15: "a hinted held placement is answered within a few deterministic seconds" holds LSDIO_X1's 34-site placement with cellbrute's routing as the hint (tests/cases/lsdio_x1_routed.sol) and gets OPTIMAL in 3.2 deterministic seconds, where the full model alone was UNKNOWN at 500.
+
+Template of strips, strap, long gates and gates on a supply
+-----------------------------------------------------------
+
+Issue 16 drew the template's four additions and put them in the model and in cellbrute. The findings behind each change, and what this issue found while building, are below. Every run named here was made on this 8-core machine in December 2026 on the issue's branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B11
+     - Contact strips from the gate track to the rail left no Metal1 track across a wide finger, so most placements of LSDIO_X1 did not route, and brute_hvchain's 9-site placement had no routing at all.
+     - high
+     - Each diffusion's strip is a run of its contact tracks chosen by the solver. A supply strip holds each finger's rail-side track, a lone contact is lengthened one track away from the gate where its diffusion has room for one contact only, and otherwise a wire of its net must touch it (M1.d).
+     - tests/cases/cross_finger.sol: Y's Metal1 crosses a 2.45 um thick NMOS on a track its strips leave free, drawn and signed off (drc, lvs) in `make cases`. Unit tests "contact strips are chosen within the template's limits" (a supply strip without its rail-side track, a strip past its diffusion, a second strip, a lone contact with no wire, a wrong net, garbled statements) and "brute_hvchain's 9-site placement routes across its shortened strips". brute_hvchain is now 9 sites in both tools, against 11.
+   * - RT1
+     - Two-contact strips leave no room for an HV NMOS under an HV PMOS in an H column, and make 0.72 um the narrowest finger that can be contacted.
+     - medium
+     - A strip may be a single contact that meets M1.d through a wire or its lengthened Metal1. Thick NMOS stay out of H columns, and their distance to an H well comes from the drawing stage's NW.c1 and NW.d1 checks. The layout rules (section 8.1 DigiBnd Layer) let digital designs carry DigiBnd, where NW.c1 and NW.d1 are 0.31 um, but the kit's cells carry none and a block that places ours cannot be assumed to, so the cells do not draw it (stated in every cell's report).
+     - tests/cases/hv_beside.sol: a thick NMOS four columns from the H well's PMOS, drawn and signed off in `make cases`; the unit test "a thick NMOS stands beside an H well at the derived distance and no closer" refuses it one column closer (NW.d1). LSDCVS_X1's narrow fingers (0.3 um) are drawn with lone contacts.
+   * - RT3
+     - A sequential maze router makes cellbrute's width an upper bound.
+     - medium
+     - cellbrute's router tries shortest paths first and then a complete search over pin and strap columns, strips and paths, with cuts that lose no routing. A search that reaches its node limit gives status `limit` and fails the comparison.
+     - cellbrute/tests/test_router.py: the RT3 grid is routed by the complete search (81 nodes), the grid with (2,0) closed is shown unroutable, and a limit one node short gives no width. The review's claim that one closed Metal2 point defeats every net order of a sequential router while the grid stays routable does not hold for cellbrute's router: the points that defeat all 24 orders, (2,0), (2,1), (3,1), (3,2) and column 4, also make the grid unroutable. That test stays in as a listed miss (open).
+   * - T3
+     - A long gate and a gate on a supply could not be drawn, and both tools refused them.
+     - medium
+     - A finger takes as many gate columns as its length needs, with its contact on the second, and a gate poly keeps Gat.b from every other gate's in its half. A gate on VSS, VDD or VDDH is routed to its rail, the strap, a Via1 onto the middle rail or the VDDH net. The refusals are lifted.
+     - tests/cases/long_load.sol: a thick PMOS load of l = 2 um with its gate on VSS through the strap, drawn and signed off in `make cases`, and solved and proven at 20 sites by the unit test "a long load with its gate on VSS is solved, proven and drawn". brute_longload and brute_gatevddh in `make widths`. test_refusals.py: cellbrute's old gate_on_vss.sol draws, and fails M1.d with its wire cut.
+   * - T5
+     - The upper VSS rail reached the VSS pin through about 9 kOhm of substrate, so LSDCVS_X1 stayed on the C-only extraction.
+     - medium
+     - A VSS strap of Metal2 in one column joins both rails, with a Via1 on each and the strap in the VSS pin of the LEF. The drawing stage reports VSS open without it.
+     - LSDCVS_X1 has `parasitics = "rc"` in signoff/ivlift.toml and passes logic at both corners. The unit test "the VSS strap joins the two rails and is part of the VSS pin".
+   * - S1
+     - The first strap put its Via1 in the inner half of each rail, 0.115 um from the edge, with Metal2 from edge to edge. The kit's deck reported M2.c1 (Metal2 endcap over Via1) in the cell, and V1.b between the vias of two flipped copies in the abutment array.
+     - medium
+     - The via keeps V1.b / 2 from the edge (centre 0.205 um) on a Metal1 pad grown out of the rail to 0.31 um, and the Metal2 reaches the edge 0.11 um past it. M2.c1 is not in the kit's rule table, so the drawing stage cannot check it; signoff's drc does.
+     - signoff's drc, lvs and abutment on LSDCVS_X1 and on the six geometry cases.
+   * - S2
+     - CP-SAT answered the full model of LSDCVS_X1 with a placement that the drawing stage refused (VDD tie against ThickGateOx, TGO.b, a rule that is not pairwise), and the free model was UNKNOWN after the cut, so no width was accepted.
+     - medium
+     - A placement offered to the router is first judged whole by the drawing stage, and the full model is first solved with the valid hint's placement held. Its answer accepts the width, because it is a checked solution of the model.
+     - `make cells`: LSDCVS_X1 is proven at 23 sites, its full check OPTIMAL in 0.78 deterministic seconds with the second offered placement.
+   * - S3
+     - The drawing stage kept a well tie off a finger by the columns of a one-gate finger, whatever its gate length, so a tie in a long gate's columns passed that check (reported by cellbrute's author; pSD.d1 then refused it).
+     - low
+     - The check uses the finger's own columns.
+     - The unit test "a long gate takes the gate columns its length needs" puts LONG_LOAD's tie in MP's last gate column, which is refused.

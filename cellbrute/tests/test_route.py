@@ -36,14 +36,13 @@ class RouteWrittenPlacement(unittest.TestCase):
         self.assertIn("finger MN N0 1 source", text)
         self.assertRegex(text, r"(?m)^(m1|m2) ")
 
-    def test_placement_without_routing_fails(self):
-        # the same 9-site placement that cellgen's unit test shows to have no routing
+    def test_hvchain_9_routes_across_short_strips(self):
+        # This 9-site placement had no routing while strips ran from the gate track to the rail.
         placement = placement_only(CASES / "brute_hvchain_9.sol", self.folder)
         solution = Path(self.folder) / "routed.sol"
         result = route(CASES / "brute_hvchain.cdl", placement, solution)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("no routing after", result.stderr)
-        self.assertFalse(solution.exists())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertRegex(solution.read_text(), r"(?m)^strap \d+$")
 
     def test_missing_placement_fails(self):
         result = route(CASES / "brute_inv.cdl", Path(self.folder) / "none.sol", Path(self.folder) / "routed.sol")

@@ -391,7 +391,9 @@ void Drawer::place_ties() {
     Diffusion& diffusion = diffusions_[{static_cast<int>(tie.row), tie.column}];
     if (!diffusion.net.empty()) fail(solution_, tie.line, "the well tie lands on a finger's diffusion");
     for (const PlacedFinger& finger : solution_.fingers) {
-      if (finger.row == tie.row && tie.column >= finger.column - 1 && tie.column <= finger.column + 3)
+      auto found = std::find_if(fingers_.begin(), fingers_.end(), [&](const Finger& f) { return f.id == finger.id; });
+      int right = finger.column + (found == fingers_.end() ? 3 : finger_columns(t_, *found)) - 1;
+      if (finger.row == tie.row && tie.column >= finger.column - 1 && tie.column <= right + 1)
         fail(solution_, tie.line, "the well tie overlaps finger " + finger.id + " or breaks Act.b");
     }
     diffusion.net = tie.net;
@@ -460,7 +462,6 @@ void Drawer::draw_diffusions() {
   }
 
   for (auto& [key, diffusion] : diffusions_) {
-    bool upper = row_is_upper(diffusion.row);
     for (int track : diffusion.required) {
       if (track < diffusion.first || track > diffusion.last)
         fail(solution_, diffusion.line, "the strip of " + diffusion.net + " in column " +

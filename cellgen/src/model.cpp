@@ -139,6 +139,7 @@ class Builder {
   std::map<Key, std::vector<Lit>> gate_sources_;
   std::vector<std::vector<Terminal>> terminals_;  // by net
   std::map<int, Lit> strap_;                      // VSS strap, by column
+  std::map<int, Lit> rail_via_;                   // a routed VDD's Via1 onto the middle rail, by column
 
   // CONTACT STRIPS
   struct Side {  // a finger's diffusion as one placement puts it in a slot
@@ -618,6 +619,16 @@ void Builder::routing() {
   }
   m_.exactly_one(straps);
 
+  // A routed VDD may also come down onto its rail by a Via1.
+  int vdd = net_of("VDD");
+  if (vdd >= 0) {
+    for (int column = 0; column < sites_; ++column) {
+      Lit via = m_.variable();
+      rail_via_.emplace(column, via);
+      m_.clause({!via, get(m2_used_, vdd, column, t_.tracks / 2)});
+    }
+  }
+
   // NODES
   for (int column = 0; column < sites_; ++column) {
     for (int track = 1; track < t_.tracks; ++track) {
@@ -800,6 +811,15 @@ void Builder::integer_flow(int net) {
         }
       }
     }
+    if (net == net_of("VDD")) {
+      for (auto& [column, via] : rail_via_) {
+        Lit amount = m_.integer(0, sinks);
+        m_.linear({{amount, 1}, {via, -sinks}}, -kUnbounded, 0);
+        balance[{1, column, t_.tracks / 2}].push_back({amount, 1});
+        supplied.push_back({amount, 1});
+        flows_[net].strap_supplied[{column, t_.tracks / 2}] = amount;
+      }
+    }
     m_.linear(supplied, sinks, sinks);
 
     // sinks: one unit leaves at exactly one point of each other terminal
@@ -913,6 +933,8 @@ void Builder::path_flow(int net) {
     if (net == net_of("VSS"))
       for (auto& [column, strap] : strap_)
         for (int track = 1; track < t_.tracks; ++track) arc(-1, 0, 0, source, {1, column, track}, strap);
+    if (net == net_of("VDD"))
+      for (auto& [column, via] : rail_via_) arc(-1, 0, 0, source, {1, column, t_.tracks / 2}, via);
     if (sink < static_cast<int>(terminals.size())) {
       for (auto& [point, literals] : terminals[sink].at)
         arc(-1, 0, 0, {0, point.column, point.track}, target, m_.any_of(literals));
@@ -1082,6 +1104,9 @@ Solution Builder::read(const std::vector<int64_t>& model) const {
       }
       for (int track = 1; track < t_.tracks; ++track)
         if (vias.count({net, column, track})) solution.vias.push_back(Via{nets_[net], column, track, 0});
+      auto rail_via = rail_via_.find(column);
+      if (nets_[net] == "VDD" && rail_via != rail_via_.end() && value(model, rail_via->second))
+        solution.vias.push_back(Via{"VDD", column, t_.tracks / 2, 0});
     }
   }
   return solution;
@@ -1144,6 +1169,9 @@ void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::s
       for (auto& [column, strap] : strap_)
         if (value(model, strap))
           for (int track = 1; track < t_.tracks; ++track) kept.insert(Node{1, column, track});
+    if (net == net_of("VDD"))
+      for (auto& [column, via] : rail_via_)
+        if (value(model, via)) kept.insert(Node{1, column, t_.tracks / 2});
     auto access = access_.find(net);
     if (access != access_.end())
       for (auto& [point, literal] : access->second)
@@ -1252,6 +1280,8 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
     }
   }
   if (routing.strap >= 0 && strap_.count(routing.strap)) set(strap_.at(routing.strap), 1);
+  for (const Via& via : routing.vias)
+    if (via.net == "VDD" && via.track == t_.tracks / 2 && rail_via_.count(via.column)) set(rail_via_.at(via.column), 1);
   m_.evaluate(values);
 
   std::set<Key> m1, m2, vias;
@@ -1303,6 +1333,9 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
       if (std::any_of(literals.begin(), literals.end(), holds)) roots.push_back(Node{0, point.column, point.track});
     if (nets_[net] == "VSS" && routing.strap >= 0)
       for (int track = 1; track < t_.tracks; ++track) roots.push_back(Node{1, routing.strap, track});
+    if (nets_[net] == "VDD")
+      for (auto& [column, via] : rail_via_)
+        if (holds(via)) roots.push_back(Node{1, column, t_.tracks / 2});
     if (roots.empty()) continue;
     std::map<Node, std::pair<Node, Edge>> parent;
     std::set<Node> reached(roots.begin(), roots.end());

@@ -284,4 +284,7 @@ TEST_CASE("a long gate takes the gate columns its length needs", "[geometry]") {
   // MN's gate columns would lie under MP's poly in the lower half
   std::string under = replaced(without(without(load, "strip "), "wells "), "finger MN N0 2 source", "finger MN N0 10 source");
   CHECK_THROWS_WITH(draw_text("tests/cases/long_load.cdl", under), ContainsSubstring("Gat.b"));
+  // a tie in the long gate's own columns, past where a one-gate finger would end
+  CHECK_THROWS_WITH(draw_text("tests/cases/long_load.cdl", replaced(load, "tie VDDH P1 13", "tie VDDH P0 12")),
+                    ContainsSubstring("overlaps finger MP"));
 }

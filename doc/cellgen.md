@@ -23,7 +23,7 @@ build/cellgen/cellgen --cdl cells/LSDCVS_X1.cdl --solution tests/cases/LSDCVS_X1
 | `--fix FILE` | hold the placement of a solution file while solving; the report then says `proof none` and `held FILE`, because smaller widths are refuted for that placement alone |
 | `--solution-out FILE` | write the solver's placement and routing |
 
-The schematic's `.SUBCKT` line and its `*.PININFO` line must name the same pins, because a pin left out of the subcircuit line would be drawn as an inner net with no pin in the LEF. A device whose gate is longer than one gate column (0.58 um) or whose gate is on VSS, VDD or VDDH is refused before solving, in cellgen and in cellbrute alike, until the template draws long gates and gates on a supply.
+The schematic's `.SUBCKT` line and its `*.PININFO` line must name the same pins, because a pin left out of the subcircuit line would be drawn as an inner net with no pin in the LEF.
 
 ## Template
 
@@ -36,7 +36,17 @@ A cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. 
 | N0, N1 outside H columns | thick NMOS | 1.06 to 3.51 | 2 (16 above) |
 | P0, P1 in H columns | thick PMOS | 1.06 to 3.51 | 2 (16 above) |
 
-The upper rows mirror the lower ones about the VDD rail. A narrower finger lies against its gate contact. Every diffusion stays Act.b / 2 from the left and right cell edges, so the first and last columns hold no diffusion. Each diffusion contact sits on a track, so a contact strip covers whole tracks and is at least two tracks long for M1.d.
+The upper rows mirror the lower ones about the VDD rail. A narrower finger lies against its gate contact. Every diffusion stays Act.b / 2 from the left and right cell edges, so the first and last columns hold no diffusion.
+
+Each diffusion contact sits on a track. A diffusion column's contact strip is a run of the tracks where a contact fits, and the solver chooses it:
+
+- A strip on VSS, on VDD or on a thick PMOS's VDDH holds the rail-side track of every finger in the column, as the sources of the kit's sg13g2_inv_16 do. VSS and VDD strips then run on Metal1 to their rail.
+- A lone contact is below M1.d. Where the diffusion has room for one contact only and the net does not run to a rail, its Metal1 may be lengthened one track away from the gate. Otherwise a Metal1 wire of its net must touch it.
+- The tracks of a diffusion beyond its strip, and the tracks over a gate away from its contact, carry other nets' Metal1 across the device. tests/cases/cross_finger.sol crosses a 2.45 um thick NMOS that way.
+
+Two VSS rails on their own are separate shapes, so every cell has a VSS strap: Metal2 over the whole height of one column, with a Via1 on each rail. The via keeps V1.b / 2 from the cell edge, so that a flipped neighbour's strap via in the same column stays V1.b away, and it stands on a Metal1 pad grown out of the rail (0 to 0.31 um). The Metal2 stops at the cell edge, where such a neighbour's strap joins it. The strap is part of the VSS pin in the LEF. In the rc extraction of LSDCVS_X1 the upper rail had reached the VSS pin through about 9 kOhm of substrate before the strap.
+
+A finger whose gate is longer than one gate column allows (0.58 um between two diffusion contacts one site apart, Cnt.f on both sides) takes as many gate columns as its length needs, with no contact between its diffusions. Its gate contact sits on the gate track of the second gate column. An l of 2 um takes four (tests/cases/long_load.sol). A gate on VSS, VDD or VDDH is routed to its rail like any net: to a VSS or VDD strip or its run to the rail, to the VSS strap by a Via1, to the VDD rail by a Via1 from Metal2, or to the VDDH net.
 
 - The L band is the kit's NWell band of the row pair that holds thin PMOS. It is carried 0.24 um past the cell edge where it would otherwise stop short of a kit neighbour's band, and it holds a VDD tie under the middle rail.
 - An H well runs over both middle rows, 0.62 um beyond its thick PMOS and its VDDH tie. It must lie NW.b1 from every L band and from the band that a kit neighbour carries 0.24 um into the cell.
@@ -57,12 +67,15 @@ A solution is a text file with one statement a line. `#` starts a comment. Colum
 | `wells KINDS` | optional, one letter per column: L, G or H |
 | `pins NET ...` | signal nets shown as Metal1 pins |
 | `fold DEVICE N` | fold the device into at least N fingers (named DEVICE.0, DEVICE.1 and so on) |
-| `finger ID ROW COLUMN drain\|source` | a finger in a row, its left diffusion in the column and its gate in the next; the last word names the left terminal |
+| `finger ID ROW COLUMN drain\|source` | a finger in a row, its left diffusion in the column and its gate columns after it; the last word names the left terminal |
 | `tie NET ROW COLUMN` | an NWell tie in a PMOS row of an H column |
 | `m1 NET TRACK FROM TO` | a horizontal Metal1 wire between two columns |
 | `m2 NET COLUMN FROM TO` | a vertical Metal2 wire between two tracks |
 | `via NET COLUMN TRACK` | a Via1 at a grid point |
+| `strip NET COLUMN FIRST LAST` | the Metal1 of a diffusion's contact strip from one track to another, with a contact on every track of it inside the diffusion |
+| `strap COLUMN` | the VSS strap |
 
+A diffusion with no `strip` statement is contacted on every track it can take, lengthened where that is one track, as the hand-written cases are.
 Neighbouring fingers share a diffusion column when they name the same column and the same net there. The drawing stage reads nothing else, so a solution can be written directly, as the ones in tests/cases are, or by a solver.
 
 ## Solver
@@ -71,10 +84,12 @@ The solver finds the least width in sites and proves it. It works on the same gr
 
 The placement model has one Boolean for each finger, row, column and orientation, and one for each row and column of the VDDH tie. Each finger and the tie take exactly one. Which placements and pairs are legal is not written into the model by hand. Each finger or tie alone is drawn at every place of the cell by the drawing stage's placement checks (`check_placement`), and each pair of them is drawn at every row pair and column distance up to 14 columns in a wide cell, in both orientations where two fingers could share a diffusion. An illegal pair gives a clause that forbids it. Two rules are not pairwise and are written directly. Every thick PMOS shares one H well with the single VDDH tie, so no run of free columns wider than the NW.b merge distance may split the H columns. The H well must also be at least 3.0 um wide (NW.NBL plus NBL.a, the width below which the kit's deck generates no nBuLay, design review B1).
 
-The routing model adds, for every net but VSS and VDD:
+The routing model chooses each diffusion's strip with Booleans for its contacts and for the lengthening of a lone contact, with the rules of the template above. It routes every net but VSS and VDD, and VSS or VDD too where a gate sits on it, from a first terminal made of the net's rail strips and runs (and the strap or the Via1s onto the middle rail). It adds:
 
 - Booleans for each Metal1 edge on the free tracks, each Metal2 edge on tracks 1 to 17, each via and each step along a diffusion strip;
-- at most one net on every Metal1 and Metal2 grid point, with the strips and gate contacts of the placement, and the VSS and VDD strips with their runs to the rails as obstacles;
+- at most one net on every Metal1 and Metal2 grid point, with the chosen strips and the gate contacts of the placement, and the VSS and VDD strips with their runs to the rails as obstacles where those nets are not routed;
+- a Metal1 wire beside every lone contact that is not lengthened (M1.d);
+- one column whose Metal2 is VSS over its whole height, the strap, which no other net's Metal2 may use;
 - a free Metal2 track between the ends of two nets in one column, and no two vias on neighbouring tracks of one column where only one of them sits on a strip;
 - a Metal1 wire at every gate contact (M1.d);
 - one column whose Metal2 carries VDDH from track 2 to track 16, the cell's VDDH pin;
@@ -83,7 +98,7 @@ The routing model adds, for every net but VSS and VDD:
 
 `--routing paths` writes the last rule as the earlier encoding instead: one path from the first terminal to each other terminal as a Boolean flow over directed arcs, with no wire off the paths.
 
-Before the full check cellgen routes the offered placement with its own negotiated router (cellgen/src/router.cpp, written apart from cellbrute's). Every net is routed as a tree of shortest paths, and shared points, Metal2 ends on neighbouring tracks, clashing via pads, missing gate stubs and blocked pin access points grow dearer from round to round, for at most 60 rounds. When a placement does not route, the placement model is asked for another one, up to 200, and these extra runs only look for a hint and exclude nothing. The first routing found gives CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. CP-SAT checks the hint like any other assignment, so a wrong hint costs time and never a wrong answer. `--hint FILE` gives the same from a routed solution file.
+Before the full check cellgen routes the offered placement with its own negotiated router, with every strip at its full length and the strap in the first or the last column (cellgen/src/router.cpp, written apart from cellbrute's). Every net is routed as a tree of shortest paths, and shared points, Metal2 ends on neighbouring tracks, clashing via pads, missing gate stubs and blocked pin access points grow dearer from round to round, for at most 60 rounds. When a placement does not route, the placement model is asked for another one, up to 200, and these extra runs only look for a hint and exclude nothing. The first routing found gives CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. CP-SAT checks the hint like any other assignment, so a wrong hint costs time and never a wrong answer. `--hint FILE` gives the same from a routed solution file.
 
 The encodings were compared once on this machine (20 December 2026, one worker, seed 7):
 
@@ -102,7 +117,7 @@ The integer flow decides only with a full hint, so it is the default together wi
 Widths are tried from a lower bound upward, and each width is decided by at most two CP-SAT checks:
 
 1. The placement model alone. INFEASIBLE excludes the width.
-2. The full model, placement and routing together. INFEASIBLE excludes the width, and OPTIMAL or FEASIBLE accepts it once cellgen has checked every returned value against its own copy of the model. CP-SAT answers OPTIMAL on a satisfiable model with no objective (design review RT2).
+2. The full model, placement and routing together. INFEASIBLE excludes the width, and OPTIMAL or FEASIBLE accepts it once cellgen has checked every returned value against its own copy of the model. CP-SAT answers OPTIMAL on a satisfiable model with no objective (design review RT2). Where the router's hint is valid, the full model is first solved with the hinted placement held. Its solution accepts the width as well as one of the free model does, and only a width that this run does not settle goes on to the free model.
 
 Any other answer (UNKNOWN at the limit, MODEL_INVALID, a wrapper that exits non-zero, an answer file that cannot be read) stops the run with no layout written. A placement that the drawing stage refuses is cut from the full model, which is then solved again, because a few of the drawing stage's rules, such as merged wells and oxide, are not pairwise. A run with `--fix` or `--min-sites` proves nothing, and its report says `proof none`.
 
@@ -114,13 +129,13 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 
 ### Cells the solver does not finish
 
-The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). On CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites the router routes the second placement offered, and the full model is OPTIMAL in 6.3 deterministic seconds, so a 33-site layout exists, but it is not proven least while 30 to 32 are undecided. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) fill their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crosses such a column in its half. The template's contact strips are the planned fix.
+The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). On CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites the router routes the second placement offered, and the full model is OPTIMAL in 6.3 deterministic seconds, so a 33-site layout exists, but it is not proven least while 30 to 32 are undecided. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) filled their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crossed such a column in its half. The chosen strips of the template now leave tracks free, and LSDIO_X1 is to be solved again on them in the next step of the build order.
 
-`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's maze router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
+`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
 
 ### cellbrute
 
-`cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement with its own maze router and accepts the first that the drawing stage draws. Because a maze router can miss a routing that exists, its width is exact only where placement, not routing, sets it, and its report says which. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. For a library cell it takes cellgen's report from `make cells` and gives cellbrute the folds that cell's solution names, so the cell is solved once. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
+`cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement and accepts the first that the drawing stage draws. Its router first tries shortest paths one net at a time over a few pin columns, strap columns, net orders and strip choices. Where that fails, a complete search backtracks over the pin and strap columns, every legal strip and every path of each net, with sound cuts only: each unrouted net must still reach its terminals through free points, and the nets that must cross a column boundary are matched to the Metal1 tracks free to cross it. The search counts its nodes, and a placement that reaches the limit (2,000,000 nodes) stops the run with status `limit`, which fails the comparison, so cellbrute never reports a width past a placement it could not decide. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. For a library cell it takes cellgen's report from `make cells` and gives cellbrute the folds that cell's solution names, so the cell is solved once. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
 
 | case | rule that binds |
 |---|---|
@@ -129,7 +144,9 @@ The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 a
 | brute_hvstack | a stack of thick NMOS, an H well and its tie |
 | brute_hwell | a thick inverter on VDDH, where the H well's distance to the cell edges sets the width |
 | brute_route | a transmission-gate multiplexer with crossing nets, where Y must leave its gate contact by a via before the contact's Metal1 stub is drawn; once routing-bound, it routes at its first legal width since diffusions keep off the edge columns |
-| brute_hvchain | four thick NMOS stages, where routing sets the width: no Metal1 track passes both a thick finger's diffusion and its gate column, and the tracks beside the middle rail are blocked, so every placement of 9 and 10 sites is cut by an unsat core and the width is 11 |
+| brute_hvchain | four thick NMOS stages; with strips from the gate track to the rail no Metal1 track crossed a thick finger and the width was 11, and with chosen strips the placement model's 9 sites route (tests/cases/brute_hvchain_9.sol) |
 | wells_lh_min | a thin and a thick PMOS, where NW.c + NW.b1 + NW.c1 separate the L and H wells |
 | LSDCVS_X1 | the shifter, with MN1 folded in two, where the L to H well gap binds (dropping it gives 21 sites) |
 | brute_dcvs | LSDCVS_X1's schematic without the fold, eight devices, the slowest case for CP-SAT's full model |
+| brute_longload | a thin inverter whose PMOS load has l = 2 um and its gate on VSS |
+| brute_gatevddh | a thick NMOS whose gate is on VDDH |
