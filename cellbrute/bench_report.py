@@ -56,7 +56,7 @@ def brute_figures(path):
 
 
 def earlier_seconds(path):
-    """cellgen's seconds by cell from an earlier benchmark's table, such as the z3 one."""
+    """cellgen's seconds by cell from an earlier benchmark's table."""
     rows = [line for line in Path(path).read_text().splitlines() if line.startswith("| ") and not line.startswith("| cell ")]
     header = next((line for line in Path(path).read_text().splitlines() if line.startswith("| cell ")), None)
     if header is None or not rows:
@@ -113,10 +113,10 @@ def main():
         "",
     ]
     if earlier is not None:
-        text += [f"The column z3 s is cellgen's time on the same case in {args.earlier_run}, where it solved with z3.", ""]
+        text += [f"The column earlier s is cellgen's time on the same case in {args.earlier_run}.", ""]
     text += [
         "| cell | sites | cellgen deterministic s | cellgen s | peak MB | cellbrute s | ratio |"
-        + (" z3 s |" if earlier is not None else ""),
+        + (" earlier s |" if earlier is not None else ""),
         "|---|---|---|---|---|---|---|" + ("---|" if earlier is not None else ""),
     ]
     for name, sites, deterministic, gen_seconds, peak, brute_seconds, ratio in rows:
