@@ -100,35 +100,17 @@ cases: cellgen
 drctest:
 	@$(call timed,drctest,$(PYTHON) -m unittest discover -s drc/tests -v)
 
-build/cases/WELLS_LH_MIN.gds: tests/cases/wells_lh_min.cdl tests/cases/wells_lh_min.sol $(CELLGEN)
-	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/wells_lh_min.cdl --solution tests/cases/wells_lh_min.sol \
-		--gds $@ --lef build/cases/WELLS_LH_MIN.lef --report build/cases/WELLS_LH_MIN.txt
+# Each case is drawn from tests/cases/NAME.cdl and NAME.sol in lower case, but BRUTE_INV from via_pair.sol.
+SOL_BRUTE_INV := via_pair
+lower = $(shell echo '$(1)' | tr A-Z a-z)
+case_cdl = tests/cases/$(call lower,$(1)).cdl
+case_sol = tests/cases/$(or $(SOL_$(1)),$(call lower,$(1))).sol
 
-build/cases/BRUTE_INV.gds: tests/cases/brute_inv.cdl tests/cases/via_pair.sol $(CELLGEN)
+.SECONDEXPANSION:
+build/cases/%.gds: $$(call case_cdl,$$*) $$(call case_sol,$$*) $(CELLGEN)
 	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/brute_inv.cdl --solution tests/cases/via_pair.sol \
-		--gds $@ --lef build/cases/BRUTE_INV.lef --report build/cases/BRUTE_INV.txt
-
-build/cases/WIDE_FINGER.gds: tests/cases/wide_finger.cdl tests/cases/wide_finger.sol $(CELLGEN)
-	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/wide_finger.cdl --solution tests/cases/wide_finger.sol \
-		--gds $@ --lef build/cases/WIDE_FINGER.lef --report build/cases/WIDE_FINGER.txt
-
-build/cases/CROSS_FINGER.gds: tests/cases/cross_finger.cdl tests/cases/cross_finger.sol $(CELLGEN)
-	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/cross_finger.cdl --solution tests/cases/cross_finger.sol \
-		--gds $@ --lef build/cases/CROSS_FINGER.lef --report build/cases/CROSS_FINGER.txt
-
-build/cases/LONG_LOAD.gds: tests/cases/long_load.cdl tests/cases/long_load.sol $(CELLGEN)
-	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/long_load.cdl --solution tests/cases/long_load.sol \
-		--gds $@ --lef build/cases/LONG_LOAD.lef --report build/cases/LONG_LOAD.txt
-
-build/cases/HV_BESIDE.gds: tests/cases/hv_beside.cdl tests/cases/hv_beside.sol $(CELLGEN)
-	mkdir -p build/cases
-	$(CELLGEN) --cdl tests/cases/hv_beside.cdl --solution tests/cases/hv_beside.sol \
-		--gds $@ --lef build/cases/HV_BESIDE.lef --report build/cases/HV_BESIDE.txt
+	$(CELLGEN) --cdl $(call case_cdl,$*) --solution $(call case_sol,$*) \
+		--gds $@ --lef build/cases/$*.lef --report build/cases/$*.txt
 
 # Only a developer runs these, after a change to a cell, and commits the result.
 lef-update: cells

@@ -66,14 +66,7 @@ def image(text, mirror, swap):
             if swap:
                 track = TRACKS - track
             words[2:5] = [str(track), str(first), str(last)]
-        elif key == "m2":
-            column, first, last = int(words[2]), int(words[3]), int(words[4])
-            if mirror:
-                column = sites - 1 - column
-            if swap:
-                first, last = TRACKS - last, TRACKS - first
-            words[2:5] = [str(column), str(first), str(last)]
-        elif key == "strip":
+        elif key in ("m2", "strip"):
             column, first, last = int(words[2]), int(words[3]), int(words[4])
             if mirror:
                 column = sites - 1 - column

@@ -1,5 +1,5 @@
 # Written by cellbrute on commit 79bcda9 (cellbrute --cdl tests/cases/gate_on_vss.cdl), with the strap
-# added by hand: MP's gate on VSS reaches the run of MN's source strip to the lower rail in column 14.
+# statement added since: MP's gate on VSS reaches the run of MN's source strip to the lower rail in column 14.
 cell GATE_ON_VSS
 sites 19
 wells GGGGGGHGHHHGGGGGGGG
