@@ -70,6 +70,36 @@ std::vector<Rect> merge_close(std::vector<Rect> rects, Nm space) {
   return rects;
 }
 
+// Shapes closer than a space are joined across the gap where their sides face
+// each other along at least a minimum width, and by their bounding box where
+// they do not. A bounding box over many shapes would cover what lies between
+// them, such as a well tie between two rows of PMOS.
+std::vector<Rect> bridge_close(std::vector<Rect> shapes, Nm space, Nm width) {
+  for (bool changed = true; changed;) {
+    changed = false;
+    size_t count = shapes.size();
+    for (size_t i = 0; i < count && !changed; ++i) {
+      for (size_t j = i + 1; j < count && !changed; ++j) {
+        const Rect a = shapes[i], b = shapes[j];
+        Nm apart = gap(a, b);
+        if (overlaps(a, b) || apart.v == 0 || apart >= space) continue;
+        auto meets = [](const Rect& c, const Rect& r) { return c.x0 <= r.x1 && r.x0 <= c.x1 && c.y0 <= r.y1 && r.y0 <= c.y1; };
+        bool joined = false;
+        for (size_t k = 0; k < shapes.size(); ++k)
+          joined = joined || (k != i && k != j && meets(shapes[k], a) && meets(shapes[k], b));
+        if (joined) continue;
+        Nm x_lo = max(a.x0, b.x0), x_hi = min(a.x1, b.x1);
+        Nm y_lo = max(a.y0, b.y0), y_hi = min(a.y1, b.y1);
+        if (x_hi - x_lo >= width) shapes.push_back(Rect{x_lo, min(a.y1, b.y1), x_hi, max(a.y0, b.y0)});
+        else if (y_hi - y_lo >= width) shapes.push_back(Rect{min(a.x1, b.x1), y_lo, max(a.x0, b.x0), y_hi});
+        else shapes.push_back(bound(a, b));
+        changed = true;
+      }
+    }
+  }
+  return shapes;
+}
+
 struct UnionFind {
   std::vector<int> parent;
   int add() {
@@ -653,7 +683,7 @@ void Drawer::draw_wells() {
     Nm gate = thick ? t_.psd_gate_hv : t_.psd_gate_lv;
     implants.push_back(Rect{activ.x0 - t_.psd_activ, activ.y0 - gate, activ.x1 + t_.psd_activ, activ.y1 + gate});
   }
-  implants = merge_close(implants, t_.psd_space);
+  implants = bridge_close(implants, t_.psd_space, t_.psd_width);
   for (const Rect& implant : implants) {
     for (const Rect& tie : n_ties_) {
       if (overlaps(implant, tie) || gap(implant, tie) < t_.psd_to_ntie)
@@ -668,7 +698,7 @@ void Drawer::draw_wells() {
     if (short_x.v > 0) oxide = oxide.grown(snap_up(short_x / 2, t_.grid), Nm(0));
     if (short_y.v > 0) oxide = oxide.grown(Nm(0), snap_up(short_y / 2, t_.grid));
   }
-  std::vector<Rect> oxides = merge_close(oxide_, t_.tgo_merge);
+  std::vector<Rect> oxides = bridge_close(oxide_, t_.tgo_merge, t_.tgo_width);
   for (const Rect& oxide : oxides) {
     for (const Rect& activ : lv_activ_) {
       if (overlaps(activ, oxide) || gap(activ, oxide) < t_.tgo_space_activ)

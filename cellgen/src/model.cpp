@@ -149,6 +149,7 @@ class Builder {
     int required = -1;  // rail-side track of a supply strip
     int away = -1;      // track a lone contact's Metal1 may lengthen to
     bool rail = false;  // runs to its rail
+    std::string terminal;
   };
   struct Slot {  // one diffusion column of one row
     Row row = Row::N0;
@@ -353,6 +354,7 @@ void Builder::strips() {
         side.net = drain ? finger.drain : finger.source;
         side.eligible = eligible;
         side.rail = rail_tied(finger, side.net);
+        side.terminal = finger.id + (drain ? ".d" : ".s");
         if (strip_starts_at_rail(finger, side.net)) side.required = rail_side_track(eligible, place.row);
         if (eligible.first == eligible.last && !side.rail) {
           int away = eligible.first + (gate_below != upper ? 1 : -1);
@@ -851,8 +853,8 @@ void Builder::integer_flow(int net) {
     for (auto& [node, terms] : balance) m_.linear(terms, 0, 0);
   }
 
-  // A Metal1 stub at a gate contact may carry no flow, since M1.d asks for it
-  // even where the flow ends on the contact.
+  // A Metal1 stub at a gate contact or a strip may carry no flow, since M1.d
+  // asks for it even where the flow ends on the contact.
   auto gate_at = [&](int column, int track) {
     auto found = gate_sources_.find({net, column, track});
     return found == gate_sources_.end() ? std::vector<Lit>{} : found->second;
@@ -867,8 +869,10 @@ void Builder::integer_flow(int net) {
       if (flows != carried.end())
         for (Lit amount : flows->second) terms.push_back({amount, -1});
       if (kind == 0) {
-        for (int end : {column, column + 1})
+        for (int end : {column, column + 1}) {
           for (Lit gate : gate_at(end, track)) terms.push_back({gate, -1});
+          terms.push_back({get(strip_at_, net, end, track), -1});
+        }
       }
       // the VDDH pin's own Metal2 need not carry flow beyond the point where the flow leaves, nor the strap
       if (kind == 1 && pin && track >= 2 && track < t_.tracks - 2) terms.push_back({vddh_pin_.at(column), -1});
@@ -981,8 +985,10 @@ void Builder::path_flow(int net) {
       std::vector<Lit> clause = {!edge};
       if (found != on_edge.end()) clause.insert(clause.end(), found->second.begin(), found->second.end());
       if (kind == 0) {
-        for (int end : {column, column + 1})
+        for (int end : {column, column + 1}) {
           for (Lit gate : gate_at(end, track)) clause.push_back(gate);
+          clause.push_back(get(strip_at_, net, end, track));
+        }
       }
       if (kind == 1 && net == net_of("VSS")) clause.push_back(strap_.at(column));
       m_.clause(clause);
@@ -1169,6 +1175,19 @@ void Builder::prune(const std::vector<int64_t>& model, std::set<Key>& m1, std::s
       for (auto& [column, strap] : strap_)
         if (value(model, strap))
           for (int track = 1; track < t_.tracks; ++track) kept.insert(Node{1, column, track});
+    for (auto& [key, slot] : slots_) {
+      auto present = slot.net.find(nets_[net]);
+      if (present == slot.net.end() || !value(model, present->second) || value(model, slot.lengthen)) continue;
+      std::vector<int> contacts;
+      for (auto& [track, contact] : slot.contact)
+        if (value(model, contact)) contacts.push_back(track);
+      if (contacts.size() != 1) continue;
+      for (int side : {slot.column - 1, slot.column + 1})
+        if (m1.count({net, std::min(side, slot.column), contacts[0]})) {
+          kept.insert(Node{0, side, contacts[0]});
+          break;
+        }
+    }
     if (net == net_of("VDD"))
       for (auto& [column, via] : rail_via_)
         if (value(model, via)) kept.insert(Node{1, column, t_.tracks / 2});
@@ -1271,11 +1290,16 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
   default_strips(values);
   for (const StripRun& run : routing.strips) {
     for (auto& [key, slot] : slots_) {
-      if (slot.column != run.column || !holds(slot.present)) continue;
-      if (!slot.contact.count(run.first) && !slot.contact.count(run.last)) continue;
+      if (slot.column != run.column) continue;
+      std::set<int> tracks;  // where the placed fingers take contacts
+      for (const Side& side : slot.sides)
+        if (holds(side.placed))
+          for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
+      if (!tracks.count(run.first) && !tracks.count(run.last)) continue;
       bool beyond = false;
-      for (auto& [track, contact] : slot.contact) set(contact, track >= run.first && track <= run.last ? 1 : 0);
-      for (int track = run.first; track <= run.last; ++track) beyond = beyond || !slot.contact.count(track);
+      for (auto& [track, contact] : slot.contact)
+        set(contact, track >= run.first && track <= run.last && tracks.count(track) ? 1 : 0);
+      for (int track = run.first; track <= run.last; ++track) beyond = beyond || !tracks.count(track);
       if (slot.lengthen != m_.never()) set(slot.lengthen, beyond ? 1 : 0);
     }
   }
@@ -1437,10 +1461,49 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   std::vector<int64_t> values(m_.variables(Phase::Full), 0);
   std::copy(placement.begin(), placement.end(), values.begin());
   m_.evaluate(values);
-  default_strips(values);
-  m_.evaluate(values);
+  auto set = [&](Lit literal, int64_t value) { values[literal.var()] = literal.code >= 0 ? value : 1 - value; };
   auto holds = [&](Lit literal) { return value(values, literal); };
   auto any = [&](const std::vector<Lit>& literals) { return std::any_of(literals.begin(), literals.end(), holds); };
+
+  // Rail strips are as short as they may be; the router chooses the others.
+  std::vector<RouteGrid::Slot> slots;
+  std::vector<std::pair<int, int>> slot_keys;
+  std::map<std::string, int> slot_of_terminal;
+  for (auto& [key, slot] : slots_) {
+    std::set<int> tracks, required;
+    bool rail = false, lengthen = true;
+    std::string net;
+    std::vector<std::string> names;
+    for (const Side& side : slot.sides) {
+      if (!holds(side.placed)) continue;
+      for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
+      if (side.required >= 0) required.insert(side.required);
+      rail = rail || side.rail;
+      lengthen = lengthen && side.away >= 0;
+      net = side.net;
+      names.push_back(side.terminal);
+    }
+    for (auto& [track, contact] : slot.contact) set(contact, 0);
+    if (slot.lengthen != m_.never()) set(slot.lengthen, 0);
+    if (tracks.empty()) continue;
+    if (rail) {
+      for (int track = *required.begin(); track <= *required.rbegin(); ++track) set(slot.contact.at(track), 1);
+      continue;
+    }
+    RouteGrid::Slot routed;
+    routed.net = net_of(net);
+    routed.column = slot.column;
+    routed.tracks.assign(tracks.begin(), tracks.end());
+    routed.required.assign(required.begin(), required.end());
+    if (tracks.size() == 1 && lengthen) {
+      for (const Side& side : slot.sides)
+        if (holds(side.placed)) routed.away = side.away;
+    }
+    for (const std::string& name : names) slot_of_terminal[name] = static_cast<int>(slots.size());
+    slots.push_back(routed);
+    slot_keys.push_back(key);
+  }
+  m_.evaluate(values);
 
   RouteGrid grid;
   grid.sites = sites_;
@@ -1449,15 +1512,21 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   grid.nets = nets_;
   grid.vddh = net_of("VDDH");
   grid.gates.resize(nets_.size());
+  grid.slots = slots;
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     std::vector<std::vector<RouteGrid::Point>> terminals;
     for (const Terminal& terminal : terminals_[net]) {
       std::vector<RouteGrid::Point> points;
-      for (auto& [point, literals] : terminal.at)
-        if (any(literals)) {
-          points.push_back({point.column, point.track});
-          grid.owner[{point.column, point.track}] = net;
-        }
+      auto slot = slot_of_terminal.find(terminal.name);
+      if (slot != slot_of_terminal.end()) {
+        for (int track : slots[slot->second].tracks) points.push_back({slots[slot->second].column, track});
+      } else {
+        for (auto& [point, literals] : terminal.at)
+          if (any(literals)) {
+            points.push_back({point.column, point.track});
+            grid.owner[{point.column, point.track}] = net;
+          }
+      }
       terminals.push_back(points);
     }
     grid.terminals.push_back(terminals);
@@ -1483,6 +1552,22 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
 
   Solution solution = placed(values);
   solution.strap = grid.strap;
+  for (auto& [key, slot] : slots_) {
+    auto [row, column] = key;
+    bool chosen = false;
+    for (size_t index = 0; index < slot_keys.size(); ++index) chosen = chosen || slot_keys[index] == key;
+    if (chosen) continue;
+    std::vector<int> tracks;
+    std::string net;
+    for (auto& [track, contact] : slot.contact)
+      if (holds(contact)) tracks.push_back(track);
+    for (auto& [name, present] : slot.net)
+      if (holds(present)) net = name;
+    if (!tracks.empty()) solution.strips.push_back(StripRun{net, column, tracks.front(), tracks.back(), 0});
+  }
+  for (int net = 0; net < static_cast<int>(nets_.size()); ++net)
+    for (auto& [slot, run] : result->nets[net].strips)
+      solution.strips.push_back(StripRun{nets_[net], slots[slot].column, run.first, run.second, 0});
   for (int net = 0; net < static_cast<int>(nets_.size()); ++net) {
     const RoutedNet& wires = result->nets[net];
     for (auto [column, track] : wires.metal1) solution.metal1.push_back(Metal1Run{nets_[net], track, column, column + 1, 0});

@@ -24,7 +24,10 @@ struct Node {
 
 class Router {
  public:
-  explicit Router(const RouteGrid& grid) : g_(grid), routed_(grid.nets.size()), unjoined_(grid.nets.size(), false) {}
+  explicit Router(const RouteGrid& grid) : g_(grid), routed_(grid.nets.size()), unjoined_(grid.nets.size(), false) {
+    for (size_t slot = 0; slot < grid.slots.size(); ++slot)
+      for (int track : grid.slots[slot].tracks) slot_of_[{grid.slots[slot].column, track}] = static_cast<int>(slot);
+  }
 
   std::optional<RouteResult> run(int rounds);
 
@@ -38,6 +41,8 @@ class Router {
   std::vector<bool> unjoined_;  // by net: a terminal that no path reached
   double present_ = 0.5;
   int pin_column_ = -1;
+  std::map<Point, int> slot_of_;  // contact points of the chosen strips
+  std::map<Point, int> spans_;    // points under a chosen strip, with their count
 
   bool in_grid(const Node& node) const {
     if (node.column < 0 || node.column >= g_.sites || node.track < 1 || node.track >= g_.tracks) return false;
@@ -55,7 +60,14 @@ class Router {
     auto found = map.find(point);
     return found == map.end() ? 0.0 : found->second;
   }
-  bool on_strip(Point point) const { return g_.strips.count(point) > 0; }
+  bool on_strip(Point point) const {
+    auto found = spans_.find(point);
+    return g_.strips.count(point) > 0 || (found != spans_.end() && found->second > 0);
+  }
+  int slot_of(Point point, int net) const {
+    auto found = slot_of_.find(point);
+    return found != slot_of_.end() && g_.slots[found->second].net == net ? found->second : -1;
+  }
 
   // Cost of a net standing on a node, by how many other nets press on it.
   double node_cost(int net, const Node& node) const {
@@ -107,6 +119,12 @@ void Router::occupy(int net, const RoutedNet& wires, int sign) {
     metal2.insert(via);
     vias_[via][net] += sign;
   }
+  for (auto& [slot, run] : wires.strips) {
+    for (int track = run.first; track <= run.second; ++track) {
+      metal1.insert({g_.slots[slot].column, track});
+      spans_[{g_.slots[slot].column, track}] += sign;
+    }
+  }
   for (const Point& point : metal1) m1_[point][net] += sign;
   for (const Point& point : metal2) m2_[point][net] += sign;
 }
@@ -122,7 +140,7 @@ std::vector<Node> Router::path(int net, const std::set<Node>& tree, const std::s
   }
   auto owned_strip = [&](Point point) {
     auto found = g_.owner.find(point);
-    return found != g_.owner.end() && found->second == net && on_strip(point);
+    return found != g_.owner.end() && found->second == net && g_.strips.count(point) > 0;
   };
   while (!queue.empty()) {
     auto [cost, node] = queue.top();
@@ -138,8 +156,9 @@ std::vector<Node> Router::path(int net, const std::set<Node>& tree, const std::s
       for (int step : {-1, 1}) next.push_back({{kMetal1, node.column + step, node.track}, 1.0});
       for (int step : {-1, 1}) {
         Node along{kMetal1, node.column, node.track + step};
-        if (owned_strip({node.column, node.track}) && owned_strip({node.column, node.track + step}))
-          next.push_back({along, kStripCost});
+        Point here{node.column, node.track}, there{node.column, node.track + step};
+        bool same_slot = slot_of(here, net) >= 0 && slot_of(here, net) == slot_of(there, net);
+        if ((owned_strip(here) && owned_strip(there)) || same_slot) next.push_back({along, kStripCost});
       }
       next.push_back({{kMetal2, node.column, node.track}, via_cost(node)});
     } else {
@@ -185,6 +204,7 @@ void Router::route_net(int net) {
   if (terminals.empty()) return;
 
   std::set<Node> tree;
+  std::set<Point> touched;  // Metal1 points that the paths reach
   for (const Point& point : terminals[0]) tree.insert({kMetal1, point.first, point.second});
   std::vector<bool> joined(terminals.size(), false);
   joined[0] = true;
@@ -214,6 +234,8 @@ void Router::route_net(int net) {
     size_t index = terminal_of.at(nodes.front());
     joined[index] = true;
     add_path(net, nodes, tree);
+    for (const Node& node : nodes)
+      if (node.layer == kMetal1) touched.insert({node.column, node.track});
     for (const Point& point : terminals[index]) tree.insert({kMetal1, point.first, point.second});
   }
 
@@ -234,18 +256,39 @@ void Router::route_net(int net) {
       std::vector<Node> nodes = path(net, tree, column);
       if (nodes.empty()) unjoined_[net] = true;
       else add_path(net, nodes, tree);
+      for (const Node& node : nodes)
+        if (node.layer == kMetal1) touched.insert({node.column, node.track});
       for (int track = 2; track < g_.tracks - 2; ++track) wires.metal2.insert({pin_column_, track});
     }
   }
 
-  // a gate contact alone is below M1.d, so it gets a stub unless a wire touches it
-  for (const Point& gate : g_.gates[net]) {
-    auto [column, track] = gate;
-    if (wires.metal1.count({column - 1, track}) || wires.metal1.count({column, track})) continue;
+  // A contact or gate pad alone is below M1.d, so it gets a stub unless a wire touches it.
+  auto stub = [&](int column, int track) {
+    if (wires.metal1.count({column - 1, track}) || wires.metal1.count({column, track})) return;
     double left = column > 0 ? node_cost(net, {kMetal1, column - 1, track}) : kForbidden;
     double right = column + 1 < g_.sites ? node_cost(net, {kMetal1, column + 1, track}) : kForbidden;
-    if (left == kForbidden && right == kForbidden) continue;
+    if (left == kForbidden && right == kForbidden) return;
     wires.metal1.insert(left <= right ? Point{column - 1, track} : Point{column, track});
+  };
+  for (const Point& gate : g_.gates[net]) stub(gate.first, gate.second);
+
+  // each chosen strip covers the points its net reaches and the tracks it must hold
+  for (size_t slot = 0; slot < g_.slots.size(); ++slot) {
+    const RouteGrid::Slot& diffusion = g_.slots[slot];
+    if (diffusion.net != net) continue;
+    std::vector<int> held = diffusion.required;
+    for (int track : diffusion.tracks)
+      if (touched.count({diffusion.column, track})) held.push_back(track);
+    if (held.empty()) held.push_back(diffusion.tracks.front());
+    int first = *std::min_element(held.begin(), held.end()), last = *std::max_element(held.begin(), held.end());
+    wires.strips[static_cast<int>(slot)] = {first, last};
+    bool wired = wires.metal1.count({diffusion.column - 1, first}) || wires.metal1.count({diffusion.column, first});
+    if (first != last || wired) continue;
+    if (diffusion.away >= 0) {
+      wires.strips[static_cast<int>(slot)] = {std::min(first, diffusion.away), std::max(first, diffusion.away)};
+      continue;
+    }
+    stub(diffusion.column, first);
   }
 }
 
@@ -291,7 +334,15 @@ int Router::conflicts(bool charge) {
     bool reachable = false;
     std::vector<Point> candidates;
     for (const auto& terminal : g_.terminals[net])
-      for (const Point& point : terminal) candidates.push_back(point);
+      for (const Point& point : terminal) {
+        int slot = slot_of(point, net);
+        if (slot >= 0) {
+          auto run = routed_[net].strips.find(slot);
+          if (run == routed_[net].strips.end() || point.second < run->second.first || point.second > run->second.second)
+            continue;
+        }
+        candidates.push_back(point);
+      }
     for (const Point& point : candidates) {
       bool clear = point.first != g_.strap;
       for (int near = point.second - 1; near <= point.second + 1; ++near)

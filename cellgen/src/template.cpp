@@ -131,6 +131,7 @@ Template Template::build(const RuleTable& rules) {
   t.psd_gate_lv = rules.um("pSD.i");
   t.psd_gate_hv = rules.um("pSD.i1");
   t.psd_space = rules.um("pSD.b");
+  t.psd_width = rules.um("pSD.a");
   t.psd_to_ntie = rules.um("pSD.d1");
   t.tgo_activ = rules.um("TGO.a");
   t.tgo_space_activ = rules.um("TGO.b");

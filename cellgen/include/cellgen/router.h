@@ -27,12 +27,24 @@ struct RouteGrid {
   std::vector<int> pins;        // nets with a signal pin, which needs an access point
   int vddh = -1;                // net with the VDDH pin column
   int strap = -1;               // column of the VSS strap, closed to every net's Metal2
+
+  // Diffusions whose strips the router chooses: the strip covers every point
+  // its net's wires reach, and the rest of the column is free for other nets.
+  struct Slot {
+    int net = -1;
+    int column = 0;
+    std::vector<int> tracks;    // where a contact fits, ascending
+    std::vector<int> required;  // tracks the strip must hold
+    int away = -1;              // track a lone contact may lengthen to
+  };
+  std::vector<Slot> slots;
 };
 
 struct RoutedNet {
   std::set<std::pair<int, int>> metal1;  // (column, track): the edge to column + 1
   std::set<std::pair<int, int>> metal2;  // (column, track): the edge to track + 1
   std::set<std::pair<int, int>> vias;
+  std::map<int, std::pair<int, int>> strips;  // by slot: first and last track of its Metal1
 };
 
 struct RouteResult {

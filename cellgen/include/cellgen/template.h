@@ -81,6 +81,7 @@ class Template {
   Nm psd_activ;           // pSD.c
   Nm psd_gate_lv, psd_gate_hv;   // pSD.i, pSD.i1
   Nm psd_space;                  // pSD.b
+  Nm psd_width;                  // pSD.a
   Nm psd_to_ntie;                // pSD.d1
   Nm tgo_activ, tgo_gate, tgo_space_activ, tgo_space_gate, tgo_merge, tgo_width;
   Nm tgo_lo;
