@@ -63,14 +63,6 @@ cells: cellgen
 # Devices folded beyond what their rows need, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
 
-# The solver does not finish LSDIO_X1 (design review B11), so its placement is
-# routed by cellbrute and drawn by cellgen, with no claim to the least width.
-build/gds/LSDIO_X1.gds build/lef/LSDIO_X1.lef build/report/LSDIO_X1.txt &: cells/LSDIO_X1.cdl cells/LSDIO_X1.place $(CELLGEN) $(CELLBRUTE)
-	mkdir -p build/gds build/lef build/report build/solution
-	$(CELLBRUTE) --cdl cells/LSDIO_X1.cdl --route cells/LSDIO_X1.place --solution build/solution/LSDIO_X1.sol
-	$(CELLGEN) --cdl cells/LSDIO_X1.cdl --solution build/solution/LSDIO_X1.sol \
-		--gds build/gds/LSDIO_X1.gds --lef build/lef/LSDIO_X1.lef --report build/report/LSDIO_X1.txt
-
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution
 	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) --solution-out build/solution/$*.sol \

@@ -177,7 +177,7 @@ class NewTemplate(unittest.TestCase):
 
     def test_lsdio_placement_routes_and_draws(self):
         placement = self.folder / "LSDIO_X1.place"
-        placement.write_text((ROOT / "cells" / "LSDIO_X1.place").read_text())
+        placement.write_text((ROOT / "tests" / "cases" / "lsdio_x1_34.place").read_text())
         solution = self.folder / "LSDIO_X1.sol"
         routed = run([CELLBRUTE, "--cdl", "cells/LSDIO_X1.cdl", "--route", placement, "--solution", solution])
         self.assertEqual(routed.returncode, 0, routed.stderr)
