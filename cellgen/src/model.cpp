@@ -204,6 +204,7 @@ class Builder {
 
   void well_region();
   void hold(const Solution& fixed);
+  void symmetry();
   std::vector<std::vector<Terminal>> terminals();
 };
 
@@ -230,6 +231,7 @@ void Builder::placement() {
     m_.exactly_one(literals);
   }
   if (fixed_) hold(*fixed_);
+  else symmetry();
 
   // An object's row and column, whatever its orientation
   std::vector<std::map<std::tuple<int, int>, Lit>> at(objects_.size());
@@ -292,6 +294,46 @@ void Builder::hold(const Solution& fixed) {
       }
     }
     m_.clause(matching);
+  }
+}
+
+// SYMMETRY
+// The template is the same mirrored about the middle rail, and, where every
+// gate takes an odd number of columns, mirrored left to right. So one finger
+// of a device of its own is kept in the lower half and its centre in the left
+// half, and the fingers of one folded device are kept in order of column and
+// row. Every placement has a mirror image or a renumbering that meets these.
+void Builder::symmetry() {
+  std::map<std::string, std::vector<size_t>> by_device;
+  bool mirror = true;
+  for (size_t index = 0; index < objects_.size(); ++index) {
+    if (objects_[index].finger < 0) continue;
+    const Finger& finger = fingers_[objects_[index].finger];
+    by_device[finger.device].push_back(index);
+    mirror = mirror && t_.gate_columns(finger.l) % 2 == 1;
+  }
+
+  for (auto& [device, indices] : by_device) {
+    if (indices.size() != 1) continue;
+    size_t index = indices[0];
+    int columns = finger_columns(t_, fingers_[objects_[index].finger]);
+    for (auto& [place, literal] : places_[index]) {
+      if (row_is_upper(place.row)) m_.clause({!literal});
+      if (mirror && 2 * place.column + columns > sites_) m_.clause({!literal});
+    }
+    break;
+  }
+
+  for (auto& [device, indices] : by_device) {
+    for (size_t next = 1; next < indices.size(); ++next) {
+      auto order = [](const Place& place) { return std::make_pair(place.column, static_cast<int>(place.row)); };
+      for (auto& [later, literal] : places_[indices[next]]) {
+        std::vector<Lit> clause = {!literal};
+        for (auto& [earlier, before] : places_[indices[next - 1]])
+          if (order(earlier) < order(later)) clause.push_back(before);
+        m_.clause(clause);
+      }
+    }
   }
 }
 

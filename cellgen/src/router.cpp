@@ -1,6 +1,7 @@
 #include "cellgen/router.h"
 
 #include <algorithm>
+#include <functional>
 #include <limits>
 #include <queue>
 
@@ -99,6 +100,7 @@ class Router {
 
   void occupy(int net, const RoutedNet& wires, int sign);
   void route_net(int net);
+  void untangle(int net, const std::set<Point>& stubs);
   std::vector<Node> path(int net, const std::set<Node>& tree, const std::set<Node>& targets);
   void add_path(int net, const std::vector<Node>& nodes, std::set<Node>& tree);
   int conflicts(bool charge);
@@ -262,16 +264,6 @@ void Router::route_net(int net) {
     }
   }
 
-  // A contact or gate pad alone is below M1.d, so it gets a stub unless a wire touches it.
-  auto stub = [&](int column, int track) {
-    if (wires.metal1.count({column - 1, track}) || wires.metal1.count({column, track})) return;
-    double left = column > 0 ? node_cost(net, {kMetal1, column - 1, track}) : kForbidden;
-    double right = column + 1 < g_.sites ? node_cost(net, {kMetal1, column + 1, track}) : kForbidden;
-    if (left == kForbidden && right == kForbidden) return;
-    wires.metal1.insert(left <= right ? Point{column - 1, track} : Point{column, track});
-  };
-  for (const Point& gate : g_.gates[net]) stub(gate.first, gate.second);
-
   // each chosen strip covers the points its net reaches and the tracks it must hold
   for (size_t slot = 0; slot < g_.slots.size(); ++slot) {
     const RouteGrid::Slot& diffusion = g_.slots[slot];
@@ -280,15 +272,124 @@ void Router::route_net(int net) {
     for (int track : diffusion.tracks)
       if (touched.count({diffusion.column, track})) held.push_back(track);
     if (held.empty()) held.push_back(diffusion.tracks.front());
-    int first = *std::min_element(held.begin(), held.end()), last = *std::max_element(held.begin(), held.end());
-    wires.strips[static_cast<int>(slot)] = {first, last};
-    bool wired = wires.metal1.count({diffusion.column - 1, first}) || wires.metal1.count({diffusion.column, first});
-    if (first != last || wired) continue;
-    if (diffusion.away >= 0) {
-      wires.strips[static_cast<int>(slot)] = {std::min(first, diffusion.away), std::max(first, diffusion.away)};
-      continue;
+    wires.strips[static_cast<int>(slot)] = {*std::min_element(held.begin(), held.end()),
+                                            *std::max_element(held.begin(), held.end())};
+  }
+
+  // A contact or gate pad alone is below M1.d, so it gets a stub unless a wire touches it.
+  std::set<Point> stubs;
+  auto stub = [&](int column, int track) {
+    if (wires.metal1.count({column - 1, track}) || wires.metal1.count({column, track})) return;
+    double left = column > 0 ? node_cost(net, {kMetal1, column - 1, track}) : kForbidden;
+    double right = column + 1 < g_.sites ? node_cost(net, {kMetal1, column + 1, track}) : kForbidden;
+    if (left == kForbidden && right == kForbidden) return;
+    Point edge = left <= right ? Point{column - 1, track} : Point{column, track};
+    wires.metal1.insert(edge);
+    stubs.insert(edge);
+  };
+  for (const Point& gate : g_.gates[net]) stub(gate.first, gate.second);
+  for (auto& [slot, run] : wires.strips) {
+    const RouteGrid::Slot& diffusion = g_.slots[slot];
+    int track = run.first;
+    bool wired = wires.metal1.count({diffusion.column - 1, track}) || wires.metal1.count({diffusion.column, track});
+    if (run.first != run.second || wired) continue;
+    if (diffusion.away >= 0) run = {std::min(track, diffusion.away), std::max(track, diffusion.away)};
+    else stub(diffusion.column, track);
+  }
+  untangle(net, stubs);
+}
+
+// Shortest paths from a tree can close a loop through a strip, and a loop
+// carries no flow in the solver's model. Wires that close one are dropped,
+// then wires that end nowhere.
+void Router::untangle(int net, const std::set<Point>& stubs) {
+  RoutedNet& wires = routed_[net];
+  std::set<Node> anchored;  // points of the net's terminals
+  for (auto& [slot, run] : wires.strips)
+    for (int track = run.first; track <= run.second; ++track) anchored.insert({kMetal1, g_.slots[slot].column, track});
+  for (auto& [point, owner] : g_.owner)
+    if (owner == net) anchored.insert({kMetal1, point.first, point.second});
+  for (const Point& gate : g_.gates[net]) anchored.insert({kMetal1, gate.first, gate.second});
+  if (net == g_.vddh && pin_column_ >= 0)
+    for (int track = 2; track <= g_.tracks - 2; ++track) anchored.insert({kMetal2, pin_column_, track});
+
+  std::map<Node, Node> parent;
+  std::function<Node(Node)> find = [&](Node node) {
+    auto found = parent.find(node);
+    if (found == parent.end() || found->second == node) return node;
+    return parent[node] = find(found->second);
+  };
+  auto join = [&](Node a, Node b) {
+    Node ra = find(a), rb = find(b);
+    if (ra == rb) return false;
+    parent[ra] = rb;
+    return true;
+  };
+
+  // strips and owned strip points are joined already
+  for (auto& [slot, run] : wires.strips)
+    for (int track = run.first; track < run.second; ++track)
+      join({kMetal1, g_.slots[slot].column, track}, {kMetal1, g_.slots[slot].column, track + 1});
+  for (auto& [point, owner] : g_.owner) {
+    Point above{point.first, point.second + 1};
+    auto next = g_.owner.find(above);
+    if (owner == net && next != g_.owner.end() && next->second == net && g_.strips.count(point) && g_.strips.count(above))
+      join({kMetal1, point.first, point.second}, {kMetal1, above.first, above.second});
+  }
+  bool pinned = net == g_.vddh && pin_column_ >= 0;
+  if (pinned)
+    for (int track = 2; track < g_.tracks - 2; ++track) join({kMetal2, pin_column_, track}, {kMetal2, pin_column_, track + 1});
+
+  for (const Point& edge : stubs) {
+    join({kMetal1, edge.first, edge.second}, {kMetal1, edge.first + 1, edge.second});
+    anchored.insert({kMetal1, edge.first, edge.second});
+    anchored.insert({kMetal1, edge.first + 1, edge.second});
+  }
+  for (auto it = wires.vias.begin(); it != wires.vias.end();)
+    it = join({kMetal1, it->first, it->second}, {kMetal2, it->first, it->second}) ? std::next(it) : wires.vias.erase(it);
+  for (auto it = wires.metal1.begin(); it != wires.metal1.end();)
+    it = stubs.count(*it) || join({kMetal1, it->first, it->second}, {kMetal1, it->first + 1, it->second})
+             ? std::next(it)
+             : wires.metal1.erase(it);
+  for (auto it = wires.metal2.begin(); it != wires.metal2.end();) {
+    bool pin = pinned && it->first == pin_column_ && it->second >= 2 && it->second < g_.tracks - 2;
+    it = pin || join({kMetal2, it->first, it->second}, {kMetal2, it->first, it->second + 1}) ? std::next(it)
+                                                                                          : wires.metal2.erase(it);
+  }
+
+  // dead ends
+  for (bool changed = true; changed;) {
+    changed = false;
+    std::map<Node, int> degree;
+    for (const Point& via : wires.vias) {
+      ++degree[{kMetal1, via.first, via.second}];
+      ++degree[{kMetal2, via.first, via.second}];
     }
-    stub(diffusion.column, first);
+    for (const Point& edge : wires.metal1) {
+      ++degree[{kMetal1, edge.first, edge.second}];
+      ++degree[{kMetal1, edge.first + 1, edge.second}];
+    }
+    for (const Point& edge : wires.metal2) {
+      ++degree[{kMetal2, edge.first, edge.second}];
+      ++degree[{kMetal2, edge.first, edge.second + 1}];
+    }
+    auto loose = [&](Node node) { return degree[node] == 1 && !anchored.count(node); };
+    for (auto it = wires.vias.begin(); it != wires.vias.end();) {
+      bool drop = loose({kMetal1, it->first, it->second}) || loose({kMetal2, it->first, it->second});
+      changed = changed || drop;
+      it = drop ? wires.vias.erase(it) : std::next(it);
+    }
+    for (auto it = wires.metal1.begin(); it != wires.metal1.end();) {
+      bool drop = loose({kMetal1, it->first, it->second}) || loose({kMetal1, it->first + 1, it->second});
+      changed = changed || drop;
+      it = drop ? wires.metal1.erase(it) : std::next(it);
+    }
+    for (auto it = wires.metal2.begin(); it != wires.metal2.end();) {
+      bool pin = pinned && it->first == pin_column_ && it->second >= 2 && it->second < g_.tracks - 2;
+      bool drop = !pin && (loose({kMetal2, it->first, it->second}) || loose({kMetal2, it->first, it->second + 1}));
+      changed = changed || drop;
+      it = drop ? wires.metal2.erase(it) : std::next(it);
+    }
   }
 }
 
