@@ -8,7 +8,7 @@ SHELL := bash
 .NOTPARALLEL:
 .DELETE_ON_ERROR:
 
-CELLS := LSDCVS_X1 LSDIO_X1
+CELLS := LSDCVS_X1 LSDIO_X1 LSSLP_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 CASES := WELLS_LH_MIN
 CELLGEN := build/cellgen/cellgen
@@ -60,12 +60,14 @@ widths: cellgen cells
 cells: cellgen
 	@$(call timed,cells,$(MAKE) --no-print-directory $(GDS))
 
-# Devices folded beyond what their rows need, by cell
+# Devices folded beyond what their rows need, and solver limits, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
+# The placement model of LSSLP_X1 refutes 32 sites in about 372 deterministic seconds.
+LIMIT_LSSLP_X1 := --limit 600
 
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution
-	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) --solution-out build/solution/$*.sol \
+	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) $(LIMIT_$*) --solution-out build/solution/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
 # LIBERTY

@@ -288,3 +288,13 @@ TEST_CASE("a long gate takes the gate columns its length needs", "[geometry]") {
   CHECK_THROWS_WITH(draw_text("tests/cases/long_load.cdl", replaced(load, "tie VDDH P1 13", "tie VDDH P0 12")),
                     ContainsSubstring("overlaps finger MP"));
 }
+
+TEST_CASE("pSD of two rows is joined across its gap, not over a tie between them", "[geometry]") {
+  Template tmpl = Template::build(kit_rules());
+  Subckt cell = read_cdl(source("cells/LSDIO_X1.cdl"));
+  Solution placement = read_solution(source("tests/cases/lsdio_x1_psd_bridge.place"));
+  CHECK_NOTHROW(check_placement(cell, fold(cell, tmpl), placement, tmpl));
+  // the tie moved into MP2's diffusion is still refused
+  Solution onto = parse_solution(replaced(slurp(source("tests/cases/lsdio_x1_psd_bridge.place")), "tie VDDH P1 14", "tie VDDH P1 12"), "onto.sol");
+  CHECK_THROWS(check_placement(cell, fold(cell, tmpl), onto, tmpl));
+}

@@ -12,6 +12,7 @@ class Pin:
     power: str
     ground: str = "VSS"
     function: str = ""
+    three_state: str = ""  # the condition under which the output floats
     shifter_data: bool = False  # level_shifter_data_pin
 
 
@@ -38,5 +39,11 @@ CELLS = {cell.name: cell for cell in (
     Cell("LSDIO_X1", (
         Pin("A", "input", "VDD", shifter_data=True),
         Pin("Y", "output", "VDDH", function="A"),
+    ), shifter="LH"),
+    # SLEEP_N is a VDDH-domain input, and Y floats while it is low.
+    Cell("LSSLP_X1", (
+        Pin("A", "input", "VDD", shifter_data=True),
+        Pin("SLEEP_N", "input", "VDDH"),
+        Pin("Y", "output", "VDDH", function="A", three_state="!SLEEP_N"),
     ), shifter="LH"),
 )}

@@ -113,6 +113,8 @@ def cell_lines(root, cell):
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
         if pin.function:
             lines.append(f'      function : "{pin.function}";')
+        if pin.three_state:
+            lines.append(f'      three_state : "{pin.three_state}";')
         lines += [f"      related_power_pin : {pin.power};", f"      related_ground_pin : {pin.ground};"]
         if pin.shifter_data:
             lines.append("      level_shifter_data_pin : true;")

@@ -66,6 +66,16 @@ class LibertyTest(unittest.TestCase):
         self.assertIn("related_power_pin : VDDH;", output)
         self.assertIn("related_ground_pin : VSS;", output)
 
+        sleep = body(library, "cell (LSSLP_X1)")
+        order = re.findall(r"^    (?:pg_)?pin \((\w+)\)", sleep, re.M)
+        self.assertEqual(order, ["A", "SLEEP_N", "Y", "VDD", "VDDH", "VSS"])
+        self.assertIn("related_power_pin : VDDH;", body(sleep, "pin (SLEEP_N)"))
+        self.assertNotIn("level_shifter_data_pin", body(sleep, "pin (SLEEP_N)"))
+        floating = body(sleep, "pin (Y)")
+        self.assertIn('function : "A";', floating)
+        self.assertIn('three_state : "!SLEEP_N";', floating)
+        self.assertNotIn("three_state", body(cell, "pin (Y)"))
+
         # Nothing is measured yet, so no table, capacitance or leakage may appear.
         self.assertNotRegex(text, r"capacitance\s*:|leakage_power\s*\(|timing\s*\(")
 

@@ -84,6 +84,8 @@ The solver finds the least width in sites and proves it. It works on the same gr
 
 The placement model has one Boolean for each finger, row, column and orientation, and one for each row and column of the VDDH tie. Each finger and the tie take exactly one. Which placements and pairs are legal is not written into the model by hand. Each finger or tie alone is drawn at every place of the cell by the drawing stage's placement checks (`check_placement`), and each pair of them is drawn at every row pair and column distance up to 14 columns in a wide cell, in both orientations where two fingers could share a diffusion. An illegal pair gives a clause that forbids it. Two rules are not pairwise and are written directly. Every thick PMOS shares one H well with the single VDDH tie, so no run of free columns wider than the NW.b merge distance may split the H columns. The H well must also be at least 3.0 um wide (NW.NBL plus NBL.a, the width below which the kit's deck generates no nBuLay, design review B1).
 
+The template is the same mirrored about the middle rail, and mirrored left to right where every gate takes an odd number of columns. The placement model therefore keeps one finger of an unfolded device in the lower half with its centre in the left half, and keeps the fingers of a folded device in order of column and row. Every placement has a mirror image or a renumbering of its fingers that meets these, so no width is lost. A held placement (`--fix`) gets none of them.
+
 The routing model chooses each diffusion's strip with Booleans for its contacts and for the lengthening of a lone contact, with the rules of the template above. It routes every net but VSS and VDD, and VSS or VDD too where a gate sits on it, from a first terminal made of the net's rail strips and runs (and the strap or the Via1s onto the middle rail). It adds:
 
 - Booleans for each Metal1 edge on the free tracks, each Metal2 edge on tracks 1 to 17, each via and each step along a diffusion strip;
@@ -98,7 +100,7 @@ The routing model chooses each diffusion's strip with Booleans for its contacts 
 
 `--routing paths` writes the last rule as the earlier encoding instead: one path from the first terminal to each other terminal as a Boolean flow over directed arcs, with no wire off the paths.
 
-Before the full check cellgen routes the offered placement with its own negotiated router, with every strip at its full length and the strap in the first or the last column (cellgen/src/router.cpp, written apart from cellbrute's). Every net is routed as a tree of shortest paths, and shared points, Metal2 ends on neighbouring tracks, clashing via pads, missing gate stubs and blocked pin access points grow dearer from round to round, for at most 60 rounds. When a placement does not route, the placement model is asked for another one, up to 200, and these extra runs only look for a hint and exclude nothing. The first routing found gives CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. CP-SAT checks the hint like any other assignment, so a wrong hint costs time and never a wrong answer. `--hint FILE` gives the same from a routed solution file.
+Before the full check, the drawing stage judges the offered placement as a whole, and cellgen routes it with its own negotiated router (cellgen/src/router.cpp, written apart from cellbrute's), with the strap in the first or the last column. Rail strips are as short as the rail-side rule lets them be. Every other strip is chosen by the router: a net may enter its diffusion on any contact track, its strip then covers every track its wires reach, and other nets' wires may cross the tracks left out. A lone contact is lengthened where it may be, and otherwise gets a Metal1 stub. Every net is routed as a tree of shortest paths, and shared points, Metal2 ends on neighbouring tracks, clashing via pads, missing gate stubs and blocked pin access points grow dearer from round to round, for at most 60 rounds. When a placement does not route, the placement model is asked for another one, up to 200, and these extra runs only look for a hint and exclude nothing. A wire that closes a loop carries no flow in the model, so the router drops such wires, and wires that end nowhere, before its routing becomes the hint. The first routing found gives CP-SAT a value for every variable: the placement, each wire, each point's owner, the pin and access choices and each wire's flow, the number of sinks beyond it. CP-SAT checks the hint like any other assignment, so a wrong hint costs time and never a wrong answer. `--hint FILE` gives the same from a routed solution file.
 
 The encodings were compared once on this machine (20 December 2026, one worker, seed 7):
 
