@@ -60,14 +60,15 @@ widths: cellgen cells
 cells: cellgen
 	@$(call timed,cells,$(MAKE) --no-print-directory $(GDS))
 
-# Devices folded beyond what their rows need, and solver limits, by cell
+# Devices folded beyond what their rows need, and where the search starts, by cell
 FOLD_LSDCVS_X1 := --fold MN1=2
-# The placement model of LSSLP_X1 refutes 32 sites in about 372 deterministic seconds.
-LIMIT_LSSLP_X1 := --limit 600
+# The placement model of LSSLP_X1 leaves 33 to 37 sites undecided, so its search starts at
+# 38 sites and proves nothing (doc/cellgen.md).
+SEARCH_LSSLP_X1 := --min-sites 38
 
 build/gds/%.gds build/lef/%.lef build/report/%.txt: cells/%.cdl $(CELLGEN)
 	mkdir -p build/gds build/lef build/report build/solution
-	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) $(LIMIT_$*) --solution-out build/solution/$*.sol \
+	$(CELLGEN) --cdl cells/$*.cdl $(FOLD_$*) $(SEARCH_$*) --solution-out build/solution/$*.sol \
 		--gds build/gds/$*.gds --lef build/lef/$*.lef --report build/report/$*.txt
 
 # LIBERTY

@@ -327,3 +327,43 @@ Issue 16 drew the template's four additions and put them in the model and in cel
      - low
      - The check uses the finger's own columns.
      - The unit test "a long gate takes the gate columns its length needs" puts LONG_LOAD's tie in MP's last gate column, which is refused.
+
+Shifters from the solver
+------------------------
+
+Issue 17 had LSDIO_X1 and LSSLP_X1 placed and routed by cellgen on the new template. The rows below give the findings this covers now and what was found while building. Every run was made on this 8-core machine in December 2026 on the issue's branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B11
+     - cellgen did not finish LSDIO_X1 or LSSLP_X1, and LSDIO_X1 was drawn at 34 sites from a searched placement routed by cellbrute.
+     - high
+     - Chosen strips (issue 16), strips chosen by cellgen's router, pSD and ThickGateOx joined across gaps (P1), loops dropped from the router's routing (P2), and placement symmetry (P3).
+     - `make cells`: LSDIO_X1 proven least at 29 sites (105.24 um2, against 123.38 before). LSSLP_X1 drawn at 38 sites with `--min-sites 38`, not proven: 32 sites refuted in 372 deterministic seconds, 33 UNKNOWN at 1,200 (open, listed in signoff/pending).
+   * - P1
+     - At 29 sites the router routed none of 200 placements of LSDIO_X1 that the placement model offered. Of 19 read one by one, the drawing stage refused 17 on pSD.d1 and 2 on TGO.b, because it merged every pSD (and ThickGateOx) piece closer than pSD.b (TGO.e) to another into their bounding box, and the box of the P0 and P1 rows covered a VDDH tie and thin diffusion between them.
+     - high
+     - Pieces closer than the space are joined across the gap where their sides face along at least the layer's minimum width (pSD.a, TGO.f), and by their bounding box only where they do not.
+     - Unit test "pSD of two rows is joined across its gap, not over a tie between them" on tests/cases/lsdio_x1_psd_bridge.place, the first refused placement. signoff's drc on LSDCVS_X1, LSDIO_X1, LSSLP_X1 and the geometry cases.
+   * - P2
+     - Shortest paths from a tree closed a loop through a lengthened strip (a via, one Metal2 pitch and a via beside it), so the hint broke "a wire carries flow", and LSDIO_X1's full check ran unhinted.
+     - medium
+     - The router drops wires that close a loop, strips first, then wires that end nowhere, keeping the stubs that lone contacts and gate pads need.
+     - LSDIO_X1's run at 29 sites: the hint is valid after the change and the full check is OPTIMAL in 4.05 deterministic seconds, against 9.5 unhinted.
+   * - P3
+     - The placement model of LSSLP_X1 was UNKNOWN at 31 sites after 120 deterministic seconds.
+     - medium
+     - One finger of an unfolded device is kept in the lower half with its centre in the left half (the template is symmetric about the middle rail and, with odd gate columns, left to right), and the fingers of a folded device are kept in order.
+     - LSSLP_X1's placement model refutes 31 sites in 100 deterministic seconds and 32 in 372. `make widths` still agrees with cellbrute on every case.
+   * - P4
+     - A lone contact's wire could be met in the model by a Metal1 edge whose flow ran both ways, which the reading of a solution then dropped as a dead end, leaving a lone pad that the drawing stage refused (LSDCVS_X1 after a full check).
+     - medium
+     - A Metal1 stub at a strip may carry no flow, as one at a gate contact may, and the reading keeps the stub of a lone contact.
+     - `make cells`: LSDCVS_X1 proven at 23 sites with a valid hint; `make widths`.

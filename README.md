@@ -2,7 +2,7 @@
 
 Ivlift is a small cell library for IHP SG13G2 that carries signals from the 1.2 V core supply (VDD) up to 3.3 V (VDDH). It holds up-shifters, level-shifting gates and one down-shifter. The cells are double height (7.56 um) on our own site, IvliftDouble, with VSS on both outer Metal1 rails, joined inside each cell by a Metal2 strap, and VDD on the middle rail. VDDH enters each cell on a vertical Metal2 track.
 
-We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact model that OR-Tools CP-SAT solves width by width, hinted by cellgen's own router, which proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. LSDIO_X1 and LSSLP_X1, the paper's two other up-shifters, have their schematics, sizing benches and Verilog models. The solver does not finish either layout (doc/design_review.rst, B11). LSDIO_X1 is drawn from a placement found by a search and routed by cellbrute, at 34 sites and not proven least, and LSSLP_X1 has no layout yet. Both are to be solved on the template's chosen contact strips, which leave Metal1 tracks across wide fingers. doc/cellgen.md describes the template, the solution format and the solver. The other cells, the characteriser, the shifter study and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
+We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact model that OR-Tools CP-SAT solves width by width, hinted by cellgen's own router, which proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. LSDIO_X1 and LSSLP_X1, the paper's two other up-shifters, are placed and routed by the solver too: LSDIO_X1 at its proven least width of 29 sites, and LSSLP_X1 at 38 sites, where the solver's search starts because it leaves 33 to 37 sites undecided. doc/cellgen.md describes the template, the solution format and the solver. The other cells, the characteriser, the shifter study and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
 
 ## Set-up and use
 

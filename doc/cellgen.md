@@ -129,11 +129,11 @@ The limit is 60 deterministic seconds. The largest models of `make widths`, LSDC
 
 A flow can carry loops that join nothing. When a solution is read, wires that end nowhere and pieces that hold no terminal are dropped, pin access is checked again on what is left, and Metal2 of one net on neighbouring tracks is joined so that it leaves no notch below M2.b. After the proof, CP-SAT is asked once more for the routing with the fewest wires, with the placement held and the found routing as its hint. This pass is not part of the proof, and any answer but a checked solution keeps the routing as found.
 
-### Cells the solver does not finish
+### LSDIO_X1 and LSSLP_X1
 
-The solver does not finish LSDIO_X1 (13 devices, 17 fingers with MN1, MN2, MP5 and MP6 folded in two) or LSSLP_X1 (design review B11). On CP-SAT the placement model refutes LSDIO_X1 at 29 sites in 34 deterministic seconds (22 s) and is UNKNOWN at 30, 31 and 32 sites after 500 deterministic seconds (308 to 332 s each). At 33 sites the router routes the second placement offered, and the full model is OPTIMAL in 6.3 deterministic seconds, so a 33-site layout exists, but it is not proven least while 30 to 32 are undecided. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). The wide diode loads and pull-downs (2.44 um) filled their diffusion columns with contact strips from the gate track to the rail, so no Metal1 track crossed such a column in its half. The chosen strips of the template now leave tracks free, and LSDIO_X1 is to be solved again on them in the next step of the build order.
+LSDIO_X1 (13 devices, none folded) is proven least at 29 sites. Its placement model refutes 25 to 28 sites in 0.6 to 10.5 deterministic seconds, and at 29 sites the router routes the eighth placement offered, after which the full check is OPTIMAL in about 4 deterministic seconds (LSDIO_X1's report from `make cells`). On the old template the diode loads and pull-downs (2.44 um) filled their diffusion columns with strips from the gate track to the rail, so no Metal1 track crossed such a column, and no offered placement routed (design review B11). Two changes of this step let it route: strips chosen by the router, and pSD and ThickGateOx joined across a gap instead of by the bounding box of both rows, which had covered the VDDH tie in 17 of 19 offered placements read one by one.
 
-`cellbrute --route PLACEMENT --solution OUT` routes a written placement with cellbrute's router alone, in well under a second for these cells, and claims nothing about the width. It routed none of about 3,000 placements offered by the placement model of B10 at 29 to 33 sites, with and without the diode loads folded in two, nor about 2,000 placements of one fixed chain order with the loads folded, varied in the places of the tie, the NMOS and the input inverter by a throwaway script of issue 7 that was not kept. Most of them failed on VDDH, A or AN. With the three thick NMOS left out, one of the latter routed at 34 sites, because the NMOS drains and VSS diffusions had walled both halves at the same columns. With MN1, MN2, MP5 and MP6 folded in two, so that no full-height strip is left, the first 34-site placement offered routed. It is LSDIO_X1's layout (cells/LSDIO_X1.place), which `make cells` routes with `cellbrute --route` and draws with cellgen. It is not proven least.
+LSSLP_X1 (19 devices, 20 fingers with MN1 in two) is drawn by the solver at 38 sites but not proven least. Its placement model refutes every width up to 32 sites, the last in 372 deterministic seconds (272 s), and is UNKNOWN at 33 sites after 1,200 deterministic seconds, at 34 after 600 and at 36 after 300. At 37 sites it found a placement in 29 deterministic seconds, but the router had routed none of about 47 offered placements after seven minutes when the run was stopped. At 38 sites it found one in 12 deterministic seconds and routed the 24th offered. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). `make cells` therefore solves it from 38 sites with `--min-sites 38`, so its report says `proof none` and that the narrower widths were skipped.
 
 ### cellbrute
 
