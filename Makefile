@@ -112,10 +112,12 @@ lib-update: lib
 	cp build/lib/*.lib lib/
 
 # BENCHES
-# LSDCVS_X1's own bench, then LSDIO_X1 and LSSLP_X1 judged against the locked rows, and
-# LSSLP_X1's current at Y in standby against the sum of its off devices' currents
-sizing:
-	@$(call timed,sizing,bash benches/run_sizing.sh && $(PYTHON) benches/sizing.py && $(PYTHON) benches/y_off_hand_sum.py)
+# LSDCVS_X1's own bench, then LSDIO_X1 and LSSLP_X1 extracted from their layouts and judged
+# against the locked rows, and LSSLP_X1's current at Y in standby against the sum of its off
+# devices' currents on the schematic
+sizing: cellgen
+	@$(call timed,sizing,$(MAKE) --no-print-directory build/gds/LSDIO_X1.gds && bash benches/run_sizing.sh \
+		&& $(PYTHON) benches/sizing.py && $(PYTHON) benches/y_off_hand_sum.py)
 
 benchtest:
 	@$(call timed,benchtest,bash benches/tests/run_tests.sh && $(PYTHON) -m unittest discover -s benches/tests -p 'test_*.py')

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE] [--out DIR] [--post FILE] [POINT...]   (default: every point)
+# Usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]   (default: every point)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -8,7 +8,7 @@ kit=ihp-sg13g2
 parallel=3
 
 usage() {
-  echo "usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE] [--out DIR] [--post FILE] [POINT...]" >&2
+  echo "usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]" >&2
   exit 2
 }
 
@@ -34,13 +34,15 @@ order=(tt ss tt_1v0 tt_0v9 tt_0v7 ss_m40_1v0 ss_m40_0v9 ss_m40_0v7
        ss_25_1v0 ss_25_0v9 ss_25_0v7 ss_125_1v0 ss_125_0v9 ss_125_0v7)
 
 # OPTIONS
-deck= cell= cdl= out= post=$root/benches/figures.py
+deck= cell= cdl= netlist_in= out= post=$root/benches/figures.py
 while [[ $# -gt 0 && $1 == --* ]]; do
   [[ $# -ge 2 ]] || { echo "run_bench: $1 needs a value" >&2; usage; }
   case $1 in
     --deck) deck=$(realpath -m -- "$2") ;;
     --cell) cell=$2 ;;
     --cdl) cdl=$(realpath -m -- "$2") ;;
+    --netlist) netlist_in=$(realpath -m -- "$2") ;;
+    --jobs) parallel=$2 ;;
     --out) out=$(realpath -m -- "$2") ;;
     --post) post=$(realpath -m -- "$2") ;;
     *) echo "run_bench: unknown option $1" >&2; usage ;;
@@ -48,6 +50,14 @@ while [[ $# -gt 0 && $1 == --* ]]; do
   shift 2
 done
 [[ -n $deck && -n $cell ]] || usage
+if [[ ! $parallel =~ ^[1-3]$ ]]; then
+  echo "run_bench: --jobs takes 1 to 3, not '$parallel'" >&2
+  exit 2
+fi
+if [[ -n $cdl && -n $netlist_in ]]; then
+  echo "run_bench: --cdl and --netlist exclude each other" >&2
+  exit 2
+fi
 if [[ ! $cell =~ ^[A-Za-z][A-Za-z0-9_]*$ ]]; then
   echo "run_bench: '$cell' is not a cell name" >&2
   exit 2
@@ -69,7 +79,7 @@ for point in "$@"; do
   asked[$point]=1
 done
 
-for file in "$deck" "$post" ${cdl:+"$cdl"}; do
+for file in "$deck" "$post" ${cdl:+"$cdl"} ${netlist_in:+"$netlist_in"}; do
   if [[ ! -f $file ]]; then
     echo "run_bench: $file not found" >&2
     exit 2
@@ -85,12 +95,21 @@ kit_setup run_bench "$kit"
 if [[ -z $out ]]; then
   out=$root/build/bench/$(basename "$deck" .sp)/$cell
   [[ -z $cdl ]] || out+=-$(basename "$cdl" .cdl)
+  [[ -z $netlist_in ]] || out+=-extracted
 fi
 mkdir -p "$out"
 
 # NETLIST
+# An extracted netlist is used as it is, once its subcircuit is known to carry
+# the schematic's ports in the schematic's order.
 netlist=$out/$cell.spice
-if ! python3 "$root/benches/cdl2spice.py" "$cell" ${cdl:+--cdl "$cdl"} --out "$netlist" >/dev/null; then
+rm -f "$netlist"
+if [[ -n $netlist_in ]]; then
+  if ! python3 "$root/benches/check_netlist.py" "$cell" "$netlist_in" --cdl "$root/cells/$cell.cdl" >/dev/null; then
+    exit 1
+  fi
+  cp "$netlist_in" "$netlist"
+elif ! python3 "$root/benches/cdl2spice.py" "$cell" ${cdl:+--cdl "$cdl"} --out "$netlist" >/dev/null; then
   exit 1
 fi
 if ! grep -qi "^\.subckt $cell " "$netlist"; then

@@ -19,9 +19,15 @@ RUNNER = ROOT / "benches" / "run_bench.sh"
 STANDBY_FIGURES = ROOT / "benches" / "standby_figures.py"
 LIMITS = ROOT / "signoff" / "ivlift.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
+CONFIG = ROOT / "signoff" / "ivlift.toml"
+LAYOUTS = ROOT / "build" / "gds"
+EXTRACTED = ROOT / "build" / "extracted"
+EXTRACT_LOGS = ROOT / "build" / "signoff" / "sizing_extract"
 RUNS = ROOT / "build" / "bench" / "sizing"
 PENDING_PREFIX = "ivlift-sizing:"
+NO_LAYOUT = "no_layout.txt"  # left in DECK/CELL when the cell has no layout to extract
 DECK_TIMEOUT = 1800  # seconds for one deck on one cell, only to stop a hung ngspice
+EXTRACT_TIMEOUT = 900  # seconds for signoff extract on one cell
 
 
 class Deck(NamedTuple):
@@ -219,7 +225,8 @@ def plan(limits, points):
 
 
 # PENDING
-PENDING_KEY = re.compile(rf"{re.escape(PENDING_PREFIX)}(\w+)/(\w+)/(\w+)")
+# ROW and POINT may each be *, which stands for every row or point of the cell.
+PENDING_KEY = re.compile(rf"{re.escape(PENDING_PREFIX)}(\w+)/(\w+|\*)/(\w+|\*)")
 
 
 def read_pending(path):
@@ -325,6 +332,9 @@ def standby_figures(folder, deck):
 
 
 def point_figures(runs, cell, deck, point):
+    marker = pathlib.Path(runs) / deck.name / cell / NO_LAYOUT
+    if marker.is_file():
+        raise Failed(marker.read_text().strip() or f"no layout of {cell}")
     folder = pathlib.Path(runs) / deck.name / cell / point
     if not folder.is_dir():
         raise Broken(f"no run folder {folder}")
@@ -336,6 +346,16 @@ def point_figures(runs, cell, deck, point):
 # JUDGEMENT
 def pending_key(check):
     return f"{PENDING_PREFIX}{check.cell}/{check.row['name']}/{check.point}"
+
+
+def pending_rows(check, pending):
+    cell, row, point = check.cell, check.row["name"], check.point
+    rows = []
+    for key in pending:
+        match = PENDING_KEY.fullmatch(key)
+        if match[1] == cell and match[2] in (row, "*") and match[3] in (point, "*"):
+            rows.append(key)
+    return rows
 
 
 def judge(checks, runs, pending):
@@ -368,7 +388,7 @@ def judge(checks, runs, pending):
             verdicts.append(Verdict(value, "pass", ""))
         elif row.get("stretch", False):
             verdicts.append(Verdict(value, "stretch", reason))
-        elif pending_key(check) in pending:
+        elif pending_rows(check, pending):
             verdicts.append(Verdict(value, "listed", reason))
         else:
             verdicts.append(Verdict(value, "miss", reason))
@@ -410,26 +430,28 @@ def report(checks, verdicts, notes, pending, out=sys.stdout):
 
     failures = []
     listed = []
-    broken = set()
+    used = set()
     for check, verdict in zip(checks, verdicts):
         key = pending_key(check)
         if verdict.result == "broken":
             failures.append(f"{key}: {verdict.reason}")
-            broken.add(key)
+            used.update(pending_rows(check, pending))
         elif verdict.result == "miss":
             failures.append(f"{key} misses and is not listed in signoff/pending")
         elif verdict.result == "listed":
-            listed.append(key)
+            rows = pending_rows(check, pending)
+            listed.append((key, rows[0]))
+            used.update(rows)
     # A listed point whose run cannot be read has failed already, and whether it
     # still misses is unknown, so it is not called stale.
     for key in pending:
-        if key not in listed and key not in broken:
+        if key not in used:
             failures.append(f"{key} is listed in signoff/pending but nothing misses there; remove the row")
 
     if listed:
         print("\nlisted misses (signoff/pending):", file=out)
-        for key in listed:
-            print(f"  {key}  {pending[key]}", file=out)
+        for key, row in listed:
+            print(f"  {key}  {pending[row]}", file=out)
     if failures:
         print("\nfailures:", file=out)
         for failure in failures:
@@ -442,8 +464,38 @@ def report(checks, verdicts, notes, pending, out=sys.stdout):
     return 1 if failures else 0
 
 
+# EXTRACTION
+def extract(cell, layouts=LAYOUTS, extracted=EXTRACTED, config=CONFIG, logs=EXTRACT_LOGS):
+    """Return the extracted netlist of cell, or None when the cell has no layout."""
+    layout = pathlib.Path(layouts) / f"{cell}.gds"
+    if not layout.is_file():
+        return None
+    netlist = pathlib.Path(extracted) / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    log = pathlib.Path(logs) / f"{cell}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "extract", str(config), cell, "--to", str(extracted),
+               "--out", str(pathlib.Path(logs) / cell), "-j", "2"]
+    start = time.monotonic()
+    try:
+        with open(log, "w") as output:
+            status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
+                                    timeout=EXTRACT_TIMEOUT).returncode
+    except FileNotFoundError:
+        raise SizingError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"signoff extract did not finish {cell} in {EXTRACT_TIMEOUT} s, see {log}") from None
+    if status != 0:
+        raise SizingError(f"signoff extract exited {status} on {cell}, see {log}")
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise SizingError(f"signoff extract wrote no {netlist} for {cell}, see {log}")
+    print(f"extracted {cell} from {layout.relative_to(ROOT) if layout.is_relative_to(ROOT) else layout} "
+          f"in {time.monotonic() - start:.0f} s", flush=True)
+    return netlist
+
+
 # RUNS
-def run_decks(runs, points):
+def run_decks(runs, points, netlists):
     decks = []
     for cell, cell_decks in BENCHES.values():
         for deck in cell_decks:
@@ -453,9 +505,13 @@ def run_decks(runs, points):
         out = pathlib.Path(runs) / deck.name / cell
         shutil.rmtree(out, ignore_errors=True)
         out.mkdir(parents=True)
+        if netlists[cell] is None:
+            (out / NO_LAYOUT).write_text(f"no layout {(LAYOUTS / f'{cell}.gds').relative_to(ROOT)} to extract\n")
+            print(f"benches/{deck.name}.sp not run on {cell}, which has no layout", flush=True)
+            continue
         chosen = list(deck.points or points)
         command = ["bash", str(RUNNER), "--deck", str(ROOT / "benches" / f"{deck.name}.sp"),
-                   "--cell", cell, "--out", str(out), *chosen]
+                   "--cell", cell, "--netlist", str(netlists[cell]), "--out", str(out), *chosen]
         start = time.monotonic()
 
         # run_bench.sh starts ngspice in the background, so a hung run is
@@ -470,9 +526,14 @@ def run_decks(runs, points):
                 raise SizingError(f"benches/{deck.name}.sp on {cell} did not finish in {DECK_TIMEOUT} s")
 
         # Exit 1 only says that some point has no figures, which the judgement
-        # reports point by point. The standby deck always ends that way.
+        # reports point by point. The standby deck always ends that way. A
+        # refused netlist also exits 1, but before any point has run.
         print(f"ran benches/{deck.name}.sp on {cell} at {len(chosen)} points in "
               f"{time.monotonic() - start:.0f} s", flush=True)
+        if status == 1 and not any((out / point).is_dir() for point in chosen):
+            message = (out / "run_bench.log").read_text(errors="replace").strip().splitlines()
+            raise SizingError(f"benches/{deck.name}.sp did not run on {cell}: "
+                              f"{message[0] if message else 'no message'}")
         if status not in (0, 1):
             raise SizingError(f"run_bench.sh exited {status} for benches/{deck.name}.sp on {cell}, "
                               f"see {out / 'run_bench.log'}")
@@ -481,14 +542,17 @@ def run_decks(runs, points):
 # MAIN
 def main():
     parser = argparse.ArgumentParser(
-        description="Run the sizing benches of LSDIO_X1 and LSSLP_X1 and judge them against the rows of the "
-                    "limits file. Exit 1 when a binding row misses without a signoff/pending row, when a "
-                    "pending row has nothing left to excuse, or when a run cannot be read.")
+        description="Extract LSDIO_X1 and LSSLP_X1 from their built layouts with signoff extract, run the "
+                    "sizing benches on the extracted netlists and judge them against the rows of the limits "
+                    "file. Exit 1 when a binding row misses without a signoff/pending row, when a pending row "
+                    "has nothing left to excuse, or when a layout, netlist or run cannot be read.")
     where = parser.add_mutually_exclusive_group()
     where.add_argument("--runs", type=pathlib.Path, metavar="DIR",
                        help="judge the run folders under DIR (DECK/CELL/POINT) without running ngspice")
     where.add_argument("--out", type=pathlib.Path, default=RUNS, metavar="DIR",
                        help=f"where the runs go (default {RUNS.relative_to(ROOT)})")
+    parser.add_argument("--extracted", type=pathlib.Path, default=EXTRACTED, metavar="DIR",
+                        help=f"where signoff extract writes CELL.spice (default {EXTRACTED.relative_to(ROOT)})")
     parser.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     parser.add_argument("--pending", type=pathlib.Path, default=PENDING)
     args = parser.parse_args()
@@ -501,7 +565,9 @@ def main():
         runs = args.runs
         if runs is None:
             runs = args.out
-            run_decks(runs, points)
+            cells = sorted({cell for cell, _ in BENCHES.values()})
+            netlists = {cell: extract(cell, extracted=args.extracted) for cell in cells}
+            run_decks(runs, points, netlists)
         elif not runs.is_dir():
             raise SizingError(f"{runs} is not a folder")
         status = report(checks, judge(checks, runs, pending), notes, pending)

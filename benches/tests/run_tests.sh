@@ -150,7 +150,88 @@ good_cell() {
   pass $name "$(paste -sd ';' <<<"$out")"
 }
 
+# EXTRACTED NETLISTS
+# The good netlist is the rc extraction of the 29-site LSDIO_X1 of commit 86b67fb.
+extracted=$root/tests/cases/bench/extracted_lsdio_x1.spice
+
+# Runs benches/shifter.sp on a netlist and leaves rc, out and err as sizing does.
+bench_netlist() {
+  local netlist=$1
+  shift
+  rc=0
+  bash "$root/benches/run_bench.sh" --deck "$root/benches/shifter.sp" --cell LSDIO_X1 --netlist "$netlist" \
+    --out "$scratch/bench" "$@" >"$scratch/out" 2>"$scratch/err" || rc=$?
+  out=$(<"$scratch/out")
+  err=$(<"$scratch/err")
+}
+
+missing_netlist() {
+  local name=netlist_missing netlist=$scratch/nokit.spice
+  bench_netlist "$netlist" tt
+  if [[ $rc -eq 0 ]]; then
+    fail $name "bench exited 0"
+  elif [[ $err != *"$netlist not found"* ]]; then
+    fail $name "no message naming the file: $err"
+  else
+    pass $name "exit $rc"
+  fi
+}
+
+# Each garbled netlist is made from the good one and must be refused before ngspice runs.
+garbled_netlist() {
+  local name=netlist_$1 edit=$2 expect=$3
+  local netlist=$scratch/$1.spice
+  rm -rf "$scratch/bench"
+  sed -e "$edit" "$extracted" >"$netlist"
+  bench_netlist "$netlist" tt
+  if [[ $rc -eq 0 ]]; then
+    fail $name "bench exited 0"
+  elif [[ $err != *"check_netlist: "*"$expect"* ]]; then
+    fail $name "no refusal naming '$expect': $err"
+  elif [[ -e $scratch/bench/tt ]]; then
+    fail $name "ngspice ran on a refused netlist"
+  else
+    pass $name "${err%%$'\n'*}"
+  fi
+}
+
+both_sources() {
+  local name=netlist_and_cdl
+  bench_netlist "$extracted" --cdl "$root/cells/LSDIO_X1.cdl" tt
+  if [[ $rc -ne 2 || $err != *"exclude each other"* ]]; then
+    fail $name "exit $rc: $err"
+  else
+    pass $name "exit $rc"
+  fi
+}
+
+good_netlist() {
+  local name=netlist_good
+  local result='^tt delay_ns=[0-9.]+ power_uw=[0-9.]+ pdp_fj=[0-9.]+ leakage_nw=[0-9.]+$'
+  bench_netlist "$extracted" tt
+  if [[ $rc -ne 0 ]]; then
+    fail $name "bench exited $rc: $err"
+  elif [[ ! $out =~ $result ]]; then
+    fail $name "printed '$out'"
+  elif ! cmp -s "$extracted" "$scratch/bench/tt/cell.spice"; then
+    fail $name "the run did not use the netlist as it is"
+  else
+    pass $name "$out"
+  fi
+}
+
 # MAIN
+missing_netlist
+garbled_netlist empty '1,$d' "no .subckt LSDIO_X1"
+garbled_netlist cut '/^Cw100 /,$d' "has no .ends"
+garbled_netlist swapped_ports 's/^\.subckt LSDIO_X1 A Y /.subckt LSDIO_X1 Y A /' "are not the schematic's"
+garbled_netlist other_cell 's/^\.subckt LSDIO_X1 /.subckt LSDCVS_X1 /' "subcircuit is not LSDIO_X1"
+garbled_netlist no_devices '/^X/d' "has no devices"
+garbled_netlist bad_value 's/^\(Cw0 [^ ]* [^ ]*\) .*/\1 1.5e-1x7/' "is not a number"
+garbled_netlist zero_value 's/^\(Rw0 [^ ]* [^ ]*\) .*/\1 0/' "is not positive"
+garbled_netlist unknown_model 's/^\(X0 .*\) sg13_hv_nmos /\1 nokit_nmos /' "not a kit MOS device"
+both_sources
+good_netlist
 missing_cdl
 garbled_cdl sizing_garbled_cut_line 6
 garbled_cdl sizing_garbled_empty_value 6

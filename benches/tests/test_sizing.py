@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import shutil
@@ -5,6 +6,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -63,8 +65,10 @@ class Runs(unittest.TestCase):
         shutil.copytree(CASES / case, self.runs, dirs_exist_ok=True)
 
     def judge(self, pending="none", limits=LIMITS):
+        if isinstance(pending, str):
+            pending = CASES / f"sizing_judge_pending_{pending}.txt"
         done = subprocess.run([sys.executable, str(SCRIPT), "--runs", str(self.runs), "--limits", str(limits),
-                               "--pending", str(CASES / f"sizing_judge_pending_{pending}.txt")],
+                               "--pending", str(pending)],
                               capture_output=True, text=True, timeout=120)
         return Judged(done)
 
@@ -213,6 +217,126 @@ class Pending(Runs):
 
     def test_garbled_row_fails(self):
         self.fails(self.judge("garbled"), "is not ivlift-sizing:CELL/ROW/POINT")
+
+
+# CELLS WITHOUT A LAYOUT
+class NoLayout(Runs):
+    def setUp(self):
+        super().setUp()
+        for deck in ("shifter_slp", "standby_slp"):
+            folder = self.runs / deck / "LSSLP_X1"
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir(parents=True)
+            (folder / sizing.NO_LAYOUT).write_text("no layout build/gds/LSSLP_X1.gds to extract\n")
+
+    def pending(self, text):
+        path = self.runs.parent / "pending.txt"
+        path.write_text(text)
+        return path
+
+    def test_unlisted_cell_without_layout_fails(self):
+        judged = self.judge()
+        self.fails(judged, "ivlift-sizing:LSSLP_X1/slp_wake/ss misses and is not listed")
+        self.assertEqual(judged.result("slp_wake", "tt"),
+                         "MISS (run failed: no layout build/gds/LSSLP_X1.gds to extract)")
+        self.assertEqual(judged.value("slp_standby_typ", "tt"), "-")
+
+    def test_cell_listed_whole(self):
+        judged = self.judge(self.pending("ivlift-sizing:LSSLP_X1/*/*   no layout yet\n"))
+        self.passes(judged)
+        self.assertIn("ivlift-sizing:LSSLP_X1/slp_wake/ss  no layout yet", judged.output)
+        self.assertEqual(judged.result("dio_delay", "ss"), "pass")
+
+    def test_row_listed_at_every_point(self):
+        judged = self.judge(self.pending("ivlift-sizing:LSSLP_X1/slp_wake/*   no layout yet\n"))
+        self.fails(judged, "ivlift-sizing:LSSLP_X1/slp_standby_typ/tt misses and is not listed")
+        self.assertEqual(judged.result("slp_wake", "tt").split(",")[0], "miss")
+        self.assertEqual(judged.result("slp_wake", "ss").split(",")[0], "miss")
+
+    def test_wildcard_with_nothing_missing_fails(self):
+        judged = self.judge(self.pending("ivlift-sizing:LSSLP_X1/*/*   no layout yet\n"
+                                         "ivlift-sizing:LSDIO_X1/dio_delay/*   slow at ss\n"))
+        self.fails(judged, "ivlift-sizing:LSDIO_X1/dio_delay/* is listed in signoff/pending but nothing misses "
+                           "there; remove the row")
+
+    def test_wildcard_cell_is_not_allowed(self):
+        self.fails(self.judge(self.pending("ivlift-sizing:*/*/*   every cell\n")),
+                   "is not ivlift-sizing:CELL/ROW/POINT")
+
+
+# EXTRACTION
+FAKE_SIGNOFF = """#!/usr/bin/env bash
+# stands in for signoff extract CONFIG CELL --to DIR ...
+to=$(awk '{ for (i = 1; i < NF; i++) if ($i == "--to") print $(i + 1) }' <<<"$*")
+case $FAKE_MODE in
+  fail) echo "extract failed" >&2; exit 1 ;;
+  nothing) exit 0 ;;
+  empty) mkdir -p "$to"; : >"$to/$3.spice" ;;
+  good) mkdir -p "$to"; cp "$FAKE_NETLIST" "$to/$3.spice" ;;
+esac
+"""
+
+
+class Extraction(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.scratch = pathlib.Path(scratch.name)
+        tools = self.scratch / "bin"
+        tools.mkdir()
+        (tools / "signoff").write_text(FAKE_SIGNOFF)
+        (tools / "signoff").chmod(0o755)
+        self.layouts = self.scratch / "gds"
+        self.layouts.mkdir()
+        (self.layouts / "LSDIO_X1.gds").write_bytes(b"\0")
+        patch = unittest.mock.patch.dict(os.environ, {"PATH": f"{tools}:{os.environ['PATH']}",
+                                                      "FAKE_NETLIST": str(CASES / "extracted_lsdio_x1.spice")})
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def extract(self, mode, cell="LSDIO_X1"):
+        os.environ["FAKE_MODE"] = mode
+        return sizing.extract(cell, layouts=self.layouts, extracted=self.scratch / "extracted",
+                              logs=self.scratch / "logs")
+
+    def test_no_layout(self):
+        self.assertIsNone(self.extract("good", "LSSLP_X1"))
+
+    def test_good(self):
+        netlist = self.extract("good")
+        self.assertEqual(netlist.read_text(), (CASES / "extracted_lsdio_x1.spice").read_text())
+
+    def test_extract_fails(self):
+        with self.assertRaisesRegex(sizing.SizingError, "signoff extract exited 1 on LSDIO_X1"):
+            self.extract("fail")
+
+    def test_no_netlist_written(self):
+        with self.assertRaisesRegex(sizing.SizingError, "signoff extract wrote no .*LSDIO_X1.spice"):
+            self.extract("nothing")
+
+    def test_empty_netlist(self):
+        with self.assertRaisesRegex(sizing.SizingError, "signoff extract wrote no .*LSDIO_X1.spice"):
+            self.extract("empty")
+
+    def test_stale_netlist_is_not_used(self):
+        self.extract("good")
+        with self.assertRaisesRegex(sizing.SizingError, "wrote no"):
+            self.extract("nothing")
+
+
+class GarbledNetlist(unittest.TestCase):
+    def test_refused_netlist_stops_the_run(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        folder = pathlib.Path(scratch.name)
+        netlist = folder / "LSDIO_X1.spice"
+        text = (CASES / "extracted_lsdio_x1.spice").read_text()
+        netlist.write_text(text.replace(".ends LSDIO_X1", ""))
+        with unittest.mock.patch.object(sizing, "BENCHES", {"study_dio": ("LSDIO_X1", (sizing.SHIFTER,))}):
+            with self.assertRaisesRegex(sizing.SizingError,
+                                        "benches/shifter.sp did not run on LSDIO_X1: check_netlist: .*has no .ends"):
+                sizing.run_decks(folder / "runs", ["tt"], {"LSDIO_X1": netlist})
+        self.assertFalse((folder / "runs" / "shifter" / "LSDIO_X1" / "tt").exists())
 
 
 # BROKEN RUNS
