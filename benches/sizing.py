@@ -450,8 +450,14 @@ def report(checks, verdicts, notes, pending, out=sys.stdout):
 
     if listed:
         print("\nlisted misses (signoff/pending):", file=out)
+        covered = {}
         for key, row in listed:
-            print(f"  {key}  {pending[row]}", file=out)
+            if row == key:
+                print(f"  {key}  {pending[row]}", file=out)
+            else:
+                covered[row] = covered.get(row, 0) + 1
+        for row, count in covered.items():
+            print(f"  {row} ({count} checks)  {pending[row]}", file=out)
     if failures:
         print("\nfailures:", file=out)
         for failure in failures:
@@ -466,7 +472,6 @@ def report(checks, verdicts, notes, pending, out=sys.stdout):
 
 # EXTRACTION
 def extract(cell, layouts=LAYOUTS, extracted=EXTRACTED, config=CONFIG, logs=EXTRACT_LOGS):
-    """Return the extracted netlist of cell, or None when the cell has no layout."""
     layout = pathlib.Path(layouts) / f"{cell}.gds"
     if not layout.is_file():
         return None

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import pathlib
 import re
@@ -244,7 +246,9 @@ class NoLayout(Runs):
     def test_cell_listed_whole(self):
         judged = self.judge(self.pending("ivlift-sizing:LSSLP_X1/*/*   no layout yet\n"))
         self.passes(judged)
-        self.assertIn("ivlift-sizing:LSSLP_X1/slp_wake/ss  no layout yet", judged.output)
+        self.assertIn("ivlift-sizing:LSSLP_X1/*/* (3 checks)  no layout yet", judged.output)
+        self.assertEqual(judged.result("slp_wake", "ss"),
+                         "miss, listed (run failed: no layout build/gds/LSSLP_X1.gds to extract)")
         self.assertEqual(judged.result("dio_delay", "ss"), "pass")
 
     def test_row_listed_at_every_point(self):
@@ -296,8 +300,9 @@ class Extraction(unittest.TestCase):
 
     def extract(self, mode, cell="LSDIO_X1"):
         os.environ["FAKE_MODE"] = mode
-        return sizing.extract(cell, layouts=self.layouts, extracted=self.scratch / "extracted",
-                              logs=self.scratch / "logs")
+        with contextlib.redirect_stdout(io.StringIO()):
+            return sizing.extract(cell, layouts=self.layouts, extracted=self.scratch / "extracted",
+                                  logs=self.scratch / "logs")
 
     def test_no_layout(self):
         self.assertIsNone(self.extract("good", "LSSLP_X1"))
@@ -335,7 +340,8 @@ class GarbledNetlist(unittest.TestCase):
         with unittest.mock.patch.object(sizing, "BENCHES", {"study_dio": ("LSDIO_X1", (sizing.SHIFTER,))}):
             with self.assertRaisesRegex(sizing.SizingError,
                                         "benches/shifter.sp did not run on LSDIO_X1: check_netlist: .*has no .ends"):
-                sizing.run_decks(folder / "runs", ["tt"], {"LSDIO_X1": netlist})
+                with contextlib.redirect_stdout(io.StringIO()):
+                    sizing.run_decks(folder / "runs", ["tt"], {"LSDIO_X1": netlist})
         self.assertFalse((folder / "runs" / "shifter" / "LSDIO_X1" / "tt").exists())
 
 
