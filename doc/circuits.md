@@ -7,7 +7,7 @@ We use two device families. Any device whose nodes can reach 3.3 V is a thick-ox
 | cell | function | state |
 |---|---|---|
 | LSDCVS_X1 | Y = A | built |
-| LSDIO_X1 | Y = A | built at 34 sites, not proven least |
+| LSDIO_X1 | Y = A | built at 31 sites, proven least, sized on its extraction |
 | LSDIO_X2 | Y = A, twice the output drive | not built yet |
 | LSSLP_X1 | Y = A while SLEEP_N = 1, high impedance while SLEEP_N = 0 | schematic and sizing; no layout yet |
 | LSNAND2_X1 | Y = !(A & B) | not built yet |
@@ -46,27 +46,74 @@ LSDIO_X1 follows the paper's Figure 3. The received text of the paper has no fig
 | device | kind | W (um) | L (um) | role |
 |---|---|---|---|---|
 | MNI, MPI | thin NMOS, PMOS | 0.3, 1.2 | 0.13 | input inverter on VDD |
-| MN1, MN2 | thick NMOS | 2.44 | 0.45 | pull-downs of NH and NL |
-| MP1, MP2 | thick PMOS | 0.45 | 0.45 | input-driven weakening devices |
-| MP3, MP4 | thick PMOS | 0.45 | 0.45 | cross-coupled pair |
+| MN1, MN2 | thick NMOS | 4.88 (2 fingers) | 0.45 | pull-downs of NH and NL |
+| MP1, MP2 | thick PMOS | 1.2, 0.3 | 0.45 | input-driven weakening devices |
+| MP3, MP4 | thick PMOS | 1.4, 0.72 | 0.45 | cross-coupled pair |
 | MP5, MP6 | thick PMOS | 2.44 | 0.45 | diode-connected loads |
-| MP7, MP8 | thick PMOS | 0.35 | 0.45 | stacked output pull-up |
+| MP7, MP8 | thick PMOS | 0.3 | 0.45 | stacked output pull-up |
 | MN3 | thick NMOS | 1.2 | 0.45 | output pull-down |
 
 The paper draws its pull-up and sleep devices as high-threshold transistors (its Figure 4 text says so for the pull-up network and MP9). The kit has no high-threshold thin device, and every one of these devices sees VDDH, so each is `sg13_hv_pmos`: MP1 to MP8 here, and MP1 to MP10 and MPS in LSSLP_X1. The paper's low-threshold pull-downs become `sg13_hv_nmos` for the same reason.
 
-Sizing trades the cold low-VDD points against the slow corner's delay, and we kept the delay. The wide diode loads with narrow MP1 and MP3 charge NH quickly at ss 125 C, and MP1, with its gate at 1.08 V, cuts the pull-up it fights about fivefold there. At 0.7 V it cuts it only about twofold, and at ss -40 C MN1 then sinks 1.5 uA at NH = 2.0 V against 4.3 uA from the pull-up, so the cell does not switch. MN3 is wide against the narrow output stack, so Y falls early on NH's slow rising edge. Of 801 sizings run on the schematic, six switched at ss -40 C and 0.7 V, all of 17 fingers and with ss delays of 6.9 to 8.8 ns, and none with an ss delay of 2.05 ns or less switched at ss 25 C and 0.7 V.
+### Sizing on the extraction
 
-| sizing | fingers | ss 125 C 1.08 V delay (ns) | lowest VDD switched at ss -40 C |
-|---|---|---|---|
-| MN1, MN2 2.0; MP5 0.3 / 0.58; MN3 1.0 | 13 | 3.88 | 0.9 V |
-| MN1, MN2 4.9; MP5 two in series, 0.4 / 0.45; MP1 0.4 / 0.58 | 17 | 6.90 | 0.7 V (48 ns) |
-| MN1, MN2 4.9; MP5 two in series, 0.3 / 0.58; MN3 1.2 | 17 | 8.10 | 0.7 V (39 ns) |
-| MN1, MN2 2.4; MP5 three in series, 2.4 / 0.58 | 17 | 1.73 | 0.9 V |
-| MN1, MN2 3.6; MP5 1.8; MP1 0.6 | 15 | 1.90 | 0.9 V |
-| chosen | 13 | 1.70 | 0.9 V (0.8 V in 3.4 ns) |
+LSDIO_X1 is sized on the netlist that `signoff extract` writes from its layout, with the wire resistance and capacitance that signoff/ivlift.toml asks for (`parasitics = "rc"`). That netlist is the one signoff's own checks simulate. The schematic sizing of issue 7 (candidate c0 below) met every row on the schematic with a falling delay of 1.70 ns at ss 125 C, but on its 29-site extraction the same edge takes 2.66 ns. With the wiring capacitors deleted from that netlist it takes 1.31 ns, and with the diffusion areas and perimeters also removed 1.71 ns, so the wiring capacitance makes the whole difference.
 
-The layout is 34 sites wide (16.32 um by 7.56 um, 123.38 um2), over the 120 um2 row. cellgen's solver does not finish this cell (design review B11), so its placement, with MN1, MN2, MP5 and MP6 folded in two, comes from a search that offered placements of the solver's placement model and routed each with `cellbrute --route`. `make cells` routes cells/LSDIO_X1.place with cellbrute and draws the result with cellgen. The placement model refutes 28 sites, so 29 to 33 sites are neither found nor excluded. signoff's drc, lvs, abutment, lef and original pass, but its logic check at the slow corner finds Y still at 2.348 V 1.8 ns after A falls on the extracted netlist, against a falling delay of 1.70 ns on the schematic, so the wiring adds enough to put the 2.0 ns row at risk there.
+The falling edge is NH charging through the three-PMOS stack. The diode-connected MP5 leaves DH near 2.0 V at ss 125 C and XH sits near 1.8 V, with every well at VDDH, so MP1 and MP3 conduct with little overdrive. On candidate c1 the falling edge of A also couples NH down to -0.29 V through MN1 and the wiring, and NH then rises at about 0.9 V/ns until MN3 pulls Y down. Anything that speeds this edge, a wider MP1, MP3 or MP5, also strengthens the pull-up that MN1 has to overcome at VDD 0.7 V, and ss 125 C at 0.7 V is a binding point of dio_low_vdd_slow. At 0.7 V the rising edge waits for MN1 to pull NH below about 2.0 V, where MP4 turns on and NL rises to cut MP3 off.
+
+We drew every candidate with cellgen (`make build/gds/LSDIO_X1.gds`, or cellgen with the same options on a copy of the schematic), extracted it with `signoff extract` and ran benches/shifter.sp at all 14 points through `run_bench.sh --netlist`. Candidates were first screened on a copy of an earlier extraction whose device widths, diffusion areas and perimeters were scaled in proportion by a scratch script, with the wiring kept. That screen was only a guide, because every change of size moves the solver's placement and wiring. For example c5 and c12 were predicted at about 1.70 and 1.73 ns at ss and measured 2.13 and 2.14 ns, with 8.6 fF of wiring on NH against 6.3 fF on c4.
+
+The candidates below are named in the order they were run, and sizes are W in um with L at 0.45 um. Delays are the larger of rise and fall, power is the sum over VDD and VDDH at 1 MHz, and leakage is the larger input state.
+
+| candidate | sizes changed from c0 | sites (um2) | tt delay (ns) | ss delay (ns) | tt / ss power (uW) | tt / ss leakage (nW) |
+|---|---|---|---|---|---|---|
+| c0 | the issue 7 sizing (MN1, MN2, MP5, MP6 2.44; MP1 to MP4 0.45; MP7, MP8 0.35) | 29 (105.23) | 1.49 | 2.66 | 0.445 / 0.375 | 0.0588 / 0.634 |
+| c1 | MN1 4.88; MP1 0.8; MP2 0.3; MP3 1.6; MP4 0.3 | 31 (112.49) | 1.33 | 2.25 | 0.501 / 0.420 | 0.0589 / 0.676 |
+| c2 | MN1, MN2, MP5 4.88; MP1 0.8; MP2 0.3; MP3 1.6; MP4 1.2; MP7, MP8 0.3; MN3 2.0 | UNKNOWN at 32 | | | | |
+| c3 | MN1, MP5 4.88; MP1 0.8; MP2 0.3; MP3 1.2; MP4 0.96; MP6 1.46; MP7, MP8 0.38; MN3 2.44 | UNKNOWN at 30 | | | | |
+| c4 | MN1, MN2 4.88; MP1 1.25; MP2 0.3; MP3 1.6; MP4 0.72; MP7, MP8 0.3 | 31 (112.49) | 1.05 | 1.73 | 0.507 / 0.428 | 0.0599 / 0.759 |
+| c5 | MN1, MN2 4.88; MP1 1.1; MP2 0.3; MP3 1.6; MP7, MP8 0.3; MN3 1.5 | 31 (112.49) | 1.28 | 2.13 | 0.583 / 0.490 | 0.0600 / 0.762 |
+| c6 | MP1 0.48; MP2 0.3; MP3 1.2; MP4 0.54; MP5 1.46; MP6 1.95; MP7, MP8 0.3 | 29 (105.23) | 1.27 | 2.22 | 0.421 / 0.352 | 0.0588 / 0.653 |
+| c7 | as c4 with MP1 1.1 | 31 (112.49) | 1.15 | 1.98 | 0.528 / 0.443 | 0.0599 / 0.754 |
+| c8 | as c4 with MP1 1.2 | 31 (112.49) | 1.05 | 1.75 | 0.506 / 0.428 | 0.0599 / 0.758 |
+| c9 | as c4 with MP4 0.9 | 31 (112.49) | 1.07 | 1.88 | 0.532 / 0.449 | 0.0599 / 0.759 |
+| c10 | as c4 with MP1 1.15 | 31 (112.49) | 1.15 | 1.96 | 0.529 / 0.443 | 0.0599 / 0.755 |
+| c11 | as c4 with MP1 1.2 and MP4 0.6 | 31 (112.49) | 1.05 | 1.73 | 0.504 / 0.426 | 0.0599 / 0.758 |
+| c12 | as c4 with MP1 1.1 and MN3 1.6 | 31 (112.49) | 1.30 | 2.14 | 0.593 / 0.495 | 0.0601 / 0.765 |
+| c13, chosen | as c4 with MP1 1.2 and MP3 1.4 | 31 (112.49) | 1.07 | 1.78 | 0.502 / 0.424 | 0.0599 / 0.752 |
+
+At the low-VDD points (VDDH 3.3 V) the same candidates gave these delays in ns. No candidate switched at ss -40 C or ss 25 C with VDD 0.7 V.
+
+| candidate | tt 1.0 V | tt 0.9 V | tt 0.7 V | ss -40 C 1.0 V | ss -40 C 0.9 V | ss 25 C 1.0 V | ss 25 C 0.9 V | ss 125 C 1.0 V | ss 125 C 0.9 V | ss 125 C 0.7 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c0 | 1.66 | 1.83 | 18.7 | 1.98 | 2.19 | 2.19 | 2.51 | 2.38 | 2.63 | 50.1 |
+| c1 | 1.46 | 1.76 | 10.5 | 1.78 | 2.18 | 1.97 | 2.25 | 2.05 | 2.48 | 22.2 |
+| c4 | 1.18 | 1.35 | 14.6 | 1.44 | 1.77 | 1.56 | 1.86 | 1.69 | 2.20 | 50.7 |
+| c5 | 1.47 | 1.61 | 15.6 | 1.66 | 2.12 | 1.78 | 2.23 | 1.94 | 2.54 | 44.3 |
+| c6 | 1.38 | 1.61 | 19.4 | 1.63 | 1.99 | 1.79 | 2.09 | 1.93 | 2.49 | 50.9 |
+| c7 | 1.34 | 1.49 | 12.2 | 1.58 | 1.85 | 1.66 | 1.95 | 1.78 | 2.29 | 35.9 |
+| c8 | 1.19 | 1.36 | 13.6 | 1.45 | 1.77 | 1.56 | 1.85 | 1.69 | 2.19 | 45.6 |
+| c9 | 1.25 | 1.46 | 14.6 | 1.53 | 1.83 | 1.66 | 2.00 | 1.79 | 2.26 | 48.2 |
+| c10 | 1.33 | 1.48 | 13.0 | 1.58 | 1.83 | 1.65 | 1.96 | 1.78 | 2.30 | 40.3 |
+| c11 | 1.18 | 1.35 | 13.9 | 1.43 | 1.77 | 1.55 | 1.85 | 1.69 | 2.18 | 48.3 |
+| c12 | 1.48 | 1.64 | 14.6 | 1.68 | 2.14 | 1.80 | 2.25 | 1.95 | 2.56 | 39.0 |
+| c13, chosen | 1.21 | 1.38 | 12.2 | 1.49 | 1.79 | 1.59 | 1.91 | 1.71 | 2.18 | 38.1 |
+
+Both 29-site candidates miss dio_delay at ss and the 0.7 V point at ss 125 C, and the scaled screen of c0 and c6 found no unfolded sizing that met both. Folding MN1 costs two sites, and with MN2 folded as well the solver still proves 31 sites. A folded MP5 helps the falling edge most in the screen, but both layouts with it (c2, c3) stopped with the placement check answering UNKNOWN, so no width was proven and the runs failed. Among the 31-site candidates that hold every binding row (c7 to c11 and c13), c13 has the widest least margin:
+
+- dio_delay: 1.78 ns at ss against 2.0 ns (0.22 ns, 11%), and 1.07 ns at tt.
+- dio_power: 0.502 uW at tt and 0.424 uW at ss against 1.5 uW.
+- dio_leakage: 0.752 nW at ss against 1.0 nW (25%), and 0.0599 nW at tt.
+- dio_low_vdd and dio_low_vdd_slow: 38.1 ns at ss 125 C and 0.7 V against 50 ns (24%), 12.2 ns at tt and 0.7 V, and at most 2.18 ns at 0.9 V and 1.0 V.
+- Not switching at ss -40 C and ss 25 C with VDD 0.7 V, as before (design review DR6). These two points stand in signoff/pending.
+
+The candidates were drawn, extracted and run on 2026-12-20 with the benches of commit d69e500. The figures of c13 were repeated exactly by `make sizing` on commit d7904da, which commits it.
+
+### Layout
+
+cellgen places and routes the chosen sizing at its proven least width of 31 sites (14.88 um by 7.56 um, 112.49 um2), with MN1 and MN2 folded in two. The placement model refutes 15 to 30 sites (30 in 25.9 deterministic s), and the full model returns OPTIMAL at 31 in 4.1 deterministic s (17.9 s) with the router's hint, as build/report/LSDIO_X1.txt lists. The committed lef/LSDIO_X1.lef still describes the earlier 34-site layout and has to be refreshed from build/lef. On this layout signoff's lvs matches 13 devices and 5 ports, its extraction carries 22.95 fF of wiring, and its logic check passes at both corners.
+
+### LSDIO_X2
 
 LSDIO_X2 doubles the output stage. Its area row alone does not hold its timing and power, because study_dio simulates LSDIO_X1, so it gets its own bench, study_dio_x2, held to the same rows as LSDIO_X1.
 
@@ -102,30 +149,53 @@ The two halves of the conversion stage are sized apart. The NL side is weak (MP4
 | LSDIO_X1's sizing with the sleep devices | 19 | 1.88 | 1.04 / 0.99 |
 | chosen | 20 | 1.63 | 0.89 / 1.19 |
 
+This sizing is the schematic's only. In the worktree of issue 17 (commit 86b67fb), `make build/gds/LSSLP_X1.gds` refuted 15 to 30 sites and then stopped with the placement check at 31 sites answering UNKNOWN at its 60 deterministic s limit, so the cell has no layout to extract and has not been sized on an extraction.
+
 ## Sizing results
 
-`make sizing` runs the benches on the schematics and judges them against the locked rows (benches/sizing.py). The figures below come from its run on the commit that adds these cells. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Power and leakage are the sum over VDD and VDDH, leakage is the larger of A = 0 and A = 1, and the low-VDD points have VDDH at 3.3 V.
+`make sizing` builds LSDIO_X1's layout, extracts every sized cell that has a layout with `signoff extract` into build/extracted, runs the benches on those netlists through `run_bench.sh --netlist` and judges them against the locked rows (benches/sizing.py). A cell without a layout misses every row, and a missing or garbled netlist stops the run. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Power and leakage are the sum over VDD and VDDH, leakage is the larger of A = 0 and A = 1, and the low-VDD points have VDDH at 3.3 V.
 
-| point | LSDIO_X1 rise / fall (ns) | power (uW) | leakage (nW) | LSSLP_X1 rise / fall (ns) | power (uW) | leakage (nW) |
-|---|---|---|---|---|---|---|
-| tt, 25 C, 1.2 V / 3.3 V | 0.657 / 1.02 | 0.321 | 0.0588 | 0.789 / 0.954 | 0.383 | 0.052 |
-| ss, 125 C, 1.08 V / 3.0 V | 1.19 / 1.70 | 0.266 | 0.634 | 1.39 / 1.63 | 0.319 | 0.663 |
-| tt, 25 C, 1.0 V | 0.824 / 1.11 | 0.324 | 0.0411 | 0.940 / 1.07 | 0.392 | 0.0367 |
-| tt, 25 C, 0.9 V | 1.07 / 1.22 | 0.334 | 0.0339 | 1.17 / 1.21 | 0.401 | 0.0306 |
-| tt, 25 C, 0.7 V | 10.7 / 8.45 | 0.913 | 0.0225 | 19.5 / 3.57 | 1.46 | 0.0207 |
-| ss, -40 C, 1.0 V | 0.893 / 1.27 | 0.296 | 0.00215 | 1.07 / 1.28 | 0.356 | 0.00179 |
-| ss, -40 C, 0.9 V | 1.27 / 1.47 | 0.310 | 0.00135 | 1.55 / 1.57 | 0.375 | 0.00113 |
-| ss, -40 C, 0.7 V | does not switch | | | does not switch | | |
-| ss, 25 C, 1.0 V | 1.07 / 1.38 | 0.310 | 0.00351 | 1.22 / 1.38 | 0.375 | 0.00311 |
-| ss, 25 C, 0.9 V | 1.52 / 1.66 | 0.325 | 0.00231 | 1.65 / 1.62 | 0.388 | 0.00212 |
-| ss, 25 C, 0.7 V | does not switch | | | does not switch | | |
-| ss, 125 C, 1.0 V | 1.32 / 1.55 | 0.333 | 0.598 | 1.46 / 1.48 | 0.405 | 0.660 |
-| ss, 125 C, 0.9 V | 1.80 / 1.78 | 0.345 | 0.523 | 1.82 / 1.70 | 0.416 | 0.598 |
-| ss, 125 C, 0.7 V | 22.1 / 26.9 | 1.36 | 0.399 | 29.1 / 5.45 | 1.50 | 0.496 |
+The LSDIO_X1 figures below come from the run on commit d7904da, on its 31-site rc extraction.
 
-Both cells meet the delay, power and leakage rows at the corners' own supplies, and switch within 50 ns at 10 of the 12 low-VDD points. The two misses stand in signoff/pending.
+| point | rise / fall (ns) | power (uW) | leakage (nW) |
+|---|---|---|---|
+| tt, 25 C, 1.2 V / 3.3 V | 0.851 / 1.07 | 0.502 | 0.0599 |
+| ss, 125 C, 1.08 V / 3.0 V | 1.52 / 1.78 | 0.424 | 0.752 |
+| tt, 25 C, 1.0 V | 1.05 / 1.21 | 0.517 | 0.0422 |
+| tt, 25 C, 0.9 V | 1.35 / 1.38 | 0.530 | 0.0351 |
+| tt, 25 C, 0.7 V | 12.2 / 3.36 | 1.22 | 0.602 |
+| ss, -40 C, 1.0 V | 1.13 / 1.49 | 0.469 | 0.00193 |
+| ss, -40 C, 0.9 V | 1.62 / 1.79 | 0.492 | 0.00121 |
+| ss, -40 C, 0.7 V | does not switch | | |
+| ss, 25 C, 1.0 V | 1.34 / 1.59 | 0.493 | 0.00332 |
+| ss, 25 C, 0.9 V | 1.85 / 1.91 | 0.516 | 0.00243 |
+| ss, 25 C, 0.7 V | does not switch | | |
+| ss, 125 C, 1.0 V | 1.68 / 1.71 | 0.540 | 0.741 |
+| ss, 125 C, 0.9 V | 2.18 / 1.98 | 0.562 | 0.668 |
+| ss, 125 C, 0.7 V | 38.1 / 5.34 | 2.06 | 0.545 |
 
-LSSLP_X1 at the standby operating point (SLEEP_N = 0), with each figure the largest over both input states and, for standby_nw and y_off_na, Y held at 0 and at VDDH:
+LSDIO_X1 meets the delay, power and leakage rows at the corners' own supplies and switches within 50 ns at 10 of the 12 low-VDD points. The two misses stand in signoff/pending. Note that the leakage at tt and 0.7 V is the A = 1 operating point (0.602 nW against 0.0068 nW with A = 0), which no row bounds.
+
+LSSLP_X1 has no layout yet, so `make sizing` lists every one of its rows as missed under a single signoff/pending row. The figures below are from its schematic, run on the commit that added the cell, and are not accepted until they are repeated on its extraction.
+
+| point | rise / fall (ns) | power (uW) | leakage (nW) |
+|---|---|---|---|
+| tt, 25 C, 1.2 V / 3.3 V | 0.789 / 0.954 | 0.383 | 0.052 |
+| ss, 125 C, 1.08 V / 3.0 V | 1.39 / 1.63 | 0.319 | 0.663 |
+| tt, 25 C, 1.0 V | 0.940 / 1.07 | 0.392 | 0.0367 |
+| tt, 25 C, 0.9 V | 1.17 / 1.21 | 0.401 | 0.0306 |
+| tt, 25 C, 0.7 V | 19.5 / 3.57 | 1.46 | 0.0207 |
+| ss, -40 C, 1.0 V | 1.07 / 1.28 | 0.356 | 0.00179 |
+| ss, -40 C, 0.9 V | 1.55 / 1.57 | 0.375 | 0.00113 |
+| ss, -40 C, 0.7 V | does not switch | | |
+| ss, 25 C, 1.0 V | 1.22 / 1.38 | 0.375 | 0.00311 |
+| ss, 25 C, 0.9 V | 1.65 / 1.62 | 0.388 | 0.00212 |
+| ss, 25 C, 0.7 V | does not switch | | |
+| ss, 125 C, 1.0 V | 1.46 / 1.48 | 0.405 | 0.660 |
+| ss, 125 C, 0.9 V | 1.82 / 1.70 | 0.416 | 0.598 |
+| ss, 125 C, 0.7 V | 29.1 / 5.45 | 1.50 | 0.496 |
+
+LSSLP_X1's schematic at the standby operating point (SLEEP_N = 0), with each figure the largest over both input states and, for standby_nw and y_off_na, Y held at 0 and at VDDH:
 
 | corner | standby_nw (nW) | y_off_na (nA) | wake_ns, A = 0 / A = 1 |
 |---|---|---|---|
