@@ -99,6 +99,11 @@ if [[ -z $out ]]; then
 fi
 mkdir -p "$out"
 
+# A refused netlist must not leave an earlier run's figures behind.
+for point in "$@"; do
+  rm -rf "${out:?}/$point"
+done
+
 # NETLIST
 # An extracted netlist is used as it is, once its subcircuit is known to carry
 # the schematic's ports in the schematic's order.

@@ -182,6 +182,7 @@ garbled_netlist() {
   local name=netlist_$1 edit=$2 expect=$3
   local netlist=$scratch/$1.spice
   rm -rf "$scratch/bench"
+  mkdir -p "$scratch/bench/tt"
   sed -e "$edit" "$extracted" >"$netlist"
   bench_netlist "$netlist" tt
   if [[ $rc -eq 0 ]]; then
@@ -189,7 +190,7 @@ garbled_netlist() {
   elif [[ $err != *"check_netlist: "*"$expect"* ]]; then
     fail $name "no refusal naming '$expect': $err"
   elif [[ -e $scratch/bench/tt ]]; then
-    fail $name "ngspice ran on a refused netlist"
+    fail $name "a run folder is left beside a refused netlist"
   else
     pass $name "${err%%$'\n'*}"
   fi
