@@ -149,7 +149,7 @@ The two halves of the conversion stage are sized apart. The NL side is weak (MP4
 | LSDIO_X1's sizing with the sleep devices | 19 | 1.88 | 1.04 / 0.99 |
 | chosen | 20 | 1.63 | 0.89 / 1.19 |
 
-This sizing is the schematic's only. In the worktree of issue 17 (commit 86b67fb), `make build/gds/LSSLP_X1.gds` refuted 15 to 30 sites and then stopped with the placement check at 31 sites answering UNKNOWN at its 60 deterministic s limit, so the cell has no layout to extract and has not been sized on an extraction.
+This sizing is the schematic's only. In the worktree of issue 17 (commit 86b67fb), `make build/gds/LSSLP_X1.gds` refuted 15 to 30 sites and then stopped with the placement check at 31 sites answering UNKNOWN at its 60 deterministic s limit, so the cell has no layout to extract and has not been sized on an extraction. With MN1 at 2.44 um in one finger, cellgen stopped the same way at 29 sites.
 
 ## Sizing results
 
