@@ -81,25 +81,40 @@ The candidates below are named in the order they were run, and sizes are W in um
 | c11 | as c4 with MP1 1.2 and MP4 0.6 | 31 (112.49) | 1.05 | 1.73 | 0.504 / 0.426 | 0.0599 / 0.758 |
 | c12 | as c4 with MP1 1.1 and MN3 1.6 | 31 (112.49) | 1.30 | 2.14 | 0.593 / 0.495 | 0.0601 / 0.765 |
 | c13, chosen | as c4 with MP1 1.2 and MP3 1.4 | 31 (112.49) | 1.07 | 1.78 | 0.502 / 0.424 | 0.0599 / 0.752 |
+| c14 | MN1, MN2 4.88; MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.48; MP5 1.46; MN3 1.92 | UNKNOWN at 31 | | | | |
+| c15 | MN1, MN2 4.88; MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.6; MP5 1.46 | 31 (112.49) | 1.40 | 2.43 | 0.474 / 0.397 | 0.0598 / 0.724 |
+| c16 | MN1, MN2 4.88; MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.48; MP5 1.8 | 31 (112.49) | 1.42 | 2.44 | 0.469 / 0.392 | 0.0598 / 0.724 |
+| c17 | MN1, MN2 4.88; MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.55; MP5 1.6; MN3 1.6 | 31 (112.49) | 1.54 | 2.70 | 0.571 / 0.474 | 0.0600 / 0.734 |
+| c18 | MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.48; MP5 1.46; MN3 1.92 | 31 (112.49) | 1.20 | 2.06 | 0.444 / 0.370 | 0.0591 / 0.670 |
+| c19 | MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.6; MP5 1.46 | 29 (105.23) | 1.22 | 2.03 | 0.421 / 0.351 | 0.0588 / 0.656 |
+| c20 | MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.48; MP5 1.8 | 29 (105.23) | 1.24 | 2.07 | 0.418 / 0.350 | 0.0588 / 0.655 |
+| c21 | MP2 0.3; MP3 1.2; MP4 0.54; MP6 1.95; MP7, MP8 0.3; MP1 0.55; MP5 1.6; MN3 1.6 | 29 (105.23) | 1.24 | 2.13 | 0.447 / 0.371 | 0.0590 / 0.665 |
 
-At the low-VDD points (VDDH 3.3 V) the same candidates gave these delays in ns. No candidate switched at ss -40 C or ss 25 C with VDD 0.7 V.
+At the low-VDD points (VDDH 3.3 V) the same candidates gave these delays in ns. No candidate switched at ss -40 C with VDD 0.7 V.
 
-| candidate | tt 1.0 V | tt 0.9 V | tt 0.7 V | ss -40 C 1.0 V | ss -40 C 0.9 V | ss 25 C 1.0 V | ss 25 C 0.9 V | ss 125 C 1.0 V | ss 125 C 0.9 V | ss 125 C 0.7 V |
-|---|---|---|---|---|---|---|---|---|---|---|
-| c0 | 1.66 | 1.83 | 18.7 | 1.98 | 2.19 | 2.19 | 2.51 | 2.38 | 2.63 | 50.1 |
-| c1 | 1.46 | 1.76 | 10.5 | 1.78 | 2.18 | 1.97 | 2.25 | 2.05 | 2.48 | 22.2 |
-| c4 | 1.18 | 1.35 | 14.6 | 1.44 | 1.77 | 1.56 | 1.86 | 1.69 | 2.20 | 50.7 |
-| c5 | 1.47 | 1.61 | 15.6 | 1.66 | 2.12 | 1.78 | 2.23 | 1.94 | 2.54 | 44.3 |
-| c6 | 1.38 | 1.61 | 19.4 | 1.63 | 1.99 | 1.79 | 2.09 | 1.93 | 2.49 | 50.9 |
-| c7 | 1.34 | 1.49 | 12.2 | 1.58 | 1.85 | 1.66 | 1.95 | 1.78 | 2.29 | 35.9 |
-| c8 | 1.19 | 1.36 | 13.6 | 1.45 | 1.77 | 1.56 | 1.85 | 1.69 | 2.19 | 45.6 |
-| c9 | 1.25 | 1.46 | 14.6 | 1.53 | 1.83 | 1.66 | 2.00 | 1.79 | 2.26 | 48.2 |
-| c10 | 1.33 | 1.48 | 13.0 | 1.58 | 1.83 | 1.65 | 1.96 | 1.78 | 2.30 | 40.3 |
-| c11 | 1.18 | 1.35 | 13.9 | 1.43 | 1.77 | 1.55 | 1.85 | 1.69 | 2.18 | 48.3 |
-| c12 | 1.48 | 1.64 | 14.6 | 1.68 | 2.14 | 1.80 | 2.25 | 1.95 | 2.56 | 39.0 |
-| c13, chosen | 1.21 | 1.38 | 12.2 | 1.49 | 1.79 | 1.59 | 1.91 | 1.71 | 2.18 | 38.1 |
+| candidate | tt 1.0 V | tt 0.9 V | tt 0.7 V | ss -40 C 1.0 V | ss -40 C 0.9 V | ss 25 C 1.0 V | ss 25 C 0.9 V | ss 25 C 0.7 V | ss 125 C 1.0 V | ss 125 C 0.9 V | ss 125 C 0.7 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| c0 | 1.66 | 1.83 | 18.7 | 1.98 | 2.19 | 2.19 | 2.51 | no switch | 2.38 | 2.63 | 50.1 |
+| c1 | 1.46 | 1.76 | 10.5 | 1.78 | 2.18 | 1.97 | 2.25 | no switch | 2.05 | 2.48 | 22.2 |
+| c4 | 1.18 | 1.35 | 14.6 | 1.44 | 1.77 | 1.56 | 1.86 | no switch | 1.69 | 2.20 | 50.7 |
+| c5 | 1.47 | 1.61 | 15.6 | 1.66 | 2.12 | 1.78 | 2.23 | no switch | 1.94 | 2.54 | 44.3 |
+| c6 | 1.38 | 1.61 | 19.4 | 1.63 | 1.99 | 1.79 | 2.09 | no switch | 1.93 | 2.49 | 50.9 |
+| c7 | 1.34 | 1.49 | 12.2 | 1.58 | 1.85 | 1.66 | 1.95 | no switch | 1.78 | 2.29 | 35.9 |
+| c8 | 1.19 | 1.36 | 13.6 | 1.45 | 1.77 | 1.56 | 1.85 | no switch | 1.69 | 2.19 | 45.6 |
+| c9 | 1.25 | 1.46 | 14.6 | 1.53 | 1.83 | 1.66 | 2.00 | no switch | 1.79 | 2.26 | 48.2 |
+| c10 | 1.33 | 1.48 | 13.0 | 1.58 | 1.83 | 1.65 | 1.96 | no switch | 1.78 | 2.30 | 40.3 |
+| c11 | 1.18 | 1.35 | 13.9 | 1.43 | 1.77 | 1.55 | 1.85 | no switch | 1.69 | 2.18 | 48.3 |
+| c12 | 1.48 | 1.64 | 14.6 | 1.68 | 2.14 | 1.80 | 2.25 | no switch | 1.95 | 2.56 | 39.0 |
+| c13, chosen | 1.21 | 1.38 | 12.2 | 1.49 | 1.79 | 1.59 | 1.91 | no switch | 1.71 | 2.18 | 38.1 |
+| c15 | 1.56 | 1.71 | 5.23 | 1.89 | 2.18 | 1.93 | 2.31 | 426 | 2.10 | 2.35 | 9.09 |
+| c16 | 1.54 | 1.71 | 5.59 | 1.83 | 2.17 | 2.03 | 2.31 | 286 | 2.16 | 2.31 | 9.20 |
+| c17 | 1.70 | 1.96 | 6.67 | 2.13 | 2.45 | 2.32 | 2.56 | 479 | 2.47 | 2.54 | 11.2 |
+| c18 | 1.35 | 1.63 | 21.7 | 1.63 | 1.96 | 1.77 | 2.20 | no switch | 1.90 | 2.64 | 57.4 |
+| c19 | 1.33 | 1.55 | 36.4 | 1.59 | 1.92 | 1.70 | 2.12 | no switch | 1.85 | 2.55 | 84.7 |
+| c20 | 1.38 | 1.59 | 31.4 | 1.65 | 1.94 | 1.74 | 2.16 | no switch | 1.90 | 2.58 | 83.8 |
+| c21 | 1.36 | 1.59 | 39.9 | 1.60 | 1.95 | 1.73 | 2.21 | no switch | 1.94 | 2.68 | 93.0 |
 
-Both 29-site candidates miss dio_delay at ss and the 0.7 V point at ss 125 C, and the scaled screen of c0 and c6 found no unfolded sizing that met both. Folding MN1 costs two sites, and with MN2 folded as well the solver still proves 31 sites. A folded MP5 helps the falling edge most in the screen, but both layouts with it (c2, c3) stopped with the placement check answering UNKNOWN, so no width was proven and the runs failed. Among the 31-site candidates that hold every binding row (c7 to c11 and c13), c13 has the widest least margin:
+Every candidate without a fold that the solver placed at 29 sites (c0, c6, c19 to c21) misses dio_delay at ss, and each of them also misses the 0.7 V point at ss 125 C. The scaled screen of c0 and c6 found no unfolded sizing that met both, and c18, also unfolded, took 31 sites. A weaker NH pull-up with both pull-downs folded (c15 to c17) switches at ss 25 C and 0.7 V, after 286 to 479 ns, but misses dio_delay at ss by 0.43 to 0.70 ns. Folding MN1 costs two sites, and with MN2 folded as well the solver still proves 31 sites. A folded MP5 helps the falling edge most in the screen, but both layouts with it (c2, c3) stopped with the placement check answering UNKNOWN, so no width was proven and the runs failed. c14, with both pull-downs folded, stopped the same way at 31 sites. Among the 31-site candidates that hold every binding row (c7 to c11 and c13), c13 has the widest least margin:
 
 - dio_delay: 1.78 ns at ss against 2.0 ns (0.22 ns, 11%), and 1.07 ns at tt.
 - dio_power: 0.502 uW at tt and 0.424 uW at ss against 1.5 uW.
@@ -107,7 +122,7 @@ Both 29-site candidates miss dio_delay at ss and the 0.7 V point at ss 125 C, an
 - dio_low_vdd and dio_low_vdd_slow: 38.1 ns at ss 125 C and 0.7 V against 50 ns (24%), 12.2 ns at tt and 0.7 V, and at most 2.18 ns at 0.9 V and 1.0 V.
 - Not switching at ss -40 C and ss 25 C with VDD 0.7 V, as before (design review DR6). These two points stand in signoff/pending.
 
-The candidates were drawn, extracted and run on 2026-12-20 with the benches of commit d69e500. The figures of c13 were repeated exactly by `make sizing` on commit d7904da, which commits it.
+The candidates were drawn, extracted and run on 2026-12-20 with the benches of commit d69e500 (c0 to c13) and commit 7d0849c (c14 to c21). The figures of c13 were repeated exactly by `make sizing` on commit d7904da, which commits it.
 
 ### Layout
 
