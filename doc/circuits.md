@@ -9,7 +9,7 @@ We use two device families. Any device whose nodes can reach 3.3 V is a thick-ox
 | LSDCVS_X1 | Y = A | built |
 | LSDIO_X1 | Y = A | built at 31 sites, proven least, sized on its extraction |
 | LSDIO_X2 | Y = A, twice the output drive | not built yet |
-| LSSLP_X1 | Y = A while SLEEP_N = 1, high impedance while SLEEP_N = 0 | schematic and sizing; no layout yet |
+| LSSLP_X1 | Y = A while SLEEP_N = 1, high impedance while SLEEP_N = 0 | built at 38 sites by the solver, not proven least |
 | LSNAND2_X1 | Y = !(A & B) | not built yet |
 | LSNOR2_X1 | Y = !(A \| B) | not built yet |
 | LSNAND3_X1 | Y = !(A & B & C) | not built yet |
@@ -126,7 +126,9 @@ The candidates were drawn, extracted and run on 2026-12-20 with the benches of c
 
 ### Layout
 
-cellgen places and routes the chosen sizing at its proven least width of 31 sites (14.88 um by 7.56 um, 112.49 um2), with MN1 and MN2 folded in two. The placement model refutes 15 to 30 sites (30 in 25.9 deterministic s), and the full model returns OPTIMAL at 31 in 4.1 deterministic s (17.9 s) with the router's hint, as build/report/LSDIO_X1.txt lists. The committed lef/LSDIO_X1.lef still describes the earlier 34-site layout and has to be refreshed from build/lef. On this layout signoff's lvs matches 13 devices and 5 ports, its extraction carries 22.95 fF of wiring, and its logic check passes at both corners.
+cellgen places and routes the chosen sizing at its proven least width of 31 sites (14.88 um by 7.56 um, 112.49 um2), with MN1 and MN2 folded in two. The placement model refutes 15 to 30 sites (30 in 25.9 deterministic s), and the full model returns OPTIMAL at 31 in 4.1 deterministic s (17.9 s) with the router's hint, as build/report/LSDIO_X1.txt lists. On this layout signoff's lvs matches 13 devices and 5 ports, its extraction carries 22.95 fF of wiring, and its logic check passes at both corners.
+
+The area row and the delay row pull apart here. signoff judges area on the bounding box, which the L band's overhang past both cell edges widens to 121.2 um2 at 31 sites, over the 120 um2 of lsdio_x1_area, so that row is a listed miss. The unfolded 29-site cell met the area row but missed dio_delay at 2.66 ns on its extraction, and no sizing that held dio_delay was placed below 31 sites.
 
 ### LSDIO_X2
 
