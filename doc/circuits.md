@@ -128,7 +128,7 @@ The candidates were drawn, extracted and run on 2026-12-20 with the benches of c
 
 cellgen places and routes the chosen sizing at its proven least width of 31 sites (14.88 um by 7.56 um, 112.49 um2), with MN1 and MN2 folded in two. The placement model refutes 15 to 30 sites (30 in 25.9 deterministic s), and the full model returns OPTIMAL at 31 in 4.1 deterministic s (17.9 s) with the router's hint, as build/report/LSDIO_X1.txt lists. On this layout signoff's lvs matches 13 devices and 5 ports, its extraction carries 22.95 fF of wiring, and its logic check passes at both corners.
 
-The area row and the delay row pull apart here. signoff judges area on the bounding box, which the L band's overhang past both cell edges widens to 121.2 um2 at 31 sites, over the 120 um2 of lsdio_x1_area, so that row is a listed miss. The unfolded 29-site cell met the area row but missed dio_delay at 2.66 ns on its extraction, and no sizing that held dio_delay was placed below 31 sites.
+The area row and the delay row pull apart here. signoff judges area on the bounding box, which takes in the halves of the rails beyond the top and bottom edges, the L band's 0.24 um overhang and the substrate tie's pSD, 121.2 um2 at 31 sites, over the 120 um2 of lsdio_x1_area, so that row is a listed miss. The unfolded 29-site cell met the area row but missed dio_delay at 2.66 ns on its extraction, and no sizing that held dio_delay was placed below 31 sites.
 
 ### LSDIO_X2
 
