@@ -10,7 +10,7 @@ The project needs the SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk) and the `s
 
 | command | does |
 |---|---|
-| `make` | builds cellgen and generates every cell and view that exists (GDS, LEF, report, Liberty); LSDCVS_X1 takes about half a minute of one core |
+| `make` | builds cellgen and generates every cell and view that exists (GDS, LEF, report, Liberty); the three shifters take about six minutes of one core, four and a half of them for LSSLP_X1 |
 | `make check` | builds cellgen and cellbrute, runs the unit tests, compares the solver's widths with cellbrute's, generates the cells and views, checks the geometry cases, runs the sizing bench with its tests and its kit reference, runs `signoff run signoff/ivlift.toml` over everything, prints the time of each fault build inside it, and prints signoff/pending |
 
 The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason. `make check` fails when any stage fails, and prints each stage's time.
@@ -19,7 +19,7 @@ A few targets serve development:
 
 - `make signoff` and `make pending` run those two stages alone.
 - `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, reusing the reports of `make cells` for library cells. `make brutetest` tests the comparison itself, cellbrute's router on small grids and its `--route`, which routes a written placement with cellbrute's router alone.
-- `make sizing` runs LSDCVS_X1's sizing bench at both corners, then runs LSDIO_X1 and LSSLP_X1 on their schematics at every point of the locked rows and judges each row (benches/sizing.py). A miss passes only when signoff/pending lists it. `make benchtest` runs the benches' tests, and `make reference` runs LSDCVS_X1's bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
+- `make sizing` runs LSDCVS_X1's sizing bench at both corners on its schematic, then extracts LSDIO_X1 and LSSLP_X1 from their layouts with `signoff extract`, runs their benches at every point of the locked rows on those netlists and judges each row (benches/sizing.py). A miss passes only when signoff/pending lists it. `make benchtest` runs the benches' tests, and `make reference` runs LSDCVS_X1's bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
 - `benches/run_bench.sh --deck DECK --cell NAME [POINT...]` runs one bench on one schematic, with each point in its own folder under build/bench/.
 - `make cases` draws the geometry cases of tests/cases and runs signoff's drc, lvs and abutment on them (signoff/cases.toml). It then runs the kit's DRC deck on two stacked WELLS_LH_MIN with and without a strap between their VDDH pins (drc/abut_pair.py), the own check that stands in for signoff's abutment of that case. `make drctest` tests that script.
 - `make lef-update` and `make lib-update` copy the built LEF and Liberty files into lef/ and lib/ after a change to a cell. These files are committed, and signoff compares them with the ones just built, so a change is committed together with its views. CI never runs these targets.
