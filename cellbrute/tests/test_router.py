@@ -179,12 +179,12 @@ class NewTemplate(unittest.TestCase):
         placement = self.folder / "LSDIO_X1.place"
         placement.write_text((ROOT / "tests" / "cases" / "lsdio_x1_34.place").read_text())
         solution = self.folder / "LSDIO_X1.sol"
-        routed = run([CELLBRUTE, "--cdl", "cells/LSDIO_X1.cdl", "--route", placement, "--solution", solution])
+        routed = run([CELLBRUTE, "--cdl", "tests/cases/lsdio_x1_issue7.cdl", "--route", placement, "--solution", solution])
         self.assertEqual(routed.returncode, 0, routed.stderr)
         text = solution.read_text()
         self.assertIn("sites 34", text)
         self.assertRegex(text, r"(?m)^strap \d+$")
-        drawn = run([CELLGEN, "--cdl", "cells/LSDIO_X1.cdl", "--solution", solution, "--gds", self.folder / "x.gds",
+        drawn = run([CELLGEN, "--cdl", "tests/cases/lsdio_x1_issue7.cdl", "--solution", solution, "--gds", self.folder / "x.gds",
                      "--lef", self.folder / "x.lef", "--report", self.folder / "x.txt"])
         self.assertEqual(drawn.returncode, 0, drawn.stderr)
 

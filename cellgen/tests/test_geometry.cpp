@@ -291,7 +291,7 @@ TEST_CASE("a long gate takes the gate columns its length needs", "[geometry]") {
 
 TEST_CASE("pSD of two rows is joined across its gap, not over a tie between them", "[geometry]") {
   Template tmpl = Template::build(kit_rules());
-  Subckt cell = read_cdl(source("cells/LSDIO_X1.cdl"));
+  Subckt cell = read_cdl(source("tests/cases/lsdio_x1_issue7.cdl"));
   Solution placement = read_solution(source("tests/cases/lsdio_x1_psd_bridge.place"));
   CHECK_NOTHROW(check_placement(cell, fold(cell, tmpl), placement, tmpl));
   // the tie moved into MP2's diffusion is still refused

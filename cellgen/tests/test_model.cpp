@@ -173,7 +173,7 @@ TEST_CASE("a held placement comes back as it was written", "[model]") {
 // HINTS
 TEST_CASE("a hinted held placement is answered within a few deterministic seconds", "[model]") {
   // LSDIO_X1's 34-site placement, whose routing the full model alone leaves UNKNOWN after 500 deterministic s
-  Subckt cell = read_cdl(source("cells/LSDIO_X1.cdl"));
+  Subckt cell = read_cdl(source("tests/cases/lsdio_x1_issue7.cdl"));
   Solution placed = read_solution(source("tests/cases/lsdio_x1_34.place"));
   Solution routed = read_solution(source("tests/cases/lsdio_x1_routed.sol"));
   std::vector<Finger> fingers = fold(cell, kit_template(), placed.folds);
