@@ -143,10 +143,10 @@ The inner nodes reach VV only through PMOS, so in standby they stop about one th
 | MNI, MPI | thin NMOS, PMOS | 0.3, 1.0 | 0.13 | input inverter on VDD |
 | MN1 | thick NMOS | 4.88 (2 fingers) | 0.45 | pull-down of NH |
 | MN2 | thick NMOS | 2.44 | 0.45 | pull-down of NL |
-| MP1, MP2 | thick PMOS | 0.8, 0.6 | 0.45 | input-driven weakening devices |
+| MP1, MP2 | thick PMOS | 1.2, 0.6 | 0.45 | input-driven weakening devices |
 | MP3, MP4 | thick PMOS | 1.5, 0.3 | 0.45 | cross-coupled pair |
-| MP5, MP6 | thick PMOS | 2.44, 0.6 | 0.45 | diode-connected loads on VV |
-| MP7, MP8 | thick PMOS | 0.3 | 0.45 | stacked output pull-up on VO |
+| MP5, MP6 | thick PMOS | 2.44, 1.2 | 0.45 | diode-connected loads on VV |
+| MP7, MP8 | thick PMOS | 0.5 | 0.45 | stacked output pull-up on VO |
 | MN3 | thick NMOS | 1.5 | 0.45 | output pull-down |
 | MNS, MPS | thick NMOS, PMOS | 0.3 | 0.45 | sleep inverter on VDDH, makes SLB |
 | MP9 | thick PMOS | 2.44 | 0.45 | main header, one finger and one gate contact |
@@ -154,7 +154,7 @@ The inner nodes reach VV only through PMOS, so in standby they stop about one th
 | MP10 | thick PMOS | 1.8 | 0.45 | output header, no discharge device |
 | MNF | thick NMOS | 2.44 | 0.45 | footer under MN3, open in standby |
 
-The two halves of the conversion stage are sized apart. The NL side is weak (MP4 0.3 um, MP6 0.6 um), so MN2 wins at low VDD, and the NH side is strong (MP5 2.44 um, MP3 1.5 um), so NH rises fast for the output's falling edge. A weak load makes wake-up slow with A = 0, because Y is driven falsely high until the inner nodes settle through the loads: one sizing with weak pull-ups woke in 5.01 ns at ss, over the 5 ns row. The cold 0.7 V points miss as in LSDIO_X1. MN1 of 12.25 um recovered neither of them, and MN1 of 24.5 um (10 fingers) recovered ss 25 C (21 ns) but not ss -40 C, with an ss delay of 3.15 ns.
+The two halves of the conversion stage are sized apart. In the schematic sizing the NL side is weak (MP4 0.3 um, MP6 0.6 um), so MN2 wins at low VDD, and the NH side is strong (MP5 2.44 um, MP3 1.5 um), so NH rises fast for the output's falling edge. A weak load makes wake-up slow with A = 0, because Y is driven falsely high until the inner nodes settle through the loads: one sizing with weak pull-ups woke in 5.01 ns at ss, over the 5 ns row. The cold 0.7 V points miss as in LSDIO_X1. MN1 of 12.25 um recovered neither of them, and MN1 of 24.5 um (10 fingers) recovered ss 25 C (21 ns) but not ss -40 C, with an ss delay of 3.15 ns.
 
 | sizing | fingers | ss delay (ns) | wake_ns tt / ss |
 |---|---|---|---|
@@ -162,9 +162,49 @@ The two halves of the conversion stage are sized apart. The NL side is weak (MP4
 | weak pull-ups | 19 | 6.41 | 3.10 / 5.01 |
 | weak pull-ups, MN1 and MN2 4.9 um | 21 | 7.94 | 3.61 / 6.47 |
 | LSDIO_X1's sizing with the sleep devices | 19 | 1.88 | 1.04 / 0.99 |
-| chosen | 20 | 1.63 | 0.89 / 1.19 |
+| schematic choice (c0 below) | 20 | 1.63 | 0.89 / 1.19 |
 
-This sizing is the schematic's only. In the worktree of issue 17 (commit 86b67fb), `make build/gds/LSSLP_X1.gds` refuted 15 to 30 sites and then stopped with the placement check at 31 sites answering UNKNOWN at its 60 deterministic s limit, so the cell has no layout to extract and has not been sized on an extraction. With MN1 at 2.44 um in one finger, cellgen stopped the same way at 29 sites.
+### Sizing on the extraction
+
+LSSLP_X1 is sized on its rc extraction in the same way as LSDIO_X1, with a layout at 38 sites (18.24 um by 7.56 um, 137.89 um2). One site more gives 141.5 um2, over the 140 um2 row lsslp_x1_area, so every candidate has to be placed at 38 sites. On the extraction of the schematic choice (c0) the falling edge at ss 125 C takes 2.58 ns and the rising edge 1.97 ns.
+
+The falling edge is NH charging through four PMOS in series (MP9, MP5, MP3 and MP1), one more than in LSDIO_X1. NH reaches 0.8 V, where MN3 starts to pull Y down, 1.78 ns after A falls, although NL crosses half VDDH after 0.41 ns. The rising edge is limited by the stacked output pull-up, and MP7 and MP8 at 0.5 um take it to about 1.5 ns at ss without slowing the falling edge. The tension is the same as in LSDIO_X1. Every change that speeds NH (MP1, MP3 or MP5 wider) also strengthens the pull-up that MN1 has to overcome at VDD 0.7 V, and ss 125 C at 0.7 V is a binding point of slp_low_vdd_slow.
+
+We screened sizings on copies of c0's extraction with the device widths, diffusion areas and perimeters scaled in proportion and the wiring kept. In a sweep of MP1 (0.8 to 2.0 um), MP2, MP3, MP4 and MP6 with MN1, MN2 and MP5 as in c0, every sizing that switched within 50 ns at ss 125 C and 0.7 V fell in 2.46 ns or more at ss. The screen put the falling edge at 2.0 ns or less, with ss 125 C and 0.7 V still under 50 ns, only with MN1 at 7.32 um (three fingers), MP5 at 4.88 um (two fingers), MP3 at 2.0 um, MP2 and MP6 at 0.3 um and MPI at 1.5 to 2.0 um, and below an MPI of 2.0 um with MN2 at 4.88 um (two fingers) as well (1.89 to 2.00 ns). A wider MPI speeds AN, and so NL. With MN1 left at 4.88 um those sizings no longer switch at ss 125 C and 0.7 V.
+
+We drew each candidate with cellgen from 38 sites (as `make build/gds/LSSLP_X1.gds` does, on a copy of the schematic), extracted it with `signoff extract` and ran benches/shifter_slp.sp at all 14 points and benches/standby_slp.sp at tt and ss through `run_bench.sh --netlist`. Every candidate with MPI at 2.0 um or an extra finger of MN1, MN2 or MP5 stopped with the placement check at 38 sites answering UNKNOWN, so the run failed. Sizes are W in um, delays are rise / fall at ss, power and leakage are tt / ss, and wake_ns is the worse input state.
+
+| candidate | sizes changed from c0 | sites (um2) | tt delay (ns) | ss rise / fall (ns) | ss 125 C, 0.7 V (ns) | tt / ss power (uW) | tt / ss leakage (nW) | ss standby (nW) | tt / ss wake (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| c0 | the schematic choice | 38 (137.89) | 1.48 | 1.97 / 2.58 | 23.3 | 0.567 / 0.474 | 0.0518 / 0.663 | 0.397 | 1.22 / 1.85 |
+| c1 | MPI 2.0; MP1 1.2; MP7, MP8 0.5 | UNKNOWN at 38 | | | | | | | |
+| c2 | MPI 2.0; MN1 7.32; MP1 1.2; MP3 2.0; MP5 4.88; MP7, MP8 0.5 | UNKNOWN at 38 | | | | | | | |
+| c3 | MP1 1.2; MP7, MP8 0.5 | 38 (137.89) | 1.30 | 1.37 / 2.39 | 50.5 | 0.571 / 0.484 | 0.0518 / 0.673 | 0.419 | 1.25 / 1.13 |
+| c4 | MPI 2.0; MN1 7.32; MN2 4.88; MP1 1.2; MP2 0.3; MP3 2.0; MP5 4.88; MP6 0.3; MP7, MP8 0.5 | UNKNOWN at 38 | | | | | | | |
+| c5 | MPI 2.0; MP7, MP8 0.5 | UNKNOWN at 38 | | | | | | | |
+| c6 | as c4 with MPI 1.5 | UNKNOWN at 38 | | | | | | | |
+| c7 | as c4 with MPI 1.2 | UNKNOWN at 38 | | | | | | | |
+| c8, chosen | MP1 1.2; MP6 1.2; MP7, MP8 0.5 | 38 (137.89) | 1.44 | 1.53 / 2.45 | 39.7 | 0.597 / 0.496 | 0.0518 / 0.660 | 0.429 | 1.40 / 1.24 |
+| c9 | MP1 1.0; MP3 2.0; MP7, MP8 0.5 | 38 (137.89) | 1.44 | 1.48 / 2.50 | 43.4 | 0.605 / 0.509 | 0.0519 / 0.683 | 0.423 | 1.21 / 1.32 |
+| c10 | MP1 1.2; MP6 0.9; MP7, MP8 0.5 | 38 (137.89) | 1.48 | 1.46 / 2.49 | 45.9 | 0.599 / 0.498 | 0.807 / 0.666 | 0.424 | 1.48 / 1.05 |
+| c11 | MP1 1.1; MP7, MP8 0.5 | 38 (137.89) | 1.45 | 1.48 / 2.50 | 40.6 | 0.596 / 0.499 | 0.0518 / 0.671 | 0.417 | 1.22 / 1.32 |
+
+The screen was only a guide, because every change of size moves the router's wiring. For example c3 was screened at 2.48 ns and measured at 2.39 ns. No candidate switched at ss -40 C or ss 25 C with VDD 0.7 V. Every one that was drawn met the power, leakage, standby, wake and y_off_na rows and, apart from c3 at ss 125 C and 0.7 V, the other low-VDD points. c3 falls fastest but takes 50.5 ns at ss 125 C and 0.7 V, over the 50 ns row. c8 falls fastest of the rest and keeps every other binding row:
+
+- slp_delay: 1.44 ns at tt (0.56 ns margin) and 2.45 ns at ss, which misses by 0.45 ns. The ss point stands in signoff/pending.
+- slp_power: 0.597 uW at tt and 0.496 uW at ss against 1.5 uW.
+- slp_leakage: 0.660 nW at ss against 1.0 nW (34%), and 0.0518 nW at tt.
+- slp_low_vdd and slp_low_vdd_slow: 39.7 ns at ss 125 C and 0.7 V against 50 ns (21%), 14.4 ns at tt and 0.7 V, and at most 2.66 ns at 0.9 V and 1.0 V.
+- slp_standby_typ and slp_standby_slow: 0.00200 nW at tt against 0.05 nW and 0.429 nW at ss against 0.5 nW (14%).
+- slp_wake: 1.40 ns at tt and 1.24 ns at ss against 5 ns.
+- slp_y_off_typ and slp_y_off_slow: 0.0000946 nA at tt against 0.015 nA and 0.0374 nA at ss against 0.15 nA.
+- Not switching at ss -40 C and ss 25 C with VDD 0.7 V, as in LSDIO_X1 (design review DR6). These two points stand in signoff/pending.
+
+Meeting slp_delay at ss needs the extra fingers of c4, c6 or c7, which cellgen cannot place at 38 sites within its limit, and at 39 sites the cell would miss lsslp_x1_area. The candidates were drawn, extracted and run on 2026-12-20 in the worktree of issue 17 on commit ede0092, with cells/LSSLP_X1.cdl changed to each. `make build/gds/LSSLP_X1.gds` and `make sizing` on commit f5e8988, which commits c8, gave the same layout and figures as the candidate run.
+
+### Layout
+
+cellgen places and routes c8 at 38 sites (18.24 um by 7.56 um, 137.89 um2), with MN1 in two fingers. At 38 sites the placement check returns OPTIMAL in 11.9 deterministic s and the full model OPTIMAL in 6.0 deterministic s with the router's hint, as build/report/LSSLP_X1.txt lists. The search starts at 38 sites, so the width is not proven least (doc/cellgen.md). The committed lef/LSSLP_X1.lef and the Liberty files do not describe this layout yet and have to be refreshed from build/lef and build/lib.
 
 ## Sizing results
 
@@ -191,35 +231,37 @@ The LSDIO_X1 figures below come from the run on commit d7904da, on its 31-site r
 
 LSDIO_X1 meets the delay, power and leakage rows at the corners' own supplies and switches within 50 ns at 10 of the 12 low-VDD points. The two misses stand in signoff/pending. Note that the leakage at tt and 0.7 V is the A = 1 operating point (0.602 nW against 0.0068 nW with A = 0), which no row bounds.
 
-LSSLP_X1 has no layout yet, so `make sizing` lists every one of its rows as missed under a single signoff/pending row. The figures below are from its schematic, run on the commit that added the cell, and are not accepted until they are repeated on its extraction.
+The LSSLP_X1 figures below come from the run on commit f5e8988 (2026-12-20), on its 38-site rc extraction.
 
 | point | rise / fall (ns) | power (uW) | leakage (nW) |
 |---|---|---|---|
-| tt, 25 C, 1.2 V / 3.3 V | 0.789 / 0.954 | 0.383 | 0.052 |
-| ss, 125 C, 1.08 V / 3.0 V | 1.39 / 1.63 | 0.319 | 0.663 |
-| tt, 25 C, 1.0 V | 0.940 / 1.07 | 0.392 | 0.0367 |
-| tt, 25 C, 0.9 V | 1.17 / 1.21 | 0.401 | 0.0306 |
-| tt, 25 C, 0.7 V | 19.5 / 3.57 | 1.46 | 0.0207 |
-| ss, -40 C, 1.0 V | 1.07 / 1.28 | 0.356 | 0.00179 |
-| ss, -40 C, 0.9 V | 1.55 / 1.57 | 0.375 | 0.00113 |
+| tt, 25 C, 1.2 V / 3.3 V | 0.862 / 1.44 | 0.597 | 0.0518 |
+| ss, 125 C, 1.08 V / 3.0 V | 1.53 / 2.45 | 0.496 | 0.660 |
+| tt, 25 C, 1.0 V | 1.07 / 1.61 | 0.608 | 0.791 |
+| tt, 25 C, 0.9 V | 1.39 / 1.89 | 0.629 | 0.784 |
+| tt, 25 C, 0.7 V | 14.4 / 7.50 | 1.72 | 0.0205 |
+| ss, -40 C, 1.0 V | 1.19 / 1.94 | 0.562 | 0.00160 |
+| ss, -40 C, 0.9 V | 1.72 / 2.50 | 0.587 | 0.00101 |
 | ss, -40 C, 0.7 V | does not switch | | |
-| ss, 25 C, 1.0 V | 1.22 / 1.38 | 0.375 | 0.00311 |
-| ss, 25 C, 0.9 V | 1.65 / 1.62 | 0.388 | 0.00212 |
+| ss, 25 C, 1.0 V | 1.44 / 2.12 | 0.587 | 0.00290 |
+| ss, 25 C, 0.9 V | 2.01 / 2.66 | 0.628 | 0.00208 |
 | ss, 25 C, 0.7 V | does not switch | | |
-| ss, 125 C, 1.0 V | 1.46 / 1.48 | 0.405 | 0.660 |
-| ss, 125 C, 0.9 V | 1.82 / 1.70 | 0.416 | 0.598 |
-| ss, 125 C, 0.7 V | 29.1 / 5.45 | 1.50 | 0.496 |
+| ss, 125 C, 1.0 V | 1.67 / 2.29 | 0.631 | 0.656 |
+| ss, 125 C, 0.9 V | 2.24 / 2.65 | 0.662 | 0.595 |
+| ss, 125 C, 0.7 V | 39.7 / 12.6 | 2.64 | 0.493 |
 
-LSSLP_X1's schematic at the standby operating point (SLEEP_N = 0), with each figure the largest over both input states and, for standby_nw and y_off_na, Y held at 0 and at VDDH:
+LSSLP_X1 misses slp_delay at ss (2.45 ns against 2.0 ns) and does not switch at the two cold 0.7 V points. The three misses stand in signoff/pending, and every other binding row holds. Note that the leakage at tt and 1.0 V or 0.9 V is the A = 1 operating point (0.791 nW against 0.0142 nW with A = 0 at 1.0 V), which no row bounds.
+
+The extracted LSSLP_X1 at the standby operating point (SLEEP_N = 0), with each figure the largest over both input states and, for standby_nw and y_off_na, Y held at 0 and at VDDH:
 
 | corner | standby_nw (nW) | y_off_na (nA) | wake_ns, A = 0 / A = 1 |
 |---|---|---|---|
-| tt, 25 C, 1.2 V / 3.3 V | 0.00282 | 0.000101 | 0.887 / 0.720 |
-| ss, 125 C, 1.08 V / 3.0 V | 0.401 | 0.0338 | 0.218 / 1.19 |
+| tt, 25 C, 1.2 V / 3.3 V | 0.00200 | 0.0000946 | 1.40 / 0.785 |
+| ss, 125 C, 1.08 V / 3.0 V | 0.429 | 0.0374 | 0.318 / 1.24 |
 
-With MP9's gate cut onto a floating net the same bench gives 568,480 nW at tt and 324,925 nW at ss, because the floating gate is pulled low and the header conducts into MND.
+On the schematic of the earlier sizing, with MP9's gate cut onto a floating net, the standby bench gave 568,480 nW at tt and 324,925 nW at ss, because the floating gate is pulled low and the header conducts into MND.
 
-The largest y_off_na at ss is a current out of Y with Y held at 0 (-33.8 pA), so the magnitude decides it (design review RC3). benches/y_off_hand_sum.py solves each off device on the output net alone at its own terminal voltages and adds up their currents into Y, as a hand sum would. At ss 125 C the sum is within 0.3% of the bench in every state (33.786 pA against 33.785 pA for the largest).
+The largest y_off_na at ss is a current out of Y with Y held at 0 (-37.4 pA on the extraction, with A = 1), so the magnitude decides it (design review RC3). benches/y_off_hand_sum.py solves each off device on the output net of the schematic alone at its own terminal voltages and adds up their currents into Y, as a hand sum would. In the run of `make sizing` above the sum at ss 125 C is within 0.3% of the schematic's bench in every state (37.641 pA against 37.637 pA for the largest, with A = 1 and Y at 0).
 
 ## Level-shifting gates
 
