@@ -168,7 +168,7 @@ The two halves of the conversion stage are sized apart. In the schematic sizing 
 
 ### Sizing on the extraction
 
-LSSLP_X1 is sized on its rc extraction in the same way as LSDIO_X1, with a layout at 38 sites (18.24 um by 7.56 um, 137.89 um2). One site more gives 141.5 um2, over the 140 um2 row lsslp_x1_area, so every candidate has to be placed at 38 sites. On the extraction of the schematic choice (c0) the falling edge at ss 125 C takes 2.58 ns and the rising edge 1.97 ns.
+LSSLP_X1 is sized on its rc extraction in the same way as LSDIO_X1, with a layout at 38 sites (18.24 um by 7.56 um, 137.89 um2). signoff judges lsslp_x1_area on the bounding box, 148.08 um2 at 38 sites against 140, so that row is already a listed miss, and every candidate was kept at 38 sites, where the solver's search starts. On the extraction of the schematic choice (c0) the falling edge at ss 125 C takes 2.58 ns and the rising edge 1.97 ns.
 
 The falling edge is NH charging through four PMOS in series (MP9, MP5, MP3 and MP1), one more than in LSDIO_X1. NH reaches 0.8 V, where MN3 starts to pull Y down, 1.78 ns after A falls, although NL crosses half VDDH after 0.41 ns. The rising edge is limited by the stacked output pull-up, and MP7 and MP8 at 0.5 um take it to about 1.5 ns at ss without slowing the falling edge. The tension is the same as in LSDIO_X1. Every change that speeds NH (MP1, MP3 or MP5 wider) also strengthens the pull-up that MN1 has to overcome at VDD 0.7 V, and ss 125 C at 0.7 V is a binding point of slp_low_vdd_slow.
 
