@@ -396,4 +396,4 @@ Issue 17 had LSDIO_X1 and LSSLP_X1 placed and routed by cellgen on the new templ
      - y_off_na as a signed largest value misses the path it was made for.
      - medium
      - y_off_na is the largest magnitude over the input states and Y held at 0 and at VDDH.
-     - benches/tests/test_standby_figures.py (negative value the larger, in both orders) runs in `make benchtest`; on the extraction the largest magnitude comes from Y held at 0, where the current flows out of Y.
+     - benches/tests/test_standby_figures.py (negative value the larger, in both orders) runs in `make benchtest`. In the hand sum of `make sizing` on the schematic at ss the largest magnitude is the negative one, with A = 1 and Y held at 0 (-33.8 pA).
