@@ -72,7 +72,7 @@ std::vector<Rect> merge_close(std::vector<Rect> rects, Nm space) {
 
 // Shapes closer than a space are joined across the gap where their sides face
 // each other along at least a minimum width, and by their bounding box where
-// they do not. A bounding box over many shapes would cover what lies between
+// they do not, as are shapes that meet over less than that width. A bounding box over many shapes would cover what lies between
 // them, such as a well tie between two rows of PMOS.
 std::vector<Rect> bridge_close(std::vector<Rect> shapes, Nm space, Nm width) {
   for (bool changed = true; changed;) {
@@ -82,14 +82,27 @@ std::vector<Rect> bridge_close(std::vector<Rect> shapes, Nm space, Nm width) {
       for (size_t j = i + 1; j < count && !changed; ++j) {
         const Rect a = shapes[i], b = shapes[j];
         Nm apart = gap(a, b);
-        if (overlaps(a, b) || apart.v == 0 || apart >= space) continue;
+        Nm x_lo = max(a.x0, b.x0), x_hi = min(a.x1, b.x1);
+        Nm y_lo = max(a.y0, b.y0), y_hi = min(a.y1, b.y1);
+
+        // Shapes that meet only over less than the minimum width leave a neck.
+        if (overlaps(a, b) || apart.v == 0) {
+          if (x_hi - x_lo >= width || y_hi - y_lo >= width) continue;
+          Rect box = bound(a, b);
+          bool covered = std::any_of(shapes.begin(), shapes.end(), [&](const Rect& c) {
+            return c.x0 <= box.x0 && c.y0 <= box.y0 && c.x1 >= box.x1 && c.y1 >= box.y1;
+          });
+          if (covered) continue;
+          shapes.push_back(box);
+          changed = true;
+          continue;
+        }
+        if (apart >= space) continue;
         auto meets = [](const Rect& c, const Rect& r) { return c.x0 <= r.x1 && r.x0 <= c.x1 && c.y0 <= r.y1 && r.y0 <= c.y1; };
         bool joined = false;
         for (size_t k = 0; k < shapes.size(); ++k)
           joined = joined || (k != i && k != j && meets(shapes[k], a) && meets(shapes[k], b));
         if (joined) continue;
-        Nm x_lo = max(a.x0, b.x0), x_hi = min(a.x1, b.x1);
-        Nm y_lo = max(a.y0, b.y0), y_hi = min(a.y1, b.y1);
         if (x_hi - x_lo >= width) shapes.push_back(Rect{x_lo, min(a.y1, b.y1), x_hi, max(a.y0, b.y0)});
         else if (y_hi - y_lo >= width) shapes.push_back(Rect{min(a.x1, b.x1), y_lo, max(a.x0, b.x0), y_hi});
         else shapes.push_back(bound(a, b));
