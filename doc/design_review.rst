@@ -397,3 +397,8 @@ Issue 17 had LSDIO_X1 and LSSLP_X1 placed and routed by cellgen on the new templ
      - medium
      - y_off_na is the largest magnitude over the input states and Y held at 0 and at VDDH.
      - benches/tests/test_standby_figures.py (negative value the larger, in both orders) runs in `make benchtest`. In the hand sum of `make sizing` on the schematic at ss the largest magnitude is the negative one, with A = 1 and Y held at 0 (-33.8 pA).
+   * - P5
+     - The re-sized LSSLP_X1 failed the kit's deck on TGO.f (0.86 um) at (13.92, 3.78): two ThickGateOx pieces of the P0 and P1 rows overlapped over 0.36 by 0.12 um, a neck that the bridging of P1 left alone because the pieces already touched.
+     - medium
+     - Pieces that meet over less than the layer's minimum width in both directions are filled to their bounding box, for pSD as for ThickGateOx.
+     - signoff's drc and abutment on the three shifters after the change, and `make sizing` on their new extractions (doc/circuits.md, Sizing results).

@@ -212,6 +212,8 @@ cellgen places and routes c8 at 38 sites (18.24 um by 7.56 um, 137.89 um2), with
 
 `make sizing` builds LSDIO_X1's layout, extracts every sized cell that has a layout with `signoff extract` into build/extracted, runs the benches on those netlists through `run_bench.sh --netlist` and judges them against the locked rows (benches/sizing.py). A cell without a layout misses every row, and a missing or garbled netlist stops the run. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Power and leakage are the sum over VDD and VDDH, leakage is the larger of A = 0 and A = 1, and the low-VDD points have VDDH at 3.3 V.
 
+The tables below were measured on the layouts the sizings were chosen on. Since then the drawing stage fills ThickGateOx and pSD pieces that meet over less than their minimum width (design review P5), which moved the solver's placements. On the layouts drawn after that change (commit b9b88da, 20 December 2026), LSDIO_X1 falls in 1.84 ns at ss and 1.11 ns at tt and switches at ss 125 C, 0.7 V in 33.2 ns. LSSLP_X1 falls in 2.62 ns at ss, still over the 2.0 ns row, and 1.49 ns at tt, wakes in 1.42 ns and 1.01 ns, and keeps every other row it held.
+
 The LSDIO_X1 figures below come from the run on commit d7904da, on its 31-site rc extraction.
 
 | point | rise / fall (ns) | power (uW) | leakage (nW) |
