@@ -131,9 +131,9 @@ A flow can carry loops that join nothing. When a solution is read, wires that en
 
 ### LSDIO_X1 and LSSLP_X1
 
-LSDIO_X1 (13 devices, none folded) is proven least at 29 sites. Its placement model refutes 25 to 28 sites in 0.6 to 10.5 deterministic seconds, and at 29 sites the router routes the eighth placement offered, after which the full check is OPTIMAL in about 4 deterministic seconds (LSDIO_X1's report from `make cells`). On the old template the diode loads and pull-downs (2.44 um) filled their diffusion columns with strips from the gate track to the rail, so no Metal1 track crossed such a column, and no offered placement routed (design review B11). Two changes of this step let it route: strips chosen by the router, and pSD and ThickGateOx joined across a gap instead of by the bounding box of both rows, which had covered the VDDH tie in 17 of 19 offered placements read one by one.
+LSDIO_X1 (13 devices, 15 fingers with MN1 and MN2 folded in two by their widths) is proven least at 31 sites. Its placement model refutes 15 to 30 sites, at most 27 deterministic seconds each (29 sites), and at 31 sites the router routes the second placement offered, after which the full check, held to that placement, is OPTIMAL in 4.1 deterministic seconds (11.5 s, 82,066 variables, 409 MB). These figures are from LSDIO_X1's report of `make cells` on commit 843eb4b. On the old template the diode loads and pull-downs (2.44 um) filled their diffusion columns with strips from the gate track to the rail, so no Metal1 track crossed such a column, and no offered placement routed (design review B11). Two changes of this step let it route: strips chosen by the router, and pSD and ThickGateOx joined across a gap instead of by the bounding box of both rows, which had covered the VDDH tie in 17 of 19 offered placements read one by one.
 
-LSSLP_X1 (19 devices, 20 fingers with MN1 in two) is drawn by the solver at 38 sites but not proven least. Its placement model refutes every width up to 32 sites, the last in 372 deterministic seconds (272 s), and is UNKNOWN at 33 sites after 1,200 deterministic seconds, at 34 after 600 and at 36 after 300. At 37 sites it found a placement in 29 deterministic seconds, but the router had routed none of about 47 offered placements after seven minutes when the run was stopped. At 38 sites it found one in 12 deterministic seconds and routed the 24th offered. These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). `make cells` therefore solves it from 38 sites with `--min-sites 38`, so its report says `proof none` and that the narrower widths were skipped.
+LSSLP_X1 (19 devices, 20 fingers with MN1 in two) is drawn by the solver at 38 sites but not proven least. Its placement model refutes every width up to 32 sites, the last in 372 deterministic seconds (272 s), and is UNKNOWN at 33 sites after 1,200 deterministic seconds, at 34 after 600 and at 36 after 300. At 37 sites it found a placement in 29 deterministic seconds, but the router had routed none of about 47 offered placements after seven minutes when the run was stopped. At 38 sites it finds one in 12 deterministic seconds, and the router routes the 55th offered (report of `make cells` on commit 843eb4b, about six and a half minutes in all). These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). `make cells` therefore solves it from 38 sites with `--min-sites 38`, so its report says `proof none` and that the narrower widths were skipped.
 
 ### cellbrute
 
