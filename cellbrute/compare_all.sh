@@ -20,6 +20,7 @@ CASES=(
 	"brute_dcvs tests/cases/brute_dcvs.cdl"
 	"brute_longload tests/cases/brute_longload.cdl"
 	"brute_gatevddh tests/cases/brute_gatevddh.cdl"
+	"gate_on_vdd tests/cases/gate_on_vdd.cdl"
 )
 
 # Library cells are solved once, by `make cells`; their report is compared, and

@@ -253,3 +253,11 @@ TEST_CASE("a used wire with no flow is refused by the model", "[model]") {
   stray.metal1.push_back(Metal1Run{"Y", 12, 0, 1, 0});
   CHECK_THAT(hint_at_five(stray), ContainsSubstring("breaks linear"));
 }
+
+TEST_CASE("a gate on VDD is routed to its rail", "[model]") {
+  Subckt cell = read_cdl(source("tests/cases/gate_on_vdd.cdl"));
+  std::vector<Finger> fingers = fold(cell, kit_template());
+  SolveResult result = solve(cell, fingers, kit_template(), {});
+  CHECK(result.solution.sites == 5);
+  CHECK_NOTHROW(draw(cell, fingers, result.solution, kit_template()));
+}

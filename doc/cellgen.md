@@ -152,3 +152,4 @@ LSSLP_X1 (19 devices, 20 fingers with MN1 in two) is drawn by the solver at 38 s
 | brute_dcvs | LSDCVS_X1's schematic without the fold, eight devices, the slowest case for CP-SAT's full model |
 | brute_longload | a thin inverter whose PMOS load has l = 2 um and its gate on VSS |
 | brute_gatevddh | a thick NMOS whose gate is on VDDH |
+| gate_on_vdd | a thin NMOS whose gate is on VDD, which reaches the middle rail through Metal2 and a Via1 or through a VDD strip |
