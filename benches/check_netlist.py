@@ -4,7 +4,8 @@ import argparse
 import pathlib
 import sys
 
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+from cdl2spice import MOS_MODELS, ConversionError, logical_lines
+
 ELEMENTS = {"x": 5, "r": 3, "c": 3}  # fields a line needs at least, name included
 
 
@@ -12,23 +13,9 @@ class NetlistError(Exception):
     pass
 
 
-def logical_lines(text):
-    pending = None
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if line.startswith("+") and pending is not None:
-            pending = (pending[0], pending[1] + " " + line[1:].strip())
-            continue
-        if pending is not None:
-            yield pending
-        pending = (number, line)
-    if pending is not None:
-        yield pending
-
-
 def subckt_ports(text, cell, origin):
     found = []
-    for number, line in logical_lines(text):
+    for number, line in logical_lines(text, origin):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
             found.append((number, fields[2:]))
@@ -43,7 +30,7 @@ def check(text, cell, ports, origin):
     inside = False
     done = False
     devices = 0
-    for number, line in logical_lines(text):
+    for number, line in logical_lines(text, origin):
         where = f"{origin}:{number}"
         if not line or line.startswith("*"):
             continue
@@ -112,7 +99,7 @@ def main():
     except OSError as error:
         print(f"check_netlist: cannot read {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
-    except NetlistError as error:
+    except (NetlistError, ConversionError) as error:
         print(f"check_netlist: {error}", file=sys.stderr)
         return 1
     print(f"{args.netlist}: {args.cell}, {len(ports)} ports, {devices} devices")

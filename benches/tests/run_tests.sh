@@ -230,6 +230,7 @@ garbled_netlist other_cell 's/^\.subckt LSDIO_X1 /.subckt LSDCVS_X1 /' "subcircu
 garbled_netlist no_devices '/^X/d' "has no devices"
 garbled_netlist bad_value 's/^\(Cw0 [^ ]* [^ ]*\) .*/\1 1.5e-1x7/' "is not a number"
 garbled_netlist zero_value 's/^\(Rw0 [^ ]* [^ ]*\) .*/\1 0/' "is not positive"
+garbled_netlist stray_continuation '1i + 1.5e-15' "continuation without a line"
 garbled_netlist unknown_model 's/^\(X0 .*\) sg13_hv_nmos /\1 nokit_nmos /' "not a kit MOS device"
 both_sources
 good_netlist
