@@ -8,10 +8,10 @@
 #   LSSLP_X1:            benches/shifter_slp.sp, read by benches/figures.py, and
 #                        benches/standby_slp.sp, read by benches/standby_figures.py
 #                        (standby_nw, y_off_na, wake_ns as well)
-# The decks are those that `make sizing` runs through benches/run_bench.sh, and
-# their Xdut line is given the cell's name in the same way. Exits 1 when a run
-# or its figures fail, so that signoff counts the point as not measured, and 2
-# on a wrong call.
+# The decks are those that benches/run_bench.sh runs while sizing, and their
+# Xdut line is given the cell's name in the same way. Exits 1 at the first run
+# or figure that fails, so that signoff counts the point as not measured and
+# quotes that failure, and 2 on a wrong call.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -57,7 +57,6 @@ fi
 kit_setup study ihp-sg13g2
 
 # RUNS
-status=0
 for entry in ${decks[$cell]}; do
   deck=${entry%%:*}
   post=${entry#*:}
@@ -71,12 +70,7 @@ for entry in ${decks[$cell]}; do
 
   if ! (cd "$run" && ngspice -b deck.sp >run.log 2>&1); then
     echo "study: ngspice exited non-zero on $deck, see $run/run.log" >&2
-    status=1
-    continue
+    exit 1
   fi
-  if ! python3 "$root/benches/$post.py" "$run/run.log"; then
-    status=1
-  fi
+  python3 "$root/benches/$post.py" "$run/run.log" || exit 1
 done
-
-exit $status
