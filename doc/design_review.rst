@@ -402,3 +402,50 @@ Issue 17 had LSDIO_X1 and LSSLP_X1 placed and routed by cellgen on the new templ
      - medium
      - Pieces that meet over less than the layer's minimum width in both directions are filled to their bounding box, for pSD as for ThickGateOx.
      - signoff's drc and abutment on the three shifters after the change, and `make sizing` on their new extractions (doc/circuits.md, Sizing results).
+
+The study on extracted netlists
+-------------------------------
+
+The study benches study_dcvs, study_dio and study_slp run inside signoff on the rc extractions (benches/study.sh). The figures below are from `signoff run signoff/ivlift.toml --only spec` on commit fd3ade6, and CI runs the same check on every commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A header with its only gate contact cut looks like a good one in standby.
+     - high
+     - The discharge device makes a header that stays on draw a large current, and the fault is caught by lvs and by the standby row.
+     - The fault sleep_contact_standby cuts MP9's gate contact from the built GDS and names the row slp_standby_slow. The shifter decks shunt every node by 1e15 ohm, so the cut cell still switches awake (the floating gate is pulled low and the header conducts), and study_slp gives standby_nw of 322,722 nW at ss against 0.5 nW (one run of the bench on a copy with the cut, 20 December 2026). signoff's faults check runs both sleep faults in CI.
+   * - DR6
+     - The cold slow corner at low VDD.
+     - medium
+     - The low-VDD rows hold at the slow process at -40, 25 and 125 C.
+     - study_dio and study_slp run every point. Both switch at the other seven points of dio_low_vdd_slow and slp_low_vdd_slow (at most 33.2 ns and 40.0 ns, at 125 C and 0.7 V) and at the three points of dio_low_vdd and slp_low_vdd (at most 11.7 ns and 14.9 ns). Neither switches at -40 C or 25 C with VDD 0.7 V, so both slow rows are listed misses (open).
+   * - SR1
+     - LSSLP_X1's output pulled low through its own pull-up in standby.
+     - high
+     - The output pull-up has its own header, and y_off_na bounds the current at Y in standby.
+     - study_slp on the extraction: y_off_na is 0.0000947 nA at tt (0.015) and 0.0374 nA at ss (0.15). Both rows hold in signoff. benches/y_off_hand_sum.py compares the bench with a hand sum in `make crosscheck`.
+   * - SR2
+     - wake_ns met with A = 1 alone.
+     - medium
+     - wake_ns is the larger over A = 0 and A = 1.
+     - study_slp prints the larger of both wake runs: 1.42 ns at tt and 1.01 ns at ss (slp_wake, 5 ns). benches/tests/test_standby_figures.py gives the two cases unequal times in both orders.
+   * - RC1
+     - Standby taken from a transient fails a good cell.
+     - medium
+     - standby_nw and y_off_na are taken at the standby operating point, and the wake runs start from it.
+     - study_slp runs benches/standby_slp.sp, which solves the four standby operating points with every node shunted by 1e15 ohm. standby_nw is 0.00199 nW at tt (0.05) and 0.429 nW at ss (0.5), and both rows hold in signoff.
+   * - RC3
+     - y_off_na as a signed largest value misses the path it was made for.
+     - medium
+     - y_off_na is the largest magnitude.
+     - The largest magnitude at ss is the current out of Y with Y held at 0 and A = 1. benches/tests/test_standby_figures.py holds a case whose negative current is the larger magnitude, in both orders, in `make benchtest`.
+
+SR3 and RC2 stay open with LSDIO_X2, build order step 8.

@@ -204,13 +204,27 @@ The screen was only a guide, because every change of size moves the router's wir
 
 Meeting slp_delay at ss needs the extra fingers of c4, c6 or c7, which cellgen cannot place at 38 sites within its limit, and at 39 sites the cell would miss lsslp_x1_area. The candidates were drawn, extracted and run on 2026-12-20 in the worktree of issue 17 on commit ede0092, with cells/LSSLP_X1.cdl changed to each. `make build/gds/LSSLP_X1.gds` and `make sizing` on commit f5e8988, which commits c8, gave the same layout and figures as the candidate run.
 
+### The slow logic check
+
+signoff's logic check steps the inputs every 2 ns and wants Y within 10% of its rail 1.8 ns after each step, with 2 fF on Y and ideal edges. c8 misses it at the slow corner twice. After SLEEP_N rises with A = 0, when A was 1 during standby, Y is still at 1.49 V. After A falls 2 ns after it rose, Y is still at 2.61 V. In both cases NH charges through MP9, MP5, MP3 and MP1 at about 0.85 V/ns. MP1 carries about 12 uA there, because its source sits at 1.7 V with its well at VDDH. We reran the slow corner's logic deck, the study decks at ss and ss 125 C with VDD 0.7 V, and the standby deck at ss, on copies of c8's extraction with the device widths, diffusion areas and perimeters scaled, keeping the wiring. About 80 sizings were run, and none held every row.
+
+| change from c8 | ss delay (ns) | ss 125 C, 0.7 V (ns) | ss leakage (nW) | ss standby (nW) | logic at ss |
+|---|---|---|---|---|---|
+| none | 2.62 | 40.0 | 0.660 | 0.429 | misses |
+| MN1 9.76, MP5 7.32, MP3 2.44, MN2 4.88, MPI 2.0, MN3 2.44, MP7 and MP8 0.4 | 1.88 | 24.5 | 1.21 | 0.583 | passes |
+| as above with MPI 1.0 | 2.01 | 24.5 | 0.805 | 0.583 | passes |
+| as above with MP5 4.88 | 2.04 | 17.4 | 1.19 | 0.518 | misses |
+| as above with MN1 7.32 | 1.78 | 106 | 1.21 | 0.583 | passes |
+
+Meeting the logic check takes MP5 and MP3 wide, and then MN1 must grow to keep ss 125 C at 0.7 V under 50 ns. The wide MPI leaks over slp_leakage, and the wide MP5 puts enough p+ junction on the discharged VV rail to take standby over slp_standby_slow. Such a cell would also need about six more fingers than the 38-site cell, which already misses lsslp_x1_area. We therefore kept c8, and the logic miss and slp_delay stand in signoff/pending. The screen ran on 20 December 2026 on commit bb9d73b's extraction, with scratch scripts that are not committed.
+
 ### Layout
 
 cellgen places and routes c8 at 38 sites (18.24 um by 7.56 um, 137.89 um2), with MN1 in two fingers. At 38 sites the placement check returns OPTIMAL in 11.9 deterministic s and the full model OPTIMAL in 6.0 deterministic s with the router's hint, as build/report/LSSLP_X1.txt lists. The search starts at 38 sites, so the width is not proven least (doc/cellgen.md). The committed lef/LSSLP_X1.lef and the Liberty files do not describe this layout yet and have to be refreshed from build/lef and build/lib.
 
 ## Sizing results
 
-`make sizing` builds LSDIO_X1's layout, extracts every sized cell that has a layout with `signoff extract` into build/extracted, runs the benches on those netlists through `run_bench.sh --netlist` and judges them against the locked rows (benches/sizing.py). A cell without a layout misses every row, and a missing or garbled netlist stops the run. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Power and leakage are the sum over VDD and VDDH, leakage is the larger of A = 0 and A = 1, and the low-VDD points have VDDH at 3.3 V.
+The study benches study_dcvs, study_dio and study_slp run inside signoff on the rc extractions that `signoff extract` writes, and signoff judges every locked row there (benches/study.sh, doc/study.md). They run the same decks that benches/run_bench.sh runs on a candidate's netlist while sizing. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Power and leakage are the sum over VDD and VDDH, leakage is the larger of A = 0 and A = 1, and the low-VDD points have VDDH at 3.3 V. Every node of the deck has 1e15 ohm to ground, so that a floating net has a DC path.
 
 The tables below were measured on the layouts the sizings were chosen on. Since then the drawing stage fills ThickGateOx and pSD pieces that meet over less than their minimum width (design review P5), which moved the solver's placements. On the layouts drawn after that change (commit b9b88da, 20 December 2026), LSDIO_X1 falls in 1.84 ns at ss and 1.11 ns at tt and switches at ss 125 C, 0.7 V in 33.2 ns. LSSLP_X1 falls in 2.62 ns at ss, still over the 2.0 ns row, and 1.49 ns at tt, wakes in 1.42 ns and 1.01 ns, and keeps every other row it held.
 
