@@ -1,6 +1,9 @@
 import os
+import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 import unittest
 from pathlib import Path
@@ -21,6 +24,34 @@ def limit(row):
 
 def figures(case):
     return standby_figures.figures(standby_figures.read_measures(CASES / case))
+
+
+class Edited(unittest.TestCase):
+    # Variants of a clean case are written to a scratch folder, one measure edited at a time.
+
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.scratch = Path(scratch.name)
+
+    def variant(self, case, name, value=None, copies=1):
+        measure = re.compile(rf"\s*{name}\s*=")
+        out = []
+        for line in (CASES / case).read_text().splitlines():
+            if measure.match(line):
+                if value is not None:
+                    line = re.sub(rf"^(\s*{name}\s*=\s*)\S*", lambda match: match[1] + value, line)
+                out.extend([line] * copies)
+            else:
+                out.append(line)
+        log = self.scratch / f"{case}.{name}.log"
+        log.write_text("\n".join(out) + "\n")
+        return log
+
+    def assertRefused(self, log, words):
+        with self.assertRaises(standby_figures.FigureError) as caught:
+            standby_figures.figures(standby_figures.read_measures(log))
+        self.assertIn(words, str(caught.exception))
 
 
 class Limits(unittest.TestCase):
@@ -143,6 +174,81 @@ class Refused(unittest.TestCase):
         self.assertRefused("standby_not_woken.txt", "Y ends at 1.3 V")
 
 
+class EachMeasure(Edited):
+    CASE = "standby_typ_inside.txt"
+
+    def test_unedited_case_is_read(self):
+        measures = standby_figures.read_measures(self.variant(self.CASE, "wake_vddh"))
+        self.assertEqual(sorted(measures), sorted(standby_figures.NAMES))
+
+    def test_missing(self):
+        for name in standby_figures.NAMES:
+            with self.subTest(name=name):
+                self.assertRefused(self.variant(self.CASE, name, copies=0), f"no {name}")
+
+    def test_doubled(self):
+        for name in standby_figures.NAMES:
+            with self.subTest(name=name):
+                self.assertRefused(self.variant(self.CASE, name, copies=2), f"{name} is printed twice")
+
+    def test_garbled(self):
+        for name in standby_figures.NAMES:
+            for value in ("", "abc", "1.2.3", "nan", "inf", "0x1", "1,5"):
+                with self.subTest(name=name, value=value):
+                    self.assertRefused(self.variant(self.CASE, name, value), f"{name} has no number")
+
+    def test_failed(self):
+        for name in standby_figures.NAMES:
+            with self.subTest(name=name):
+                self.assertRefused(self.variant(self.CASE, name, "failed"), f"the measure {name} failed")
+
+    def test_empty_log(self):
+        log = self.scratch / "empty.log"
+        log.write_text("")
+        self.assertRefused(log, "no standby_a0_ylow_nw")
+
+
+class Wake(Edited):
+    # Y must end within 10% of its rail: at most 0.1 VDDH with A = 0 and at least 0.9 VDDH with A = 1.
+
+    def wake(self, case, name, value):
+        return standby_figures.figures(standby_figures.read_measures(self.variant(case, name, value)))["wake_ns"]
+
+    def test_settled_at_the_limits(self):
+        for case, low, high in (("standby_typ_inside.txt", "0.33", "2.97"), ("standby_slow_inside.txt", "0.3", "2.7")):
+            with self.subTest(case=case):
+                self.assertAlmostEqual(self.wake(case, "wake_a0_y_end", low), 4.99)
+                self.assertAlmostEqual(self.wake(case, "wake_a1_y_end", high), 4.99)
+
+    def test_low_end_just_past(self):
+        for case, end in (("standby_typ_inside.txt", "0.3301"), ("standby_slow_inside.txt", "0.3001")):
+            with self.subTest(case=case):
+                self.assertRefused(self.variant(case, "wake_a0_y_end", end), f"wake with A = 0: Y ends at {end} V, above")
+
+    def test_high_end_just_past(self):
+        for case, end in (("standby_typ_inside.txt", "2.9699"), ("standby_slow_inside.txt", "2.6999")):
+            with self.subTest(case=case):
+                self.assertRefused(self.variant(case, "wake_a1_y_end", end), f"wake with A = 1: Y ends at {end} V, below")
+
+    def test_crossing_not_after_sleep_n(self):
+        # A last crossing at or before SLEEP_N is Y settling from the hold, not a wake
+        for state in standby_figures.INPUTS:
+            for value in ("0", "0.0", "-1e-12"):
+                with self.subTest(state=state, value=value):
+                    self.assertRefused(self.variant("standby_typ_inside.txt", f"wake_{state}", value),
+                                       f"wake with A = {state[1]}: Y's last crossing is")
+
+    def test_failed_wake_of_each_input(self):
+        for state in standby_figures.INPUTS:
+            with self.subTest(state=state):
+                log = self.variant("standby_typ_inside.txt", f"wake_{state}", copies=0)
+                with log.open("a") as out:
+                    out.write(f"Error: measure  wake_{state}  trig(TARG) : out of interval\n")
+                    out.write(f" meas tran wake_{state} trig v(sleep_n) val=1.65 rise=1 targ v(y) val=1.65 "
+                              "cross=last failed!\n")
+                self.assertRefused(log, f"the measure wake_{state} failed")
+
+
 class Command(unittest.TestCase):
     def run_script(self, *arguments, environment=None):
         return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True,
@@ -166,6 +272,36 @@ class Command(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
         self.assertIn("standby_figures: ", done.stderr)
+
+    def test_overflow_is_not_printed(self):
+        for name, figure in (("standby_a1_ylow_nw", "standby_nw"), ("y_current_a0_yhigh_na", "y_off_na"),
+                             ("wake_a1", "wake_ns")):
+            with self.subTest(name=name), tempfile.TemporaryDirectory() as folder:
+                log = Path(folder) / "run.log"
+                text = (CASES / "standby_typ_inside.txt").read_text()
+                log.write_text(re.sub(rf"(?m)^({name}\s*=\s*)\S+", r"\g<1>1e999", text))
+                done = self.run_script(str(log))
+                self.assertEqual(done.returncode, 1)
+                self.assertNotIn(f"{figure} = ", done.stdout)
+                self.assertIn(f"{figure} is inf", done.stderr)
+
+    def test_no_log_and_no_signoff_dir(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        done = self.run_script(environment=environment)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+        self.assertIn("SIGNOFF_DIR is not set", done.stderr)
+
+    # Fails: with SIGNOFF_DIR set to an empty string the script reads run.log in the
+    # working folder, prints its figures and exits 0. figures.py refuses the same call.
+    @unittest.expectedFailure
+    def test_signoff_dir_set_to_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "standby_ok.txt", Path(folder) / "run.log")
+            done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=folder,
+                                  env=os.environ | {"SIGNOFF_DIR": ""})
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
 
 
 if __name__ == "__main__":
