@@ -90,7 +90,7 @@ def main():
 
     log = args.log
     if log is None:
-        if "SIGNOFF_DIR" not in os.environ:
+        if not os.environ.get("SIGNOFF_DIR"):
             print("standby_figures: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
         log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"

@@ -22,7 +22,7 @@ usage() {
   exit 2
 }
 
-[[ $# -eq 1 ]] || usage
+[[ $# -eq 1 && -n $1 ]] || usage
 cell=$1
 
 # DECKS
@@ -50,7 +50,11 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
     exit 1
   fi
 done
-if ! python3 "$root/benches/check_netlist.py" "$cell" "$SIGNOFF_NETLIST" --cdl "$root/cells/$cell.cdl" >/dev/null; then
+
+# The decks run in folders of their own, so the files they include are named from the root.
+header=$(realpath -- "$SIGNOFF_HEADER")
+netlist=$(realpath -- "$SIGNOFF_NETLIST")
+if ! python3 "$root/benches/check_netlist.py" "$cell" "$netlist" --cdl "$root/cells/$cell.cdl" >/dev/null; then
   exit 1
 fi
 
@@ -66,7 +70,7 @@ for entry in ${decks[$cell]}; do
   cp "$spiceinit" "$run/.spiceinit"
   title=$(head -n 1 "$root/benches/$deck.sp")
   body=$(tail -n +2 "$root/benches/$deck.sp" | awk -v cell="$cell" 'tolower($1) == "xdut" { $NF = cell } { print }')
-  printf '%s\n.include %s\n.include %s\n%s\n' "$title" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$body" >"$run/deck.sp"
+  printf '%s\n.include %s\n.include %s\n%s\n' "$title" "$header" "$netlist" "$body" >"$run/deck.sp"
 
   if ! (cd "$run" && ngspice -b deck.sp >run.log 2>&1); then
     echo "study: ngspice exited non-zero on $deck, see $run/run.log" >&2

@@ -292,9 +292,6 @@ class Command(unittest.TestCase):
         self.assertEqual(done.stdout, "")
         self.assertIn("SIGNOFF_DIR is not set", done.stderr)
 
-    # Fails: with SIGNOFF_DIR set to an empty string the script reads run.log in the
-    # working folder, prints its figures and exits 0. figures.py refuses the same call.
-    @unittest.expectedFailure
     def test_signoff_dir_set_to_nothing(self):
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(CASES / "standby_ok.txt", Path(folder) / "run.log")

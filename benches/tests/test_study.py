@@ -75,9 +75,6 @@ class WrongCall(Study):
     def test_cell_in_lower_case(self):
         self.assertRefused(self.study("lsdio_x1"), 2, "no study bench for cell 'lsdio_x1'")
 
-    # Fails: bash refuses the empty key of the decks array ("bad array subscript"),
-    # and set -e ends the script with status 1 in place of the usage status 2.
-    @unittest.expectedFailure
     def test_empty_cell(self):
         self.assertRefused(self.study(""), 2)
 
@@ -176,10 +173,6 @@ class Runs(Study):
         self.assertNoFigures(done)
         self.assertIn("ngspice exited non-zero", done.stderr)
 
-    # Fails: study.sh checks the header and the netlist from the folder it is started in,
-    # but ngspice runs in $SIGNOFF_DIR/shifter, where the relative .include paths of the
-    # deck name no file, so ngspice stops and no figure is printed.
-    @unittest.expectedFailure
     def test_relative_paths(self):
         done = self.study("LSDIO_X1", header=os.path.relpath(self.header, ROOT), netlist=EXTRACTED.relative_to(ROOT))
         self.assertEqual(done.returncode, 0, done.stderr)
