@@ -31,7 +31,9 @@ Xdriver a a_n vdriver 0 sg13g2_inv_1
 Xdut a sleep_n y vdd vddh vss LSSLP_X1
 Cload y 0 10f
 
-.tran 10p 2.05u 0 1n
+* The step is held to 50 ps. With 1 ns the rising delay of LSDCVS_X1 at ss read
+* 5% short of a 20 ps run.
+.tran 10p 2.05u 0 50p
 
 .control
 set num_threads=1
