@@ -121,7 +121,7 @@ sizing:
 
 # The study's figures against hand sums and second simulations on the rc extractions
 crosscheck:
-	@$(call timed,crosscheck,$(PYTHON) benches/y_off_hand_sum.py)
+	@$(call timed,crosscheck,$(PYTHON) benches/crosscheck.py && $(PYTHON) benches/y_off_hand_sum.py)
 
 benchtest:
 	@$(call timed,benchtest,bash benches/tests/run_tests.sh && $(PYTHON) -m unittest discover -s benches/tests -p 'test_*.py')
