@@ -54,9 +54,21 @@ def printed(log, names, origin):
     return values
 
 
-def header():
-    return (f".lib cornerMOSlv.lib {MODELS}\n.lib cornerMOShv.lib {MODELS}\n.temp {TEMPERATURE}\n"
-            f".param vdd={VDD} vddh={VDDH}\n")
+def header(models=MODELS, temperature=TEMPERATURE, vdd=VDD, vddh=VDDH):
+    return (f".lib cornerMOSlv.lib {models}\n.lib cornerMOShv.lib {models}\n.temp {temperature}\n"
+            f".param vdd={vdd} vddh={vddh}\n")
+
+
+def run_folder(folder):
+    """An empty folder holding the kit's .spiceinit, which finds the models through $PDK."""
+    if "PDK_ROOT" not in os.environ:
+        raise HandSumError("PDK_ROOT is not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file() or not shutil.which("ngspice"):
+        raise HandSumError(f"needs ngspice and {spiceinit}")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
 
 
 def devices(netlist):
@@ -130,18 +142,12 @@ def main():
                         help="run folder (default: build/bench/y_off_hand_sum)")
     args = parser.parse_args()
 
-    if "PDK_ROOT" not in os.environ:
-        print("y_off_hand_sum: PDK_ROOT is not set", file=sys.stderr)
-        return 2
-    spiceinit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file() or not shutil.which("ngspice"):
-        print(f"y_off_hand_sum: needs ngspice and {spiceinit}", file=sys.stderr)
-        return 2
-
     folder = args.out.resolve()
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    try:
+        run_folder(folder)
+    except HandSumError as error:
+        print(f"y_off_hand_sum: {error}", file=sys.stderr)
+        return 2
 
     try:
         # NETLIST
