@@ -3,7 +3,7 @@ LSSLP_X1 wake crosscheck from the standby operating point, Y held opposite its f
 * Run by benches/crosscheck.py in the same way as benches/crosscheck_shifter.sp.
 * The start is that of benches/standby_slp.sp. The switch holds Y at Vhold
 * for the operating point and opens at 1 ns, and SLEEP_N rises at 2 ns.
-.option rshunt=1e15 abstol=1e-16
+.option rshunt=1e17 abstol=1e-16
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}

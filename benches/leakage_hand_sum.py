@@ -35,11 +35,11 @@ class Bench:
         return f"{self.figure.split('_')[0]}_{state}_nw"
 
 
-# The study gives floating nets 1e15 ohm to ground in standby, and the standby figure
+# The study gives floating nets 1e17 ohm to ground in standby, and the standby figure
 # carries that current from every node at VDDH, so the hand sum counts it too.
 LEAKAGE = Bench("leakage_nw", "shifter", ("VDD", "VDDH"), ("a0", "a1"))
 LEAKAGE_SLP = Bench("leakage_nw", "shifter_slp", ("VDD", "VDDH"), ("a0", "a1"), sleep="vddh")
-STANDBY = Bench("standby_nw", "standby_slp", ("VDDH",), standby_figures.STATES, sleep="vss", shunt=1e15)
+STANDBY = Bench("standby_nw", "standby_slp", ("VDDH",), standby_figures.STATES, sleep="vss", shunt=1e17)
 
 CASES = (("LSDCVS_X1", LEAKAGE), ("LSDIO_X1", LEAKAGE), ("LSSLP_X1", LEAKAGE_SLP), ("LSSLP_X1", STANDBY))
 SUPPLY_PORTS = ("VDD", "VDDH", "VSS")
@@ -436,7 +436,7 @@ def main():
               f"Netlists from {args.extracted.resolve()}", "", *table(rows), "",
               "Each supply draws the current of the devices at the edge of its group: through the channel "
               "(drain or source outside",
-              "the group), through the bulk or gate alone (junction), and through the 1e15 ohm from each "
+              "the group), through the bulk or gate alone (junction), and through the 1e17 ohm from each "
               "node of the group (rshunt).", *notes]
     (out / "report.txt").write_text("\n".join(report) + "\n")
     print("\n".join(table(rows)))

@@ -6,9 +6,9 @@ Level-up shifter bench, A at 1 MHz from sg13g2_inv_1, Y on 10 fF
 * kit's .spiceinit sets.
 .include sg13g2_stdcell.spice
 
-* Every node gets 1e15 ohm to ground, as in the standby bench, so that a
-* floating net has a DC path. It adds about 3 fA at 3.3 V.
-.option rshunt=1e15
+* Every node gets 1e17 ohm to ground, as in the standby bench, so that a
+* floating net has a DC path.
+.option rshunt=1e17
 
 * SUPPLIES
 * The driver has a supply of its own, so its current is not counted.

@@ -7,9 +7,9 @@ LSSLP_X1 awake bench, SLEEP_N at VDDH, A at 1 MHz from sg13g2_inv_1, Y on 10 fF
 * sourcepath that the kit's .spiceinit sets.
 .include sg13g2_stdcell.spice
 
-* Every node gets 1e15 ohm to ground, as in the standby bench, so that a
-* floating net has a DC path. It adds about 3 fA at 3.3 V.
-.option rshunt=1e15
+* Every node gets 1e17 ohm to ground, as in the standby bench, so that a
+* floating net has a DC path.
+.option rshunt=1e17
 
 * SUPPLIES
 * The driver and SLEEP_N have supplies of their own, so their current is not

@@ -4,12 +4,12 @@ LSSLP_X1 standby and wake bench, SLEEP_N low, Y held at 0 and at VDDH
 * parameters and the cell's netlist ahead of this deck, and read its log with
 * benches/standby_figures.py.
 * Standby is read at the operating point, never from a transient, because the
-* inner nodes decay over tens of microseconds after sleep entry. Every node
-* gets 1e15 ohm to ground, so that floating nets have a DC path that adds only
-* about 3 fA at 3.3 V. The current tolerance is lowered from its 1 pA default,
+* inner nodes decay over tens of microseconds after sleep entry. Every node,
+* the models' inner nodes too, gets 1e17 ohm to ground, so that floating nets
+* have a DC path. With 1e15 the shunts made a third of standby_nw at tt. The current tolerance is lowered from its 1 pA default,
 * because the standby currents at tt are below 1 pA and the operating point
 * would otherwise stop short of them.
-.option rshunt=1e15 abstol=1e-16
+.option rshunt=1e17 abstol=1e-16
 
 * SUPPLIES
 * A and SLEEP_N come from sources of their own, so only the cell's VDDH is

@@ -95,7 +95,7 @@ STATES = {"a0_ylow": (0.0, 0.0), "a0_yhigh": (0.0, VDDH), "a1_yhigh": (VDD, VDDH
 
 def net_voltages(folder):
     """The standby operating point of the cell in each state, with Y held by an ideal source."""
-    lines = ["LSSLP_X1 standby nets", header(), ".include cell.spice", ".option rshunt=1e15 abstol=1e-16",
+    lines = ["LSSLP_X1 standby nets", header(), ".include cell.spice", ".option rshunt=1e17 abstol=1e-16",
              f"Vvdd vdd 0 {VDD}", f"Vvddh vddh 0 {VDDH}", "Vvss vss 0 0", "Vsleep sleep_n 0 0"]
     for state, (a, y) in STATES.items():
         lines += [f"Va_{state} a_{state} 0 {a}", f"Vy_{state} y_{state} 0 {y}",

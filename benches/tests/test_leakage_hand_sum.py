@@ -109,7 +109,7 @@ class Decks(unittest.TestCase):
     def test_operating_point_holds_every_state(self):
         ports = ["A", "SLEEP_N", "Y", "VDD", "VDDH", "VSS"]
         deck = hand_sum.op_deck("LSSLP_X1", ports, hand_sum.STANDBY, "ss").split("\n")
-        self.assertIn(".option abstol=1e-16 rshunt=1e+15", deck)
+        self.assertIn(".option abstol=1e-16 rshunt=1e+17", deck)
         self.assertIn("Xa1_ylow a_a1_ylow sleep_n_a1_ylow y_a1_ylow vdd vddh vss LSSLP_X1", deck)
         self.assertIn("Va_a1_ylow a_a1_ylow 0 1.08", deck)
         self.assertIn("Vy_a0_yhigh y_a0_yhigh 0 3.0", deck)
