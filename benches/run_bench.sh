@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]   (default: every point)
+# Usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE | --spice FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]   (default: every point)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -8,7 +8,7 @@ kit=ihp-sg13g2
 parallel=3
 
 usage() {
-  echo "usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]" >&2
+  echo "usage: benches/run_bench.sh --deck FILE --cell NAME [--cdl FILE | --netlist FILE | --spice FILE] [--jobs N] [--out DIR] [--post FILE] [POINT...]" >&2
   exit 2
 }
 
@@ -34,7 +34,7 @@ order=(tt ss tt_1v0 tt_0v9 tt_0v7 ss_m40_1v0 ss_m40_0v9 ss_m40_0v7
        ss_25_1v0 ss_25_0v9 ss_25_0v7 ss_125_1v0 ss_125_0v9 ss_125_0v7)
 
 # OPTIONS
-deck= cell= cdl= netlist_in= out= post=$root/benches/figures.py
+deck= cell= cdl= netlist_in= spice_in= out= post=$root/benches/figures.py
 while [[ $# -gt 0 && $1 == --* ]]; do
   [[ $# -ge 2 ]] || { echo "run_bench: $1 needs a value" >&2; usage; }
   case $1 in
@@ -42,6 +42,7 @@ while [[ $# -gt 0 && $1 == --* ]]; do
     --cell) cell=$2 ;;
     --cdl) cdl=$(realpath -m -- "$2") ;;
     --netlist) netlist_in=$(realpath -m -- "$2") ;;
+    --spice) spice_in=$(realpath -m -- "$2") ;;
     --jobs) parallel=$2 ;;
     --out) out=$(realpath -m -- "$2") ;;
     --post) post=$(realpath -m -- "$2") ;;
@@ -54,8 +55,12 @@ if [[ ! $parallel =~ ^[1-3]$ ]]; then
   echo "run_bench: --jobs takes 1 to 3, not '$parallel'" >&2
   exit 2
 fi
-if [[ -n $cdl && -n $netlist_in ]]; then
-  echo "run_bench: --cdl and --netlist exclude each other" >&2
+sources=0
+for source in "$cdl" "$netlist_in" "$spice_in"; do
+  [[ -z $source ]] || sources=$((sources + 1))
+done
+if [[ $sources -gt 1 ]]; then
+  echo "run_bench: --cdl, --netlist and --spice exclude each other" >&2
   exit 2
 fi
 if [[ ! $cell =~ ^[A-Za-z][A-Za-z0-9_]*$ ]]; then
@@ -79,7 +84,7 @@ for point in "$@"; do
   asked[$point]=1
 done
 
-for file in "$deck" "$post" ${cdl:+"$cdl"} ${netlist_in:+"$netlist_in"}; do
+for file in "$deck" "$post" ${cdl:+"$cdl"} ${netlist_in:+"$netlist_in"} ${spice_in:+"$spice_in"}; do
   if [[ ! -f $file ]]; then
     echo "run_bench: $file not found" >&2
     exit 2
@@ -96,6 +101,7 @@ if [[ -z $out ]]; then
   out=$root/build/bench/$(basename "$deck" .sp)/$cell
   [[ -z $cdl ]] || out+=-$(basename "$cdl" .cdl)
   [[ -z $netlist_in ]] || out+=-extracted
+  [[ -z $spice_in ]] || out+=-spice
 fi
 mkdir -p "$out"
 
@@ -106,7 +112,8 @@ done
 
 # NETLIST
 # An extracted netlist is used as it is, once its subcircuit is known to carry
-# the schematic's ports in the schematic's order.
+# the schematic's ports in the schematic's order. A --spice netlist, such as a
+# wrapper around a kit cell, is used as it is and must be checked by its caller.
 netlist=$out/$cell.spice
 rm -f "$netlist"
 if [[ -n $netlist_in ]]; then
@@ -114,11 +121,13 @@ if [[ -n $netlist_in ]]; then
     exit 1
   fi
   cp "$netlist_in" "$netlist"
+elif [[ -n $spice_in ]]; then
+  cp "$spice_in" "$netlist"
 elif ! python3 "$root/benches/cdl2spice.py" "$cell" ${cdl:+--cdl "$cdl"} --out "$netlist" >/dev/null; then
   exit 1
 fi
 if ! grep -qi "^\.subckt $cell " "$netlist"; then
-  echo "run_bench: ${cdl:-cells/$cell.cdl} does not define $cell" >&2
+  echo "run_bench: ${spice_in:-${cdl:-cells/$cell.cdl}} does not define $cell" >&2
   exit 1
 fi
 

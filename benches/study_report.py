@@ -18,7 +18,8 @@ REPORT = ROOT / "build" / "signoff" / "ivlift" / "report.json"
 CONFIG = ROOT / "signoff" / "ivlift.toml"
 PENDING = ROOT / "signoff" / "pending"
 CELLS = ROOT / "cells"
-REFERENCE = ROOT / "benches" / "levelup_reference.sh"
+LEVELUP_FIGURES = ROOT / "build" / "bench" / "levelup_study" / "figures.txt"
+LEVELUP_COMMAND = "bash benches/levelup_study.sh"
 OUT = ROOT / "doc" / "study.md"
 
 PAPER = "Design of Low Power Level Shifter for Multi Supply Voltage System Using MTCMOS"
@@ -82,6 +83,8 @@ PAPER_TABLE_3 = (  # 45 nm at VDDL 1 V, VDDH 1.8 V: circuit, power (nW), PDP (fJ
 FIGURE_LINE = re.compile(r"(\w+) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 NO_VALUE = re.compile(r"(\d+) of (\d+) runs gave no value")
 STRETCH_NOTE = re.compile(r"stretch row (\S+), (missed|not measured): (.*)")
+REFERENCE_HEADER = re.compile(r"# (command|netlist|bench): (.+)")
+REFERENCE_POINT = re.compile(r"(\w+) models=mos_(\w+) temp=(\S+) vdd=(\S+) vddh=(\S+) (.+)")
 
 
 class ReportError(Exception):
@@ -165,8 +168,10 @@ def read_config(path, root):
                 config.setdefault(key, value)
 
     corners = {}
+    processes = {}
     for corner in config.get("corner", []):
         if "process" in corner:
+            processes[corner["process"]] = corner["name"]
             params = corner.get("params", {})
             if "vddh" not in params:
                 raise ReportError(f"corner {corner['name']} has no vddh parameter")
@@ -177,7 +182,7 @@ def read_config(path, root):
 
     benches = {bench["name"]: bench["cell"] for bench in config.get("bench", []) if "cell" in bench}
     rows = [read_row(spec, corners) for spec in config.get("spec", [])]
-    return corners, benches, rows
+    return corners, processes, benches, rows
 
 
 def read_row(spec, corners):
@@ -268,6 +273,52 @@ def read_runs(spec_dir, bench, corners):
         folders[run_dir.name] = run
         points[point] = worst(points[point], run) if point in points else run
     return folders, points
+
+
+def read_reference(path, processes):
+    """Returns the header of benches/levelup_study.sh's figures and its runs by point."""
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    header = {}
+    runs = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        where = f"{path}:{number}"
+        if not line.strip():
+            continue
+        match = REFERENCE_HEADER.fullmatch(line)
+        if match:
+            header[match[1]] = match[2]
+            continue
+        match = REFERENCE_POINT.fullmatch(line)
+        if match is None:
+            raise ReportError(f"{where}: cannot read '{line}'")
+        if match[2] not in processes:
+            raise ReportError(f"{where}: process {match[2]} is no corner of the study")
+        point = Point(processes[match[2]], *(number_of(text, where) for text in match.group(3, 4, 5)))
+        if point in runs:
+            raise ReportError(f"{where}: a second run at {match[1]}")
+        rest = match[6]
+        if rest.startswith("failed:"):
+            message = rest[len("failed:"):].strip()
+            if not message:
+                raise ReportError(f"{where}: a failed point without its message")
+            runs[point] = Run({}, message)
+            continue
+        figures = {}
+        for word in rest.split():
+            name, equals, value = word.partition("=")
+            if not equals or name not in FIGURES:
+                raise ReportError(f"{where}: cannot read '{word}'")
+            figures[name] = number_of(value, where)
+        runs[point] = Run(figures, None)
+    missing = {"command", "netlist", "bench"} - header.keys()
+    if missing:
+        raise ReportError(f"{path} has no " + ", ".join(sorted(missing)) + " line")
+    if header["command"] != LEVELUP_COMMAND:
+        raise ReportError(f"{path} was written by '{header['command']}', not by '{LEVELUP_COMMAND}'")
+    if not runs:
+        raise ReportError(f"{path} holds no point")
+    return header, runs
 
 
 def read_values(path):
@@ -472,6 +523,11 @@ def topology_section(cell, bench, area, runs, rows, corners, root):
     figures = [name for name in FIGURES if any(name in run.figures for run in runs.values())
                or any(row.bench == bench and row.figure == name for row in rows)]
 
+    out = [f"### {cell}", "", f"{cell} occupies {area:g} um2 by signoff's bounding box. Its bench is {bench}.", ""]
+    return out + figure_table(points, figures, runs, corners, "signoff took no figure from this run")
+
+
+def figure_table(points, figures, runs, corners, no_figure):
     lines = []
     notes = []
     for point in ordered(points, corners):
@@ -484,7 +540,7 @@ def topology_section(cell, bench, area, runs, rows, corners, root):
             switch = "never crosses" in run.failure
             cells += ["does not switch" if switch and name == "delay_ns" else "not measured" for name in figures]
             notes.append(f"{point_label(point, corners)}: {'does not switch' if switch else 'not measured'}. "
-                         f"The bench reports: {reason(run.failure)}. signoff took no figure from this run.")
+                         f"The bench reports: {reason(run.failure)}. {no_figure}.")
         else:
             cells += [number(run.figures[name]) if name in run.figures else "not measured" for name in figures]
             for name in figures:
@@ -492,8 +548,7 @@ def topology_section(cell, bench, area, runs, rows, corners, root):
                     notes.append(f"{point_label(point, corners)}: the bench printed no {name}.")
         lines.append(cells)
 
-    out = [f"### {cell}", "", f"{cell} occupies {area:g} um2 by signoff's bounding box. Its bench is {bench}.", ""]
-    out += table(["Point"] + [FIGURES[name] for name in figures], lines)
+    out = table(["Point"] + [FIGURES[name] for name in figures], lines)
     if notes:
         out += ["", "Points without figures:", ""] + [f"- {note}" for note in notes]
     return out
@@ -564,26 +619,24 @@ def vddh_nets(devices):
     return reached
 
 
-def reference_section(path, rows):
-    if not path.is_file():
-        raise ReportError(f"{path} not found")
-    script = path.read_text()
-    bench = re.search(r"^bench=(\S+)", script, re.M)
-    models = re.search(r"^models=(\S+)", script, re.M)
-    temperature = re.search(r"^temperature=(\S+)", script, re.M)
-    if not (bench and models and temperature):
-        raise ReportError(f"{path}: cannot read its bench, models and temperature")
-    if bench[1] == "shifter":
-        raise ReportError(f"{path} now runs benches/shifter.sp, so its figures belong in the report")
+def reference_section(reference, error, rows, corners):
     kit_areas = {row.limit for row in rows if row.bench is None and row.name.endswith("within_kit_area")}
-    area = f"{number(kit_areas.pop())} um2 (the limit that the area rows take from it)" if len(kit_areas) == 1 \
-        else "not given"
-    out = table(["Cell", "Area", "tt figures", "ss figures"],
-                [["sg13g2_LevelUp", area, "not measured", "not measured"]])
-    out += ["", f"The kit's level shifter is not measured on this bench. benches/levelup_reference.sh places it in "
-                f"benches/{bench[1]}.sp, whose input is an ideal edge, and runs it with the {models[1]} models at "
-                f"{temperature[1]} C alone, so it gives no figure on benches/shifter.sp at either corner of the study."]
-    return out
+    area = f"{number(kit_areas.pop())} um2, as the area rows take it" if len(kit_areas) == 1 else "not given"
+    out = ["sg13g2_LevelUp, the level shifter of the kit's I/O library, is simulated on the same bench as our "
+           "shifters. A wrapper subcircuit gives it our port order, with A, Y, VDD and VDDH on its i, o, vdd and "
+           "iovdd. It is in no row of the run and serves only as a reference, so its figures come from a run of "
+           "their own and not from the signoff run.", ""]
+    if reference is None:
+        out += table(["Item", "Value"], [["Command", f"`{LEVELUP_COMMAND}`"], ["Area", area],
+                                         ["Figures", f"not measured, because {error}"]])
+        return out
+
+    header, runs = reference
+    out += table(["Item", "Value"], [["Command", f"`{header['command']}`"], ["Netlist", header["netlist"]],
+                                     ["Bench", header["bench"]], ["Area", area]])
+    points = set(runs) | set(corners.values())
+    figures = [name for name in FIGURES if any(name in run.figures for run in runs.values())]
+    return out + [""] + figure_table(points, figures, runs, corners, "The reference has no figure at this point")
 
 
 def missed_section(report, rows, runs, corners, pending, root):
@@ -663,7 +716,7 @@ def write(args):
     report = read_json(args.report)
     report_path = pathlib.Path(args.report)
     spec_dir = report_path.parent / "spec"
-    corners, bench_cells, rows = read_config(args.config, root)
+    corners, processes, bench_cells, rows = read_config(args.config, root)
     benches = {bench: cell for bench, cell in bench_cells.items() if cell in STUDY_CELLS}
     if set(benches.values()) != set(STUDY_CELLS):
         raise ReportError(f"{args.config} has no study bench for "
@@ -684,6 +737,17 @@ def write(args):
     pending = read_pending(args.pending)
     commit, clean_tree = git_state(root)
 
+    # A reference file named on the command line must be good. The default one may be
+    # missing or stale, and then the row is shown as not measured.
+    reference = None
+    reference_error = None
+    try:
+        reference = read_reference(args.reference or LEVELUP_FIGURES, processes)
+    except ReportError as error:
+        if args.reference is not None:
+            raise
+        reference_error = str(error)
+
     out = ["<!-- Generated by benches/study_report.py from a signoff report. Do not edit; run the generator again. -->",
            "",
            "# Shifter study",
@@ -692,6 +756,13 @@ def write(args):
            "edited by hand.",
            ""]
     out += run_section(report, report_path, root, commit, clean_tree)
+    source = relative(str(args.reference or LEVELUP_FIGURES), root)
+    if reference:
+        out += ["", f"The kit reference rows were made by `{reference[0]['command']}`, which extracts the kit's "
+                    f"sg13g2_LevelUp and runs benches/shifter.sp on it, and were read from {source}."]
+    else:
+        out += ["", f"The kit reference rows were not measured, because {source} could not be read. They are made "
+                    f"by `{LEVELUP_COMMAND}`."]
     out += ["",
             "## Design",
             "",
@@ -701,10 +772,10 @@ def write(args):
             "supply of its own, and Y drives 10 fF. Delay is the larger of the rising and falling delays, power and "
             "leakage are the sums over VDD and VDDH, and leakage is the larger of A = 0 and A = 1.",
             "",
-            "Every figure below was printed by the study benches in that run and is read from the command log of "
-            "each run folder beside the report. Where spec/values.csv holds a row's value, it must equal the run's "
-            "figure, and the report's counts of runs without a value must match the run folders, or no file is "
-            "written. A run that gave no value is shown without figures, with the message of its bench.",
+            "Every figure of our shifters below was printed by the study benches in that run and is read from the "
+            "command log of each run folder beside the report. Where spec/values.csv holds a row's value, it must "
+            "equal the run's figure, and the report's counts of runs without a value must match the run folders, or "
+            "no file is written. A run that gave no value is shown without figures, with the message of its bench.",
             "",
             "## Results",
             ""]
@@ -721,7 +792,7 @@ def write(args):
             ""]
     out += choice_section(benches, areas, rows, runs, corners)
     out += ["", "## Kit reference", ""]
-    out += reference_section(args.reference, rows)
+    out += reference_section(reference, reference_error and relative(reference_error, root), rows, corners)
     out += ["",
             "## Thick-oxide substitution",
             "",
@@ -748,7 +819,8 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG, type=pathlib.Path)
     parser.add_argument("--pending", default=PENDING, type=pathlib.Path)
     parser.add_argument("--cells", default=CELLS, type=pathlib.Path)
-    parser.add_argument("--reference", default=REFERENCE, type=pathlib.Path)
+    parser.add_argument("--reference", type=pathlib.Path,
+                        help="figures of benches/levelup_study.sh (default build/bench/levelup_study/figures.txt)")
     parser.add_argument("--out", default=OUT, type=pathlib.Path)
     parser.add_argument("--root", default=ROOT, type=pathlib.Path)
     args = parser.parse_args(argv)

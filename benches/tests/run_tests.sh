@@ -206,6 +206,35 @@ both_sources() {
   fi
 }
 
+# A --spice netlist is used as it is, so only the cell's name stands between it and ngspice.
+spice_without_cell() {
+  local name=spice_without_cell
+  rm -rf "$scratch/bench"
+  rc=0
+  bash "$root/benches/run_bench.sh" --deck "$root/benches/shifter.sp" --cell kit_levelup --spice "$extracted" \
+    --out "$scratch/bench" tt >"$scratch/out" 2>"$scratch/err" || rc=$?
+  err=$(<"$scratch/err")
+  if [[ $rc -eq 0 ]]; then
+    fail $name "bench exited 0"
+  elif [[ $err != *"does not define kit_levelup"* ]]; then
+    fail $name "no refusal naming the cell: $err"
+  elif [[ -e $scratch/bench/tt ]]; then
+    fail $name "a run folder is left beside a refused netlist"
+  else
+    pass $name "exit $rc"
+  fi
+}
+
+spice_and_netlist() {
+  local name=spice_and_netlist
+  bench_netlist "$extracted" --spice "$extracted" tt
+  if [[ $rc -ne 2 || $err != *"exclude each other"* ]]; then
+    fail $name "exit $rc: $err"
+  else
+    pass $name "exit $rc"
+  fi
+}
+
 good_netlist() {
   local name=netlist_good
   local result='^tt delay_ns=[0-9.]+ power_uw=[0-9.]+ pdp_fj=[0-9.]+ leakage_nw=[0-9.]+$'
@@ -233,6 +262,8 @@ garbled_netlist zero_value 's/^\(Rw0 [^ ]* [^ ]*\) .*/\1 0/' "is not positive"
 garbled_netlist stray_continuation '1i + 1.5e-15' "continuation without a line"
 garbled_netlist unknown_model 's/^\(X0 .*\) sg13_hv_nmos /\1 nokit_nmos /' "not a kit MOS device"
 both_sources
+spice_without_cell
+spice_and_netlist
 good_netlist
 missing_cdl
 garbled_cdl sizing_garbled_cut_line 6

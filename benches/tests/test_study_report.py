@@ -1,3 +1,5 @@
+import contextlib
+import io
 import pathlib
 import re
 import shutil
@@ -5,6 +7,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -16,6 +19,8 @@ SCRIPT = ROOT / "benches" / "study_report.py"
 # The fixture is trimmed from the spec run of commit 17ee8aa: three points per
 # study bench, the rows that use them, and the run counts in the texts cut to
 # match. Its command logs are kept as .txt, because the repository ignores *.log.
+# levelup_figures.txt is the output of benches/levelup_study.sh on commit b602a18,
+# with the worktree's path taken out of its messages.
 FIXTURE = ROOT / "tests" / "cases" / "study"
 DCVS_COLD = "tt, 25 C, VDD 0.7 V, VDDH 3.3 V"
 OWN_TT = "tt, own supplies, 25 C, VDD 1.2 V, VDDH 3.3 V"
@@ -31,13 +36,27 @@ class Fixture(unittest.TestCase):
         for text in self.case.glob("spec/*/*/command.txt"):
             text.rename(text.with_name("command.log"))
         self.out = self.scratch / "study.md"
+        self.reference = self.case / "levelup_figures.txt"
+
+    def arguments(self, report=None, reference=True):
+        report = self.case / "report.json" if report is None else report
+        arguments = [str(report), "--config", str(self.case / "config.toml"), "--pending", str(self.case / "pending"),
+                     "--out", str(self.out)]
+        return arguments + (["--reference", str(self.reference)] if reference else [])
 
     def generate(self, report=None):
-        report = self.case / "report.json" if report is None else report
-        return subprocess.run(
-            [sys.executable, str(SCRIPT), str(report), "--config", str(self.case / "config.toml"),
-             "--pending", str(self.case / "pending"), "--out", str(self.out)],
-            capture_output=True, text=True)
+        return subprocess.run([sys.executable, str(SCRIPT)] + self.arguments(report), capture_output=True, text=True)
+
+    def generate_by_default(self):
+        """Runs the generator without --reference, with the default file moved to the case's copy."""
+        with mock.patch.object(study_report, "LEVELUP_FIGURES", self.reference), \
+                contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()) as errors:
+            status = study_report.main(self.arguments(reference=False))
+        self.assertEqual(status, 0, errors.getvalue())
+        return self.out.read_text()
+
+    def section(self, text, heading):
+        return text.split(f"## {heading}", 1)[1].split("\n## ", 1)[0]
 
     def study(self):
         done = self.generate()
@@ -137,6 +156,70 @@ class Order(Fixture):
                 rows = self.rows(dio, OWN_TT)
                 self.assertEqual(len(rows), 1, dio)
                 self.assertEqual(rows[0].split("|")[2].strip(), shown)
+
+
+# KIT REFERENCE
+class Reference(Fixture):
+    GARBLED = "tt models=mos_tt temp=25 vdd=1.2 vddh=3.3 delay_ns=0.6x\n"
+
+    def garble(self):
+        text = self.reference.read_text()
+        self.reference.write_text(re.sub(r"^tt .*\n", self.GARBLED, text, flags=re.M))
+
+    def test_good_reference(self):
+        text = self.study()
+        kit = self.section(text, "Kit reference")
+        self.assertEqual(self.rows(kit, OWN_TT), ["| tt, own supplies, 25 C, VDD 1.2 V, VDDH 3.3 V | 0.646 | 0.778 | "
+                                                  "0.503 | 0.192 |"])
+        own_ss = self.rows(kit, "ss, own supplies, 125 C, VDD 1.08 V, VDDH 3.0 V")
+        self.assertEqual(own_ss, ["| ss, own supplies, 125 C, VDD 1.08 V, VDDH 3.0 V | 1.33 | 0.728 | 0.967 | 2.03 |"])
+        self.assertIn("does not switch", self.rows(kit, DCVS_COLD)[0])
+        self.assertIn("extract signoff/levelup.toml", kit)
+        header = text.split("## Design", 1)[0]
+        self.assertIn("`bash benches/levelup_study.sh`", header)
+        self.assertNotIn("not measured", header)
+
+    def test_missing_reference_given(self):
+        self.reference.unlink()
+        done = self.generate()
+        self.assertEqual(done.returncode, 1, done.stdout + done.stderr)
+        self.assertIn("levelup_figures.txt not found", done.stderr)
+        self.assertFalse(self.out.exists())
+
+    def test_garbled_reference_given(self):
+        self.garble()
+        done = self.generate()
+        self.assertEqual(done.returncode, 1, done.stdout + done.stderr)
+        self.assertIn("is not a number", done.stderr)
+        self.assertFalse(self.out.exists())
+
+    def test_reference_without_header_given(self):
+        self.reference.write_text("".join(line + "\n" for line in self.reference.read_text().splitlines()
+                                          if not line.startswith("# command:")))
+        done = self.generate()
+        self.assertEqual(done.returncode, 1, done.stdout + done.stderr)
+        self.assertIn("has no command line", done.stderr)
+
+    def test_missing_reference_by_default(self):
+        self.reference.unlink()
+        kit = self.section(self.generate_by_default(), "Kit reference")
+        self.assertIn("| Figures | not measured, because ", kit)
+        self.assertIn("levelup_figures.txt not found", kit)
+        self.assertNotRegex(kit, r"\| \d")
+
+    def test_garbled_reference_by_default(self):
+        self.garble()
+        text = self.generate_by_default()
+        kit = self.section(text, "Kit reference")
+        self.assertIn("| Figures | not measured, because ", kit)
+        self.assertIn("is not a number", kit)
+        self.assertNotIn("0.646", kit)
+        self.assertIn("were not measured", text.split("## Design", 1)[0])
+
+    def test_good_reference_by_default(self):
+        kit = self.section(self.generate_by_default(), "Kit reference")
+        self.assertEqual(len(self.rows(kit, OWN_TT)), 1)
+        self.assertIn("0.646", self.rows(kit, OWN_TT)[0])
 
 
 # BAD INPUT

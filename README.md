@@ -21,6 +21,7 @@ A few targets serve development:
 - `make widths` solves each case of doc/cellgen.md's cellbrute table with both tools and compares the widths, reusing the reports of `make cells` for library cells. `make brutetest` tests the comparison itself, cellbrute's router on small grids and its `--route`, which routes a written placement with cellbrute's router alone.
 - `make sizing` runs LSDCVS_X1's sizing bench at both corners on its schematic, then extracts LSDIO_X1 and LSSLP_X1 from their layouts with `signoff extract`, runs their benches at every point of the locked rows on those netlists and judges each row (benches/sizing.py). A miss passes only when signoff/pending lists it. `make benchtest` runs the benches' tests, and `make reference` runs LSDCVS_X1's bench on the kit's sg13g2_LevelUp and compares it with the delays stated for that cell.
 - `benches/run_bench.sh --deck DECK --cell NAME [POINT...]` runs one bench on one schematic, with each point in its own folder under build/bench/.
+- `bash benches/levelup_study.sh` extracts the kit's sg13g2_LevelUp from the kit's layout with `signoff extract signoff/levelup.toml`, runs benches/shifter.sp on it at every point through a wrapper with our port order, and writes build/bench/levelup_study/figures.txt. `python3 benches/study_report.py` then writes doc/study.md from those figures and the report of `signoff run signoff/ivlift.toml --only spec`.
 - `make cases` draws the geometry cases of tests/cases and runs signoff's drc, lvs and abutment on them (signoff/cases.toml). It then runs the kit's DRC deck on two stacked WELLS_LH_MIN with and without a strap between their VDDH pins (drc/abut_pair.py), the own check that stands in for signoff's abutment of that case. `make drctest` tests that script.
 - `make lef-update` and `make lib-update` copy the built LEF and Liberty files into lef/ and lib/ after a change to a cell. These files are committed, and signoff compares them with the ones just built, so a change is committed together with its views. CI never runs these targets.
 
