@@ -294,23 +294,23 @@ For each cell, corner (tt and ss) and state it runs the study deck as benches/st
 
 - Nets joined by a device with less than 1 mV from drain to source go into one group with the supply they reach, because such a device's current depends on the last microvolts of the solution. Two nets that the bench holds are never joined.
 - Every device that touches a supply's group is solved alone at its terminal voltages, and the currents entering its terminals in the group are added. Most of the current crosses the edge of the group through an off channel (MN3 with A = 1 in LSDIO_X1, MP9 and MP10 in standby) or through a diode load that carries an off device's current. The rest enters through the bulk junctions of the thick PMOS.
-- In standby every node of the group adds its 1e15 ohm to ground, because the bench puts that resistance on every node.
+- In standby every node of the group adds its 1e17 ohm to ground, because the bench puts that resistance on every node.
 - The figure is each supply's current times its voltage, the largest over the states.
 
-A state must agree within 5%, so a factor of 2 fails, and so do a swapped Y level in standby (16% to 26% apart) and a swapped A at ss with Y at 0 (9%). On the layouts in build/gds at the time of writing the sum agreed within 0.04% in every state:
+A state must agree within 5%, so a factor of 2 fails, and so do a swapped Y level in standby (16% to 26% apart) and a swapped A at ss with Y at 0 (9%). In the run on commit 57a8b89 the sum agreed within 0.2% in every state:
 
 | cell | figure | tt bench / hand sum (nW) | ss bench / hand sum (nW) |
 |---|---|---|---|
-| LSDCVS_X1 | leakage_nw | 0.0341 / 0.0341 | 0.35241 / 0.35240 |
-| LSDIO_X1 | leakage_nw | 0.059871 / 0.059871 | 0.75085 / 0.75085 |
-| LSSLP_X1 | leakage_nw | 0.05176 / 0.051759 | 0.66005 / 0.65981 |
-| LSSLP_X1 | standby_nw | 0.0019884 / 0.0019889 | 0.42928 / 0.42928 |
+| LSDCVS_X1 | leakage_nw | 0.034103 / 0.0341 | 0.35241 / 0.3524 |
+| LSDIO_X1 | leakage_nw | 0.059876 / 0.059871 | 0.75086 / 0.75085 |
+| LSSLP_X1 | leakage_nw | 0.051767 / 0.051759 | 0.65982 / 0.65981 |
+| LSSLP_X1 | standby_nw | 0.001351 / 0.0013512 | 0.4287 / 0.4287 |
 
 The sums show where the current goes:
 
 - With A = 1 the thin input PMOS MPI is off across VDD and draws most of the awake leakage. In LSDIO_X1 at ss it takes 466 pA, or 0.50 nW of 0.75 nW.
 - In standby at ss with A = 1 and Y at 0, VDDH gives 143 pA. MP9 takes 42 pA and MP10 28 pA, and the junctions of the other thick PMOS on the VDDH well take most of the rest.
-- At tt about a third of standby_nw is the bench's 1e15 ohm per node. The resistance sits on the internal nodes of each device model as well, and about 13 fA enters each thick PMOS bulk on VDDH that way. With rshunt raised to 1e17 the standby bench on the same extraction gave 0.00135 nW instead of 0.00199 nW at tt, and 0.42870 nW instead of 0.42928 nW at ss. Both corners stay well inside their rows.
+- The shunt sits on the internal nodes of each device model as well, and enters each thick PMOS bulk on VDDH that way. With 1e15 ohm, as the benches first had, it made about a third of standby_nw at tt (0.00199 nW against 0.00135 nW with 1e17), so the benches use 1e17 ohm.
 
 ## Level-shifting gates
 
