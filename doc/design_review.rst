@@ -261,7 +261,7 @@ Measurements on commit 79bcda9 changed the plan: CP-SAT replaces z3, each width 
      - Edge use implied by flow but not the reverse leaves used edges with no flow and pieces that touch no terminal, some under M1.d and M2.d.
      - medium
      - In the integer flow each wire is used only where its flow runs, but for a gate stub and the VDDH pin column, and the solution keeps only metal joined to a terminal (prune, as for the Boolean paths).
-     - Issue 15: "a used wire with no flow is refused by the model" hints brute_inv with a loose Metal1 wire of Y, and "a written inverter routing is a valid hint and a loop in it is not" refuses via_pair.sol's second via of Y, which closes a loop through the strip. The hint of via_pair.sol without its Metal2 breaks the model and CP-SAT still returns a checked answer ("a hint that breaks a rule still gets a checked answer"). A detached loop with circulating flow is dropped when a solution is read, because prune keeps only pieces that hold a terminal; that part has no unit test of its own.
+     - Issue 15: "a used wire with no flow is refused by the model" hints brute_inv with a loose Metal1 wire of Y, and "a written inverter routing is a valid hint and a loop in it is not" refuses via_pair.sol's second via of Y, which closes a loop through the strip. The hint of via_pair.sol without its Metal2 breaks the model and CP-SAT still returns a checked answer ("a hint that breaks a rule still gets a checked answer"). The unit test "a detached loop is dropped when a solution is read" reads brute_inv's routing back through the full model (`read_back`) with a closed square of Y's Metal1, Metal2 and vias added over the empty upper rows. The square is dropped and the rest of the routing is read as written, while the same square joined to Y's Metal2 is kept. The read looks at no flow value, so the planted loop carries no flow.
    * - RF3
      - CP-SAT takes minutes to route a held placement that a maze router routes at once.
      - high

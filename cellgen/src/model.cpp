@@ -1631,10 +1631,8 @@ std::string sites_name(const Subckt& cell, int sites, const char* model, int run
   return cell.name + "_" + std::to_string(sites) + "_" + model + (run > 1 ? "_" + std::to_string(run) : "");
 }
 
-}  // namespace
-
-SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
-                  const SolveOptions& options) {
+// Every finger, and the VDDH tie where a thick PMOS needs one
+std::vector<Object> objects_of(const std::vector<Finger>& fingers) {
   std::vector<Object> objects;
   bool thick_pmos = false;
   for (size_t index = 0; index < fingers.size(); ++index) {
@@ -1642,6 +1640,14 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     thick_pmos = thick_pmos || (fingers[index].pmos && fingers[index].thick);
   }
   if (thick_pmos) objects.push_back(Object{-1, "tie"});
+  return objects;
+}
+
+}  // namespace
+
+SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
+                  const SolveOptions& options) {
+  std::vector<Object> objects = objects_of(fingers);
   Probe probe(cell, fingers, tmpl, objects);
 
   SolveResult result;
@@ -1816,6 +1822,18 @@ SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const 
     if (accepted) return result;
   }
   throw SolveError(cell.name + ": no solution up to " + std::to_string(options.max_sites) + " sites", result.checks);
+}
+
+Solution read_back(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
+                   const Solution& routing) {
+  std::vector<Object> objects = objects_of(fingers);
+  Probe probe(cell, fingers, tmpl, objects);
+  BoolModel model;
+  Builder builder(cell, fingers, tmpl, objects, probe, routing.sites, model);
+  builder.fixed_ = &routing;
+  builder.placement();
+  builder.routing();
+  return builder.read(builder.hint(routing));
 }
 
 std::string solution_text(const Solution& solution, const std::string& header) {

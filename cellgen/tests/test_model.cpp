@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <set>
 #include <stdexcept>
 #include <string>
 
@@ -252,6 +253,66 @@ TEST_CASE("a used wire with no flow is refused by the model", "[model]") {
   Solution stray = inverter_routing();
   stray.metal1.push_back(Metal1Run{"Y", 12, 0, 1, 0});
   CHECK_THAT(hint_at_five(stray), ContainsSubstring("breaks linear"));
+}
+
+// READING AN ANSWER
+namespace {
+
+// one entry per grid step of wire and per via
+std::set<std::string> wire_steps(const Solution& solution) {
+  std::set<std::string> steps;
+  for (const Metal1Run& run : solution.metal1)
+    for (int column = run.from; column < run.to; ++column)
+      steps.insert("m1 " + run.net + " " + std::to_string(run.track) + " " + std::to_string(column));
+  for (const Metal2Run& run : solution.metal2)
+    for (int track = run.from; track < run.to; ++track)
+      steps.insert("m2 " + run.net + " " + std::to_string(run.column) + " " + std::to_string(track));
+  for (const Via& via : solution.vias)
+    steps.insert("via " + via.net + " " + std::to_string(via.column) + " " + std::to_string(via.track));
+  return steps;
+}
+
+// a closed square of Y's Metal1 and Metal2 over the empty upper rows, touching no terminal
+void plant_loop(Solution& solution) {
+  solution.metal1.push_back(Metal1Run{"Y", 12, 1, 2, 0});
+  solution.metal1.push_back(Metal1Run{"Y", 14, 1, 2, 0});
+  solution.metal2.push_back(Metal2Run{"Y", 1, 12, 14, 0});
+  solution.metal2.push_back(Metal2Run{"Y", 2, 12, 14, 0});
+  for (int column : {1, 2})
+    for (int track : {12, 14}) solution.vias.push_back(Via{"Y", column, track, 0});
+}
+
+}  // namespace
+
+// The read looks at no flow variable, so the planted loop carries no flow.
+TEST_CASE("a detached loop is dropped when a solution is read", "[model]") {
+  Subckt cell = read_cdl(source("tests/cases/brute_inv.cdl"));
+  Solution routing = inverter_routing();
+  std::vector<Finger> fingers = fold(cell, kit_template(), routing.folds);
+  Solution plain = read_back(cell, fingers, kit_template(), routing);
+  REQUIRE(wire_steps(plain) == wire_steps(routing));
+
+  Solution looped = routing;
+  plant_loop(looped);
+  REQUIRE(wire_steps(looped).size() == wire_steps(routing).size() + 10);
+  Solution read = read_back(cell, fingers, kit_template(), looped);
+  CHECK(wire_steps(read) == wire_steps(routing));
+  CHECK(read.strap == plain.strap);
+  REQUIRE(read.strips.size() == plain.strips.size());
+  for (size_t i = 0; i < plain.strips.size(); ++i) {
+    CHECK(read.strips[i].net == plain.strips[i].net);
+    CHECK(read.strips[i].column == plain.strips[i].column);
+    CHECK(read.strips[i].first == plain.strips[i].first);
+    CHECK(read.strips[i].last == plain.strips[i].last);
+  }
+  CHECK_NOTHROW(draw(cell, fingers, read, kit_template()));
+
+  // the same loop joined to Y's Metal2 in column 3 holds a terminal and stays
+  Solution joined = looped;
+  joined.metal2.push_back(Metal2Run{"Y", 3, 6, 12, 0});
+  joined.metal1.push_back(Metal1Run{"Y", 12, 2, 3, 0});
+  joined.vias.push_back(Via{"Y", 3, 12, 0});
+  CHECK(wire_steps(read_back(cell, fingers, kit_template(), joined)) == wire_steps(joined));
 }
 
 TEST_CASE("a gate on VDD is routed to its rail", "[model]") {

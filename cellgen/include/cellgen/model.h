@@ -72,6 +72,13 @@ class SolveError : public std::runtime_error {
 SolveResult solve(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
                   const SolveOptions& options);
 
+// Reads a written routing back the way the solver reads CP-SAT's answer. The
+// routing sets the full model's values at its width, as a hint does, with its
+// placement held, and the read drops wires that end nowhere and pieces that
+// hold no terminal. Wires with no variable in the model are lost as well.
+Solution read_back(const Subckt& cell, const std::vector<Finger>& fingers, const Template& tmpl,
+                   const Solution& routing);
+
 // Writes a solution in the format read_solution() reads.
 std::string solution_text(const Solution& solution, const std::string& header);
 
