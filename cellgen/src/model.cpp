@@ -167,6 +167,7 @@ class Builder {
   void strips();
   void strip_wires();
   void default_strips(std::vector<int64_t>& values) const;
+  std::map<int, std::vector<Lit>> contact_tracks(const Slot& slot, const std::vector<int64_t>* values) const;
 
   // The flow's variables, kept for the hint
   struct FlowVariables {
@@ -413,14 +414,12 @@ void Builder::strips() {
 
   for (auto& [key, slot] : slots_) {
     std::vector<Lit> all;
-    std::map<int, std::vector<Lit>> covering;
     std::map<std::string, std::vector<Lit>> by_net;
     std::vector<Lit> lengthening;
     std::map<int, std::vector<Lit>> away_at;
     for (const Side& side : slot.sides) {
       all.push_back(side.placed);
       by_net[side.net].push_back(side.placed);
-      for (int track = side.eligible.first; track <= side.eligible.last; ++track) covering[track].push_back(side.placed);
       if (side.away >= 0) {
         lengthening.push_back(side.placed);
         away_at[side.away].push_back(side.placed);
@@ -431,7 +430,7 @@ void Builder::strips() {
 
     // a contiguous run of contacts, at least one
     std::vector<Lit> any_contact = {!slot.present};
-    for (auto& [track, literals] : covering) {
+    for (auto& [track, literals] : contact_tracks(slot, nullptr)) {
       Lit contact = m_.variable();
       std::vector<Lit> clause = {!contact};
       clause.insert(clause.end(), literals.begin(), literals.end());
@@ -534,17 +533,27 @@ void Builder::default_strips(std::vector<int64_t>& values) const {
   auto set = [&](Lit literal, int64_t value) { values[literal.var()] = literal.code >= 0 ? value : 1 - value; };
   auto holds = [&](Lit literal) { return value(values, literal); };
   for (auto& [key, slot] : slots_) {
-    std::set<int> tracks;
+    std::map<int, std::vector<Lit>> tracks = contact_tracks(slot, &values);
     bool lengthen = true, any = false;
     for (const Side& side : slot.sides) {
       if (!holds(side.placed)) continue;
       any = true;
-      for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
       lengthen = lengthen && side.away >= 0;
     }
     for (auto& [track, contact] : slot.contact) set(contact, any && tracks.count(track) ? 1 : 0);
     if (slot.lengthen != m_.never()) set(slot.lengthen, any && lengthen ? 1 : 0);
   }
+}
+
+// The tracks where a slot's fingers take contacts, each with the placements
+// that reach it. Given values, only the fingers placed there count.
+std::map<int, std::vector<Lit>> Builder::contact_tracks(const Slot& slot, const std::vector<int64_t>* values) const {
+  std::map<int, std::vector<Lit>> tracks;
+  for (const Side& side : slot.sides) {
+    if (values && !value(*values, side.placed)) continue;
+    for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks[track].push_back(side.placed);
+  }
+  return tracks;
 }
 
 // ROUTING
@@ -1333,10 +1342,7 @@ std::vector<int64_t> Builder::hint(const Solution& routing) const {
   for (const StripRun& run : routing.strips) {
     for (auto& [key, slot] : slots_) {
       if (slot.column != run.column) continue;
-      std::set<int> tracks;  // where the placed fingers take contacts
-      for (const Side& side : slot.sides)
-        if (holds(side.placed))
-          for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
+      std::map<int, std::vector<Lit>> tracks = contact_tracks(slot, &values);
       if (!tracks.count(run.first) && !tracks.count(run.last)) continue;
       bool beyond = false;
       for (auto& [track, contact] : slot.contact)
@@ -1512,13 +1518,13 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
   std::vector<std::pair<int, int>> slot_keys;
   std::map<std::string, int> slot_of_terminal;
   for (auto& [key, slot] : slots_) {
-    std::set<int> tracks, required;
+    std::map<int, std::vector<Lit>> tracks = contact_tracks(slot, &values);
+    std::set<int> required;
     bool rail = false, lengthen = true;
     std::string net;
     std::vector<std::string> names;
     for (const Side& side : slot.sides) {
       if (!holds(side.placed)) continue;
-      for (int track = side.eligible.first; track <= side.eligible.last; ++track) tracks.insert(track);
       if (side.required >= 0) required.insert(side.required);
       rail = rail || side.rail;
       lengthen = lengthen && side.away >= 0;
@@ -1535,7 +1541,7 @@ std::optional<Solution> Builder::routed(const std::vector<int64_t>& placement, i
     RouteGrid::Slot routed;
     routed.net = net_of(net);
     routed.column = slot.column;
-    routed.tracks.assign(tracks.begin(), tracks.end());
+    for (auto& [track, placements] : tracks) routed.tracks.push_back(track);
     routed.required.assign(required.begin(), required.end());
     if (tracks.size() == 1 && lengthen) {
       for (const Side& side : slot.sides)
