@@ -421,7 +421,7 @@ The study benches study_dcvs, study_dio and study_slp run inside signoff on the 
      - A header with its only gate contact cut looks like a good one in standby.
      - high
      - The discharge device makes a header that stays on draw a large current, and the fault is caught by lvs and by the standby row.
-     - The fault sleep_contact_standby cuts MP9's gate contact from the built GDS and names the row slp_standby_slow. The shifter decks shunt every node by 1e15 ohm, so the cut cell still switches awake (the floating gate is pulled low and the header conducts), and study_slp gives standby_nw of 322,722 nW at ss against 0.5 nW (one run of the bench on a copy with the cut, 20 December 2026). signoff's faults check runs both sleep faults in CI.
+     - The fault sleep_contact_standby cuts MP9's gate contact from the built GDS and names the row slp_standby_slow. The shifter decks shunt every node by 1e15 ohm, so the cut cell still switches awake (the floating gate is pulled low and the header conducts), and study_slp gives standby_nw of 322,722 nW at ss against 0.5 nW. signoff's faults check caught both sleep faults in CI on commit f3fa0f1, this one by that figure.
    * - DR6
      - The cold slow corner at low VDD.
      - medium
