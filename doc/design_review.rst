@@ -406,7 +406,7 @@ Issue 17 had LSDIO_X1 and LSSLP_X1 placed and routed by cellgen on the new templ
 The study on extracted netlists
 -------------------------------
 
-The study benches study_dcvs, study_dio and study_slp run inside signoff on the rc extractions (benches/study.sh). The figures below are from `signoff run signoff/ivlift.toml --only spec` on commit fd3ade6, and CI runs the same check on every commit.
+The study benches study_dcvs, study_dio and study_slp run inside signoff on the rc extractions (benches/study.sh). The figures below are from `signoff run signoff/ivlift.toml --only spec` on commit 8fcaef7, and CI runs the same check on every commit.
 
 .. list-table::
    :header-rows: 1
@@ -426,22 +426,22 @@ The study benches study_dcvs, study_dio and study_slp run inside signoff on the 
      - The cold slow corner at low VDD.
      - medium
      - The low-VDD rows hold at the slow process at -40, 25 and 125 C.
-     - study_dio and study_slp run every point. Both switch at the other seven points of dio_low_vdd_slow and slp_low_vdd_slow (at most 33.2 ns and 40.0 ns, at 125 C and 0.7 V) and at the three points of dio_low_vdd and slp_low_vdd (at most 11.7 ns and 14.9 ns). Neither switches at -40 C or 25 C with VDD 0.7 V, so both slow rows are listed misses (open).
+     - study_dio and study_slp run every point. Both switch at the other seven points of dio_low_vdd_slow and slp_low_vdd_slow (at most 33.2 ns and 39.9 ns, at 125 C and 0.7 V) and at the three points of dio_low_vdd and slp_low_vdd (at most 12.1 ns and 15.2 ns). Neither switches at -40 C or 25 C with VDD 0.7 V, so both slow rows are listed misses (open).
    * - SR1
      - LSSLP_X1's output pulled low through its own pull-up in standby.
      - high
      - The output pull-up has its own header, and y_off_na bounds the current at Y in standby.
-     - study_slp on the extraction: y_off_na is 0.0000947 nA at tt (0.015) and 0.0374 nA at ss (0.15). Both rows hold in signoff. benches/y_off_hand_sum.py compares the bench with a hand sum in `make crosscheck`.
+     - study_slp on the extraction: y_off_na is 0.0000965 nA at tt (0.015) and 0.0374 nA at ss (0.15). Both rows hold in signoff. benches/y_off_hand_sum.py compares the bench with a hand sum in `make crosscheck`.
    * - SR2
      - wake_ns met with A = 1 alone.
      - medium
      - wake_ns is the larger over A = 0 and A = 1.
-     - study_slp prints the larger of both wake runs: 1.42 ns at tt and 1.01 ns at ss (slp_wake, 5 ns). benches/tests/test_standby_figures.py gives the two cases unequal times in both orders.
+     - study_slp prints the larger of both wake runs: 1.41 ns at tt and 1.01 ns at ss (slp_wake, 5 ns). benches/tests/test_standby_figures.py gives the two cases unequal times in both orders.
    * - RC1
      - Standby taken from a transient fails a good cell.
      - medium
      - standby_nw and y_off_na are taken at the standby operating point, and the wake runs start from it.
-     - study_slp runs benches/standby_slp.sp, which solves the four standby operating points with every node shunted by 1e15 ohm. standby_nw is 0.00199 nW at tt (0.05) and 0.429 nW at ss (0.5), and both rows hold in signoff.
+     - study_slp runs benches/standby_slp.sp, which solves the four standby operating points with every node shunted by 1e15 ohm. standby_nw is 0.00135 nW at tt (0.05) and 0.429 nW at ss (0.5), and both rows hold in signoff. The shunt is 1e17 ohm, because with 1e15 ohm it made a third of standby_nw at tt (benches/leakage_hand_sum.py).
    * - RC3
      - y_off_na as a signed largest value misses the path it was made for.
      - medium
