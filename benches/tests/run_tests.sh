@@ -196,9 +196,11 @@ garbled_netlist() {
   fi
 }
 
+# Two netlist sources given together are refused.
 both_sources() {
-  local name=netlist_and_cdl
-  bench_netlist "$extracted" --cdl "$root/cells/LSDIO_X1.cdl" tt
+  local name=$1
+  shift
+  bench_netlist "$extracted" "$@" tt
   if [[ $rc -ne 2 || $err != *"exclude each other"* ]]; then
     fail $name "exit $rc: $err"
   else
@@ -225,15 +227,6 @@ spice_without_cell() {
   fi
 }
 
-spice_and_netlist() {
-  local name=spice_and_netlist
-  bench_netlist "$extracted" --spice "$extracted" tt
-  if [[ $rc -ne 2 || $err != *"exclude each other"* ]]; then
-    fail $name "exit $rc: $err"
-  else
-    pass $name "exit $rc"
-  fi
-}
 
 good_netlist() {
   local name=netlist_good
@@ -261,9 +254,9 @@ garbled_netlist bad_value 's/^\(Cw0 [^ ]* [^ ]*\) .*/\1 1.5e-1x7/' "is not a num
 garbled_netlist zero_value 's/^\(Rw0 [^ ]* [^ ]*\) .*/\1 0/' "is not positive"
 garbled_netlist stray_continuation '1i + 1.5e-15' "continuation without a line"
 garbled_netlist unknown_model 's/^\(X0 .*\) sg13_hv_nmos /\1 nokit_nmos /' "not a kit MOS device"
-both_sources
+both_sources netlist_and_cdl --cdl "$root/cells/LSDIO_X1.cdl"
 spice_without_cell
-spice_and_netlist
+both_sources spice_and_netlist --spice "$extracted"
 good_netlist
 missing_cdl
 garbled_cdl sizing_garbled_cut_line 6

@@ -290,7 +290,7 @@ signoff extract signoff/ivlift.toml LSDIO_X1 LSSLP_X1 LSDCVS_X1 --to build/hands
 python3 benches/leakage_hand_sum.py
 ```
 
-For each cell, corner (tt and ss) and state it runs the study deck as benches/study.sh composes it and reads the bench's value with benches/figures.py or benches/standby_figures.py. It then solves the cell's operating point once, with A, Y and SLEEP_N held at the state's levels, and sums the supply currents by hand:
+For each cell, corner (tt and ss) and state it runs the study deck as benches/study.sh composes it and reads the bench's value with benches/figures.py or benches/standby_figures.py. It then solves the cell's operating point once, with A, Y and SLEEP_N held at the state's levels, and adds up the supply currents device by device:
 
 - Nets joined by a device with less than 1 mV from drain to source go into one group with the supply they reach, because such a device's current depends on the last microvolts of the solution. Two nets that the bench holds are never joined.
 - Every device that touches a supply's group is solved alone at its terminal voltages, and the currents entering its terminals in the group are added. Most of the current crosses the edge of the group through an off channel (MN3 with A = 1 in LSDIO_X1, MP9 and MP10 in standby) or through a diode load that carries an off device's current. The rest enters through the bulk junctions of the thick PMOS.
