@@ -135,6 +135,8 @@ LSDIO_X1 (13 devices, 15 fingers with MN1 and MN2 folded in two by their widths)
 
 LSSLP_X1 (19 devices, 20 fingers with MN1 in two) is drawn by the solver at 38 sites but not proven least. Its placement model refutes every width up to 32 sites, the last in 372 deterministic seconds (272 s), and is UNKNOWN at 33 sites after 1,200 deterministic seconds, at 34 after 600 and at 36 after 300. At 37 sites it found a placement in 29 deterministic seconds, but the router had routed none of about 47 offered placements after seven minutes when the run was stopped. At 38 sites it finds one in 12 deterministic seconds, and the router routes the 55th offered (report of `make cells` on commit 843eb4b, about six and a half minutes in all). These runs were made once on this 8-core machine with `--min-sites` and `--max-sites` (December 2026). `make cells` therefore solves it from 38 sites with `--min-sites 38`, so its report says `proof none` and that the narrower widths were skipped.
 
+We also gave the placement models that cellgen writes at 33 to 36 sites to CP-SAT with four workers and a wall-time limit, outside the one-worker rule of the solver (21 December 2026, commit 249cc71). It answered INFEASIBLE at 33 sites after 788 s, and UNKNOWN at 34 and 35 after 1,500 s and at 36 after 900 s. Only 33 sites is therefore excluded, and only by a run that the project's proof does not accept.
+
 ### cellbrute
 
 `cellbrute` is written separately and shares no model code with the solver. It enumerates the placements that fit a width, in order of width, prunes them with the drawing stage's partial checks, routes each legal placement and accepts the first that the drawing stage draws. Its router first tries shortest paths one net at a time over a few pin columns, strap columns, net orders and strip choices. Where that fails, a complete search backtracks over the pin and strap columns, every legal strip and every path of each net, with sound cuts only: each unrouted net must still reach its terminals through free points, and the nets that must cross a column boundary are matched to the Metal1 tracks free to cross it. The search counts its nodes, and a placement that reaches the limit (2,000,000 nodes) stops the run with status `limit`, which fails the comparison, so cellbrute never reports a width past a placement it could not decide. `make widths` runs both tools on the cases below and compares their widths with `cellbrute/compare_widths.py`. For a library cell it takes cellgen's report from `make cells` and gives cellbrute the folds that cell's solution names, so the cell is solved once. A comparison that fails and stays in is listed in tests/cases/widths_misses.txt with its reason.
