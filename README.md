@@ -2,7 +2,7 @@
 
 Ivlift is a small cell library for IHP SG13G2 that carries signals from the 1.2 V core supply (VDD) up to 3.3 V (VDDH). It holds up-shifters, level-shifting gates and one down-shifter. The cells are double height (7.56 um) on our own site, IvliftDouble, with VSS on both outer Metal1 rails, joined inside each cell by a Metal2 strap, and VDD on the middle rail. VDDH enters each cell on a vertical Metal2 track.
 
-We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact model that OR-Tools CP-SAT solves width by width, hinted by cellgen's own router, which proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. LSDIO_X1 and LSSLP_X1, the paper's two other up-shifters, are placed and routed by the solver too: LSDIO_X1 at its proven least width of 31 sites, and LSSLP_X1 at 38 sites, where the solver's search starts because it leaves 33 to 37 sites undecided. doc/cellgen.md describes the template, the solution format and the solver. The other cells, the characteriser, the shifter study and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
+We draw every layout with `cellgen`, our C++17 generator. It reads a cell's CDL schematic, places and routes its transistors with an exact model that OR-Tools CP-SAT solves width by width, hinted by cellgen's own router, which proves the least width, and writes the GDS, the LEF abstract and a short report. It can also draw a solution written directly. `cellbrute`, written separately, finds the least width of small cells by enumeration, and `make widths` compares the two. LSDCVS_X1, the conventional DCVS up-shifter, is the first cell, placed and routed by the solver at its proven least width of 23 sites. The solution once written directly for it stays in tests/cases/ as a geometry case. LSDIO_X1 and LSSLP_X1, the paper's two other up-shifters, are placed and routed by the solver too: LSDIO_X1 at its proven least width of 31 sites, and LSSLP_X1 at 38 sites, where the solver's search starts because it leaves 33 to 37 sites undecided. doc/cellgen.md describes the template, the solution format and the solver. The shifter study runs inside signoff on the extracted shifters, and doc/study.md reports it. The other cells, the characteriser and the demonstrator block follow the build order of the Ivlift architecture, and each one that is still missing stands in signoff/pending.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ The project needs the SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk) and the `s
 | command | does |
 |---|---|
 | `make` | builds cellgen and generates every cell and view that exists (GDS, LEF, report, Liberty); the three shifters take about eight minutes of one core, six and a half of them for LSSLP_X1 |
-| `make check` | builds cellgen and cellbrute, runs the unit tests, compares the solver's widths with cellbrute's, generates the cells and views, checks the geometry cases, runs the sizing bench with its tests and its kit reference, runs `signoff run signoff/ivlift.toml` over everything, prints the time of each fault build inside it, and prints signoff/pending |
+| `make check` | builds cellgen and cellbrute, runs the unit tests, compares the solver's widths with cellbrute's, generates the cells and views, checks the geometry cases, runs the sizing bench, the study's cross-checks, the bench tests and the kit reference, runs `signoff run signoff/ivlift.toml` over everything (the study benches among it), prints the time of each fault build inside it, and prints signoff/pending |
 
 The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason. `make check` fails when any stage fails, and prints each stage's time.
 
