@@ -119,10 +119,11 @@ lib-update: lib
 sizing:
 	@$(call timed,sizing,bash benches/run_sizing.sh)
 
-# The study's figures against hand sums and second simulations on the rc extractions
+# The study's figures against hand sums and second simulations on the rc extractions, which
+# crosscheck.py writes and the hand sum of leakage reads
 crosscheck: cells
-	@$(call timed,crosscheck,$(PYTHON) benches/crosscheck.py && signoff extract $(CONFIG) LSDIO_X1 LSSLP_X1 LSDCVS_X1 --to build/handsum/extracted -j 1 \
-		&& $(PYTHON) benches/leakage_hand_sum.py && $(PYTHON) benches/y_off_hand_sum.py)
+	@$(call timed,crosscheck,$(PYTHON) benches/crosscheck.py \
+		&& $(PYTHON) benches/leakage_hand_sum.py --extracted build/crosscheck/extracted && $(PYTHON) benches/y_off_hand_sum.py)
 
 benchtest:
 	@$(call timed,benchtest,bash benches/tests/run_tests.sh && $(PYTHON) -m unittest discover -s benches/tests -p 'test_*.py')
