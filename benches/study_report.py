@@ -26,12 +26,19 @@ PAPER = "Design of Low Power Level Shifter for Multi Supply Voltage System Using
 STUDY_CELLS = ("LSDCVS_X1", "LSDIO_X1", "LSSLP_X1")
 HIGH_INPUTS = {"SLEEP_N"}  # inputs that swing to VDDH
 
+# Said under the tables of the cells whose NH is pulled up through a diode load, so that
+# the low-VDD leakage column is not read as the state that an edge leaves.
+LOW_VDD_LEAKAGE_NOTE = (
+    "At VDD 1.0 V and below the leakage is a DC operating point. After A falls, NH can stay about a diode drop "
+    "below VDDH for far longer than a clock period, and the cell then leaks more than this column gives.")
+LOW_VDD_LEAKAGE_CELLS = ("LSDIO_X1", "LSSLP_X1")
+
 FIGURES = {  # printed name: column heading
     "delay_ns": "Delay (ns)",
     "power_uw": "Power (uW)",
     "pdp_fj": "PDP (fJ)",
     "leakage_nw": "Leakage (nW)",
-    "standby_nw": "Standby (nW)",
+    "standby_nw": "Standby, VDDH (nW)",
     "y_off_na": "Y off (nA)",
     "wake_ns": "Wake (ns)",
 }
@@ -524,10 +531,12 @@ def topology_section(cell, bench, area, runs, rows, corners, root):
                or any(row.bench == bench and row.figure == name for row in rows)]
 
     out = [f"### {cell}", "", f"{cell} occupies {area:g} um2 by signoff's bounding box. Its bench is {bench}.", ""]
-    return out + figure_table(points, figures, runs, corners, "signoff took no figure from this run")
+    note = LOW_VDD_LEAKAGE_NOTE if cell in LOW_VDD_LEAKAGE_CELLS else None
+    return out + figure_table(points, figures, runs, corners, "signoff took no figure from this run", note)
 
 
-def figure_table(points, figures, runs, corners, no_figure):
+def figure_table(points, figures, runs, corners, no_figure, note=None):
+    """The table of figures at each point, then the note, if any, then the points without figures."""
     lines = []
     notes = []
     for point in ordered(points, corners):
@@ -549,6 +558,8 @@ def figure_table(points, figures, runs, corners, no_figure):
         lines.append(cells)
 
     out = table(["Point"] + [FIGURES[name] for name in figures], lines)
+    if note:
+        out += ["", note]
     if notes:
         out += ["", "Points without figures:", ""] + [f"- {note}" for note in notes]
     return out
@@ -770,7 +781,9 @@ def write(args):
             "shifter LSDCVS_X1, the diode-loaded LSDIO_X1 and LSSLP_X1, which adds sleep headers. Each is simulated "
             "by signoff on the rc extraction of its layout. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a "
             "supply of its own, and Y drives 10 fF. Delay is the larger of the rising and falling delays, power and "
-            "leakage are the sums over VDD and VDDH, and leakage is the larger of A = 0 and A = 1.",
+            "leakage are the sums over VDD and VDDH, and leakage is the larger of A = 0 and A = 1. Standby counts "
+            "VDDH alone. VDD stays up in standby and the input inverter on it leaks as when awake, so at the typical "
+            "and slow corners the sleep mode saves little or none of the cell's total leakage.",
             "",
             "Every figure of our shifters below was printed by the study benches in that run and is read from the "
             "command log of each run folder beside the report. Where spec/values.csv holds a row's value, it must "

@@ -447,5 +447,10 @@ The study benches study_dcvs, study_dio and study_slp run inside signoff on the 
      - medium
      - y_off_na is the largest magnitude.
      - The largest magnitude at ss is the current out of Y with Y held at 0 and A = 1. benches/tests/test_standby_figures.py holds a case whose negative current is the larger magnitude, in both orders, in `make benchtest`.
+   * - DOC1
+     - Notes promised a standby saving and low-VDD leakage the cells lack, and left supply order open.
+     - medium
+     - Notes name standby as VDDH power, low-VDD leakage an operating point, and VDD up no later than VDDH.
+     - benches/tests/test_study_report.py, class Notes.
 
 SR3 and RC2 stay open with LSDIO_X2, build order step 8.

@@ -111,6 +111,24 @@ class FailedPoint(Fixture):
         self.assertIn("LSDCVS_X1 does not switch", choice[0])
 
 
+# NOTES ON THE FIGURES
+class Notes(Fixture):
+    def test_standby_heading_names_vddh(self):
+        slp = self.study().split("### LSSLP_X1", 1)[1].split("###", 1)[0]
+        self.assertIn("| Standby, VDDH (nW) |", slp)
+
+    def test_low_vdd_note_under_diode_loaded_cells_only(self):
+        text = self.study()
+        note = study_report.LOW_VDD_LEAKAGE_NOTE
+        for cell, count in (("LSDCVS_X1", 0), ("LSDIO_X1", 1), ("LSSLP_X1", 1)):
+            section = text.split(f"### {cell}", 1)[1].split("###", 1)[0].split("\n## ", 1)[0]
+            self.assertEqual(section.count(note), count, cell)
+            if count:
+                table_end = max(section.rfind("\n|"), 0)
+                self.assertLess(table_end, section.index(note), cell)
+        self.assertEqual(text.count(note), 2)
+
+
 # ORDER OF VALUES
 class Order(Fixture):
     def test_choose_both_orders(self):

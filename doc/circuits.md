@@ -4,6 +4,8 @@ Every Ivlift cell takes its inputs from the 1.2 V core and drives a 3.3 V output
 
 We use two device families. Any device whose nodes can reach 3.3 V is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos` with L of 0.45 um or more. The input inverters and every other device that only sees VDD are `sg13_lv_nmos` and `sg13_lv_pmos`. The kit has no high-threshold thin-oxide device, so wherever the paper uses one we use the thick-oxide device, and the study report names each such substitution.
 
+VDD must be up before or together with VDDH. While VDDH is up and VDD is off, Y is at no valid level and an awake shifter draws static current from VDDH.
+
 | cell | function | state |
 |---|---|---|
 | LSDCVS_X1 | Y = A | built |
@@ -197,7 +199,7 @@ The screen was only a guide, because every change of size moves the router's wir
 - slp_power: 0.597 uW at tt and 0.496 uW at ss against 1.5 uW.
 - slp_leakage: 0.660 nW at ss against 1.0 nW (34%), and 0.0518 nW at tt.
 - slp_low_vdd and slp_low_vdd_slow: 39.7 ns at ss 125 C and 0.7 V against 50 ns (21%), 14.4 ns at tt and 0.7 V, and at most 2.66 ns at 0.9 V and 1.0 V.
-- slp_standby_typ and slp_standby_slow: 0.00200 nW at tt against 0.05 nW and 0.429 nW at ss against 0.5 nW (14%).
+- slp_standby_typ and slp_standby_slow: standby_nw, the power from VDDH in standby, is 0.00135 nW at tt against 0.05 nW (study run on commit 67fb04f) and 0.429 nW at ss against 0.5 nW (14%).
 - slp_wake: 1.40 ns at tt and 1.24 ns at ss against 5 ns.
 - slp_y_off_typ and slp_y_off_slow: 0.0000946 nA at tt against 0.015 nA and 0.0374 nA at ss against 0.15 nA.
 - Not switching at ss -40 C and ss 25 C with VDD 0.7 V, as in LSDIO_X1 (design review DR6). These two points stand in signoff/pending.
@@ -247,7 +249,7 @@ The LSDIO_X1 figures below come from the run on commit d7904da, on its 31-site r
 | ss, 125 C, 0.9 V | 2.18 / 1.98 | 0.562 | 0.668 |
 | ss, 125 C, 0.7 V | 38.1 / 5.34 | 2.06 | 0.545 |
 
-LSDIO_X1 meets the delay, power and leakage rows at the corners' own supplies and switches within 50 ns at 10 of the 12 low-VDD points. The two misses stand in signoff/pending. Note that the leakage at tt and 0.7 V is the A = 1 operating point (0.602 nW against 0.0068 nW with A = 0), which no row bounds.
+LSDIO_X1 meets the delay, power and leakage rows at the corners' own supplies and switches within 50 ns at 10 of the 12 low-VDD points. The two misses stand in signoff/pending. At VDD 1.0 V and below the leakage depends on the state that the cell keeps after its last edge (Shifter study, section Results).
 
 The LSSLP_X1 figures below come from the run on commit f5e8988 (2026-12-20), on its 38-site rc extraction.
 
@@ -268,14 +270,16 @@ The LSSLP_X1 figures below come from the run on commit f5e8988 (2026-12-20), on 
 | ss, 125 C, 0.9 V | 2.24 / 2.65 | 0.662 | 0.595 |
 | ss, 125 C, 0.7 V | 39.7 / 12.6 | 2.64 | 0.493 |
 
-LSSLP_X1 misses slp_delay at ss (2.45 ns against 2.0 ns) and does not switch at the two cold 0.7 V points. The three misses stand in signoff/pending, and every other binding row holds. Note that the leakage at tt and 1.0 V or 0.9 V is the A = 1 operating point (0.791 nW against 0.0142 nW with A = 0 at 1.0 V), which no row bounds.
+LSSLP_X1 misses slp_delay at ss (2.45 ns against 2.0 ns) and does not switch at the two cold 0.7 V points. The three misses stand in signoff/pending, and every other binding row holds. At VDD 1.0 V and below the leakage depends on the state that the cell keeps after its last edge (Shifter study, section Results).
 
 The extracted LSSLP_X1 at the standby operating point (SLEEP_N = 0), with each figure the largest over both input states and, for standby_nw and y_off_na, Y held at 0 and at VDDH:
 
-| corner | standby_nw (nW) | y_off_na (nA) | wake_ns, A = 0 / A = 1 |
+| corner | standby_nw, VDDH (nW) | y_off_na (nA) | wake_ns, A = 0 / A = 1 |
 |---|---|---|---|
-| tt, 25 C, 1.2 V / 3.3 V | 0.00200 | 0.0000946 | 1.40 / 0.785 |
+| tt, 25 C, 1.2 V / 3.3 V | 0.00135 | 0.0000946 | 1.40 / 0.785 |
 | ss, 125 C, 1.08 V / 3.0 V | 0.429 | 0.0374 | 0.318 / 1.24 |
+
+standby_nw is the power from VDDH alone. Its figures are from the study run on commit 67fb04f, and the other columns from the run on commit f5e8988.
 
 On the schematic of the earlier sizing, with MP9's gate cut onto a floating net, the standby bench gave 568,480 nW at tt and 324,925 nW at ss, because the floating gate is pulled low and the header conducts into MND.
 

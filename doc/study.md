@@ -19,7 +19,7 @@ The kit reference rows were made by `bash benches/levelup_study.sh`, which extra
 
 ## Design
 
-We compare the three up-shifters of "Design of Low Power Level Shifter for Multi Supply Voltage System Using MTCMOS" after re-sizing them for SG13G2: the DCVS shifter LSDCVS_X1, the diode-loaded LSDIO_X1 and LSSLP_X1, which adds sleep headers. Each is simulated by signoff on the rc extraction of its layout. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Delay is the larger of the rising and falling delays, power and leakage are the sums over VDD and VDDH, and leakage is the larger of A = 0 and A = 1.
+We compare the three up-shifters of "Design of Low Power Level Shifter for Multi Supply Voltage System Using MTCMOS" after re-sizing them for SG13G2: the DCVS shifter LSDCVS_X1, the diode-loaded LSDIO_X1 and LSSLP_X1, which adds sleep headers. Each is simulated by signoff on the rc extraction of its layout. A is driven at 1 MHz through the kit's sg13g2_inv_1 on a supply of its own, and Y drives 10 fF. Delay is the larger of the rising and falling delays, power and leakage are the sums over VDD and VDDH, and leakage is the larger of A = 0 and A = 1. Standby counts VDDH alone. VDD stays up in standby and the input inverter on it leaks as when awake, so at the typical and slow corners the sleep mode saves little or none of the cell's total leakage.
 
 Every figure of our shifters below was printed by the study benches in that run and is read from the command log of each run folder beside the report. Where spec/values.csv holds a row's value, it must equal the run's figure, and the report's counts of runs without a value must match the run folders, or no file is written. A run that gave no value is shown without figures, with the message of its bench.
 
@@ -77,6 +77,8 @@ LSDIO_X1 occupies 121.2 um2 by signoff's bounding box. Its bench is study_dio.
 | ss, -40 C, VDD 0.9 V, VDDH 3.3 V | 1.77 | 0.484 | 0.858 | 0.00121 |
 | ss, -40 C, VDD 0.7 V, VDDH 3.3 V | does not switch | not measured | not measured | not measured |
 
+At VDD 1.0 V and below the leakage is a DC operating point. After A falls, NH can stay about a diode drop below VDDH for far longer than a clock period, and the cell then leaks more than this column gives.
+
 Points without figures:
 
 - ss, 25 C, VDD 0.7 V, VDDH 3.3 V: does not switch. The bench reports: Y never crosses half VDDH after A rises (measure t_rise failed). signoff took no figure from this run.
@@ -86,7 +88,7 @@ Points without figures:
 
 LSSLP_X1 occupies 148.08 um2 by signoff's bounding box. Its bench is study_slp.
 
-| Point | Delay (ns) | Power (uW) | PDP (fJ) | Leakage (nW) | Standby (nW) | Y off (nA) | Wake (ns) |
+| Point | Delay (ns) | Power (uW) | PDP (fJ) | Leakage (nW) | Standby, VDDH (nW) | Y off (nA) | Wake (ns) |
 |---|---|---|---|---|---|---|---|
 | tt, own supplies, 25 C, VDD 1.2 V, VDDH 3.3 V | 1.51 | 0.592 | 0.895 | 0.0518 | 0.00135 | 0.0000965 | 1.41 |
 | tt, 25 C, VDD 1.0 V, VDDH 3.3 V | 1.71 | 0.608 | 1.04 | 0.855 | 0.00135 | 0.0000965 | 1.42 |
@@ -103,6 +105,8 @@ LSSLP_X1 occupies 148.08 um2 by signoff's bounding box. Its bench is study_slp.
 | ss, -40 C, VDD 1.0 V, VDDH 3.3 V | 2.07 | 0.564 | 1.17 | 0.00161 | 0.0000374 | 0.00000311 | 1.72 |
 | ss, -40 C, VDD 0.9 V, VDDH 3.3 V | 2.51 | 0.590 | 1.48 | 0.00102 | 0.0000374 | 0.00000311 | 1.73 |
 | ss, -40 C, VDD 0.7 V, VDDH 3.3 V | does not switch | not measured | not measured | not measured | not measured | not measured | not measured |
+
+At VDD 1.0 V and below the leakage is a DC operating point. After A falls, NH can stay about a diode drop below VDDH for far longer than a clock period, and the cell then leaks more than this column gives.
 
 Points without figures:
 
