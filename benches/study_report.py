@@ -531,12 +531,12 @@ def topology_section(cell, bench, area, runs, rows, corners, root):
                or any(row.bench == bench and row.figure == name for row in rows)]
 
     out = [f"### {cell}", "", f"{cell} occupies {area:g} um2 by signoff's bounding box. Its bench is {bench}.", ""]
-    note = LOW_VDD_LEAKAGE_NOTE if cell in LOW_VDD_LEAKAGE_CELLS else None
-    return out + figure_table(points, figures, runs, corners, "signoff took no figure from this run", note)
+    remark = LOW_VDD_LEAKAGE_NOTE if cell in LOW_VDD_LEAKAGE_CELLS else None
+    return out + figure_table(points, figures, runs, corners, "signoff took no figure from this run", remark)
 
 
-def figure_table(points, figures, runs, corners, no_figure, note=None):
-    """The table of figures at each point, then the note, if any, then the points without figures."""
+def figure_table(points, figures, runs, corners, no_figure, remark=None):
+    """The table of figures at each point, then the remark, if any, then the points without figures."""
     lines = []
     notes = []
     for point in ordered(points, corners):
@@ -558,8 +558,8 @@ def figure_table(points, figures, runs, corners, no_figure, note=None):
         lines.append(cells)
 
     out = table(["Point"] + [FIGURES[name] for name in figures], lines)
-    if note:
-        out += ["", note]
+    if remark:
+        out += ["", remark]
     if notes:
         out += ["", "Points without figures:", ""] + [f"- {note}" for note in notes]
     return out

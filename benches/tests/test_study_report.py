@@ -124,8 +124,7 @@ class Notes(Fixture):
             section = text.split(f"### {cell}", 1)[1].split("###", 1)[0].split("\n## ", 1)[0]
             self.assertEqual(section.count(note), count, cell)
             if count:
-                table_end = max(section.rfind("\n|"), 0)
-                self.assertLess(table_end, section.index(note), cell)
+                self.assertLess(section.rfind("\n|"), section.index(note), cell)
         self.assertEqual(text.count(note), 2)
 
 
