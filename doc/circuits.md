@@ -279,7 +279,7 @@ The extracted LSSLP_X1 at the standby operating point (SLEEP_N = 0), with each f
 | tt, 25 C, 1.2 V / 3.3 V | 0.00135 | 0.0000946 | 1.40 / 0.785 |
 | ss, 125 C, 1.08 V / 3.0 V | 0.429 | 0.0374 | 0.318 / 1.24 |
 
-standby_nw is the power from VDDH alone. Its figures are from the study run on commit 67fb04f, and the other columns from the run on commit f5e8988.
+The standby_nw figures are from the study run on commit 67fb04f, and the other columns from the run on commit f5e8988.
 
 On the schematic of the earlier sizing, with MP9's gate cut onto a floating net, the standby bench gave 568,480 nW at tt and 324,925 nW at ss, because the floating gate is pulled low and the header conducts into MND.
 
